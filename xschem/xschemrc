@@ -1,0 +1,3 @@
+# Project xschemrc: the kit's settings plus this folder
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]

@@ -1,13 +1,15 @@
 * Coil models
 * Magic extracts no inductance, so both coils stay lumped models outside the drawn core.
 
-* Tank coil: 450 pH differential, centre tap on ct, Q of 10 at 14.5 GHz.
-* The series resistance is fixed, so the parallel resistance grows as f squared.
+* Tank coil: one symmetric spiral of 450 pH differential with its centre tap on ct, Q of 10 at 14.5 GHz.
+* The halves couple with k = 0.5, a low figure for a symmetric spiral, so each half is 150 pH and the
+* common mode sees 75 pH a side. The series resistance is fixed, so the parallel resistance grows as f squared.
 .subckt tank_coil p n ct
-l_p ct mid_p 225p
+l_p ct mid_p 150p
 r_p mid_p p 2.05
-l_n ct mid_n 225p
+l_n mid_n ct 150p
 r_n mid_n n 2.05
+k_halves l_p l_n 0.5
 .ends tank_coil
 
 * Output match coil: value set by the buffer's match, Q of 10 at 29 GHz

@@ -1,0 +1,106 @@
+Output buffer into 50 ohm
+.include ../kit_tt.spice
+.include ../../build/netlist/buffer.spice
+.include ../../spice/coils.spice
+.param vdd=1.5 vdd_dig=1.2
+.option method=gear reltol=1e-4
+
+* match coil value chosen with the series MIM inside the buffer
+.param l_match=290p
+
+* One buffer per output frequency
+.subckt case emit_emf vdd_case
+* Stand-in for the oscillator's common-emitter node: 30 ohm source
+r_src emit_emf emit 30
+
+* bias current with its source impedance
+i_bias vdd_case ib_buf 100u
+r_bias vdd_case ib_buf 100k
+
+xdut emit out_int out ib_buf vdd_case 0 buffer
+x_coil out_int vdd_case match_coil l={l_match}
+r_load out 0 50
+.ends case
+
+v_emf_28 emf_28 0 dc 0.65 sin(0.65 0.085 28e9)
+v_dd_28 vdd_28 0 {vdd}
+x_28 emf_28 vdd_28 case
+
+v_emf_29 emf_29 0 dc 0.65 ac 1 sin(0.65 0.085 29e9)
+v_dd_29 vdd_29 0 {vdd}
+x_29 emf_29 vdd_29 case
+
+v_emf_30 emf_30 0 dc 0.65 sin(0.65 0.085 30e9)
+v_dd_30 vdd_30 0 {vdd}
+x_30 emf_30 vdd_30 case
+
+.control
+save vdd_29 v_emf_29#branch @v_dd_28[i] @v_dd_29[i] @v_dd_30[i]
+save x_28.out x_29.out x_30.out x_29.emit x_29.xdut.bias_hbt
+save x_28.xdut.base x_28.xdut.mid x_28.out_int
+save x_29.xdut.base x_29.xdut.mid x_29.out_int
+save x_30.xdut.base x_30.xdut.mid x_30.out_int
+
+* settle 1 ns, then measure over 1 ns, a whole number of periods at 28, 29 and 30 GHz
+echo "running transient"
+tran 0.25p 2n 1n 0.5p
+if length(time) < 10
+  echo "transient failed"
+  quit 1
+end
+linearize
+define lower(a, b) (a + b - abs(a - b))/2
+define amp(x, f) 2*sqrt(mean(x*cos(2*pi*f*time))^2 + mean(x*sin(2*pi*f*time))^2)
+let supply = mean(v(vdd_29))
+
+* Headroom margin is the mean Vbe less 0.25 V less the highest base-collector forward bias, at the terminals.
+
+foreach freq 28 29 30
+  let out = v(x_{$freq}.out)
+  let a = amp(out, {$freq}e9)
+  let pout_{$freq}_dbm = 10*log10(a^2/(2*50)/1e-3)
+  let idd_{$freq}_ma = -1e3*mean(@v_dd_{$freq}[i])
+  let base = v(x_{$freq}.xdut.base)
+  let mid = v(x_{$freq}.xdut.mid)
+  let top = v(x_{$freq}.out_int)
+  let vce_ce_{$freq} = vecmin(mid)
+  let vce_cas_{$freq} = vecmin(top - mid)
+  let margin_ce_{$freq} = mean(base) - 0.25 - vecmax(base - mid)
+  let margin_cas_{$freq} = mean(supply - mid) - 0.25 - vecmax(supply - top)
+  let swing_{$freq}_v = amp(top, {$freq}e9)
+end
+
+let pout_dbm = pout_29_dbm
+let idd_ma = idd_29_ma
+let emit_v = amp(v(x_29.emit), 29e9)
+
+* worst case over the three frequencies
+let vce_ce_v = lower(lower(vce_ce_28, vce_ce_29), vce_ce_30)
+let vce_cas_v = lower(lower(vce_cas_28, vce_cas_29), vce_cas_30)
+let vce_ref_v = vecmin(v(x_29.xdut.bias_hbt))
+let headroom_ce_v = lower(lower(margin_ce_28, margin_ce_29), margin_ce_30)
+let headroom_cas_v = lower(lower(margin_cas_28, margin_cas_29), margin_cas_30)
+
+echo "pout_28_dbm = $&pout_28_dbm"
+echo "pout_dbm = $&pout_dbm"
+echo "pout_30_dbm = $&pout_30_dbm"
+echo "idd_28_ma = $&idd_28_ma"
+echo "idd_ma = $&idd_ma"
+echo "idd_30_ma = $&idd_30_ma"
+echo "emit_v = $&emit_v"
+echo "out_int_swing_v = $&swing_29_v"
+echo "vce_ce_v = $&vce_ce_v"
+echo "vce_cas_v = $&vce_cas_v"
+echo "vce_ref_v = $&vce_ref_v"
+echo "headroom_ce_v = $&headroom_ce_v"
+echo "headroom_cas_v = $&headroom_cas_v"
+
+* small-signal input capacitance at emit
+ac lin 1 29e9 29e9
+let y_in = -i(v_emf_29)/v(x_29.emit)
+let cin_ff = 1e15*imag(y_in)/(2*pi*29e9)
+let rin_ohm = 1/real(y_in)
+echo "cin_ff = $&cin_ff"
+echo "rin_ohm = $&rin_ohm"
+.endc
+.end

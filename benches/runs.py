@@ -1,0 +1,197 @@
+"""Decks and runs of the whole quadrupler for the command benches"""
+
+import concurrent.futures
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import lock, ngspice, resonance, soa, spectrum, waveform  # noqa: E402
+
+CODES = 64
+BITS = 6
+WORKERS = 3
+OPTIONS = ".option method=gear reltol=1e-4"
+REFERENCE_EMF = 0.6
+STEP = 0.5e-12
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vdd_dig: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner():
+    """The corner that signoff set for this run of the command."""
+    try:
+        return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_DIG"]),
+                      Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def progress(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+# deck text
+
+def deck(here, title, body, control):
+    return "\n".join([f"* {title}", f'.include "{here.header}"', f'.include "{here.netlist}"',
+                      f'.include "{ROOT / "spice" / "quadrupler.spice"}"', OPTIONS, *body,
+                      ".control", *control, ".endc", ".end", ""])
+
+
+def sources(here, code, reference_hz=None, emf=REFERENCE_EMF):
+    """Supplies, bias currents, code bits, idle comparator controls, reference and the 50 ohm load."""
+    lines = ["* supplies", f"vcc vcc 0 {here.vdd}", f"vdd vdd 0 {here.vdd_dig}", "* bias currents through 100 kohm"]
+    for pin in ("ib_vco", "ib_dbl", "ib_buf", "ib_det"):
+        lines += [f"i{pin} vcc {pin} 100u", f"r{pin} vcc {pin} 100k"]
+    lines.append("* code bits through 100 ohm")
+    for bit in range(BITS):
+        level = here.vdd_dig if code >> bit & 1 else 0
+        lines += [f"vcode{bit} code{bit}_source 0 {level}", f"rcode{bit} code{bit}_source code{bit} 100"]
+    lines.append("* comparator controls held low")
+    for pin in ("sample", "strobe", "swap"):
+        lines += [f"v{pin} {pin}_source 0 0", f"r{pin} {pin}_source {pin} 100"]
+    lines.append("* reference from 100 ohm differential")
+    if reference_hz:
+        lines += [f"vref_p ref_source_p 0 sin(0 {emf / 2} {reference_hz})", f"vref_n ref_source_n 0 sin(0 {-emf / 2} {reference_hz})"]
+    else:
+        lines += ["vref_p ref_source_p 0 0", "vref_n ref_source_n 0 0"]
+    lines += ["rref_p ref_source_p ref_p 50", "rref_n ref_source_n ref_n 50",
+              "xdut ref_p ref_n out code0 code1 code2 code3 code4 code5 sample strobe swap decision",
+              "+ ib_vco ib_dbl ib_buf ib_det vcc vdd 0 quadrupler",
+              "rload out 0 50"]
+    return lines
+
+
+def run(here, name, text, minutes=30, analysis=True):
+    folder = here.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = ngspice.run(folder / f"{name}.sp", folder / f"{name}.log", minutes, analysis)
+    return folder, log
+
+
+def side_by_side(function, arguments):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda argument: function(*argument), arguments))
+
+
+# free-running tuning curve
+
+def tuning_curve(here, start=11e9, stop=18e9, points=701):
+    """Tank resonance for every code from a small-signal sweep: the frequency of the peak differential impedance."""
+    body = sources(here, 0) + ["* differential test current into the tank", "itest xdut.tank_p xdut.tank_n dc 0 ac 1"]
+    control = []
+    for code in range(CODES):
+        control += [f"alter vcode{bit} dc = {here.vdd_dig if code >> bit & 1 else 0}" for bit in range(BITS)]
+        control += [f"ac lin {points} {start} {stop}", "let impedance = mag(v(xdut.tank_p) - v(xdut.tank_n))",
+                    f"wrdata ac_{code}.txt impedance"]
+    folder, _ = run(here, "tuning_curve", deck(here, "tank resonance over the codes", body, ["set wr_singlescale", "set wr_vecnames", *control]))
+    peaks = []
+    for code in range(CODES):
+        data = waveform.read(folder / f"ac_{code}.txt", ["impedance"], scale="frequency")
+        peaks.append(resonance.peak_frequency(data["frequency"], data["impedance"]))
+    return np.array(peaks)
+
+
+def free_running(here, code, stop=15e-9, span=5e-9):
+    """Output frequency of the whole circuit at a code with no reference, started by a 10 uA 10 ps kick."""
+    body = sources(here, code) + ["* start-up kick", "ikick xdut.tank_p xdut.tank_n pulse(0 10u 20p 1p 1p 10p 1)",
+                                  f".tran {STEP} {stop} 0 {STEP}", ".save v(out)"]
+    control = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata out.txt v(out)"]
+    folder, _ = run(here, f"free_{code}", deck(here, f"free-running at code {code}", body, control))
+    data = waveform.read(folder / "out.txt", ["v(out)"])
+    return lock.mean_frequency(data["time"], data["v(out)"], data["time"][-1] - span, data["time"][-1])
+
+
+def code_for(here, curve, reference_hz):
+    """(code, its free-running output frequency) for one reference, confirmed by transients.
+
+    The small-signal peak picks a code, one transient there scales the curve, and a second one runs if that moves the code."""
+    code = resonance.nearest_code(2 * curve, 4 * reference_hz)
+    measured = free_running(here, code)
+    better = codes_for(curve, code, measured, [reference_hz])[0][0]
+    if better != code:
+        code, measured = better, free_running(here, better)
+    return code, measured
+
+
+def codes_for(curve, measured_code, measured_output_hz, references):
+    """Codes whose free-running second harmonic lies nearest four times each reference.
+
+    The small-signal peaks are scaled by the ratio that one transient found at one code."""
+    ratio = measured_output_hz / (2 * curve[measured_code])
+    return [resonance.nearest_code(2 * curve * ratio, 4 * reference) for reference in references], ratio
+
+
+# locked runs
+
+@dataclass
+class Locked:
+    reference_hz: float
+    code: int
+    locked: bool
+    frequency_hz: float
+    drift_deg: float
+    phase_deg: float
+    pout_dbm: float
+    tones: dict
+    power_mw: float
+    pin_v: float
+    soa_count: int
+    headroom_v: float
+    violations: list
+
+
+def device_list(here):
+    """Every npn13G2 and MOS of the whole circuit, from ngspice's expanded listing."""
+    body = sources(here, 0)
+    folder, log = run(here, "listing", deck(here, "expanded listing", body, ["listing e"]), analysis=False)
+    return soa.devices(log)
+
+
+def locked_run(here, name, code, reference_hz, devices=(), stop=30e-9, span=10e-9):
+    """One transient with the reference on. Without devices, no ratings are checked."""
+    body = sources(here, code, reference_hz) + [f".tran {STEP} {stop} 0 {STEP}",
+                                                 ".save v(out) v(ref_p) v(ref_n) i(vcc) i(vdd) " + " ".join(f"v({node})" for node in soa.nodes_to_save(devices))]
+    control = ["set wr_singlescale", "set wr_vecnames", "run", "wrdata out.txt v(out) v(ref_p) v(ref_n)",
+               f"meas tran supply_vcc avg i(vcc) from={stop - span} to={stop}",
+               f"meas tran supply_vdd avg i(vdd) from={stop - span} to={stop}",
+               *soa.control_lines(devices)]
+    folder, log = run(here, name, deck(here, f"locked at {reference_hz / 1e9:g} GHz, code {code}", body, control))
+    values = ngspice.values(log)
+    vcc_current, vdd_current = ngspice.need(values, "supply_vcc", "supply_vdd")
+    count, margin, violations, _ = soa.judge(devices, values) if devices else (0, None, [], None)
+    data = waveform.read(folder / "out.txt", ["v(out)", "v(ref_p)", "v(ref_n)"])
+    time, out = data["time"], data["v(out)"]
+    is_locked, frequency, drift = lock.locked(time, out, reference_hz, span=span)
+    start = spectrum.whole_periods(reference_hz, time[-1], span)
+    carrier = spectrum.tone(time, out, 4 * reference_hz, start, time[-1])
+    tones = {harmonic: spectrum.tone(time, out, harmonic * reference_hz, start, time[-1]) for harmonic in (1, 2, 3, 4)}
+    reference = spectrum.tone(time, data["v(ref_p)"] - data["v(ref_n)"], reference_hz, start, time[-1])
+    # Take the phase of each sine, and the output against the fourth power of the reference
+    phase = float(np.degrees(np.angle(1j * carrier / (1j * reference / abs(reference)) ** 4)))
+    return Locked(reference_hz, code, is_locked, frequency, drift, phase, spectrum.dbm(carrier), tones,
+                  -(vcc_current * here.vdd + vdd_current * here.vdd_dig) * 1e3, abs(reference), count,
+                  margin if margin is not None else float("inf"), violations)
+
+
+def wrapped(degrees):
+    return float((degrees + 180) % 360 - 180)

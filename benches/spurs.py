@@ -1,0 +1,19 @@
+"""Reference and second-harmonic tones at the output, locked at 7.0 GHz"""
+
+import runs
+from measure import spectrum
+
+here = runs.corner()
+runs.progress(f"spurs at {here.name}: code for 7.0 GHz")
+curve = runs.tuning_curve(here)
+code, _ = runs.code_for(here, curve, 7.0e9)
+
+runs.progress(f"locked run at code {code}")
+result = runs.locked_run(here, "spurs", code, 7.0e9)
+
+runs.report("code", code)
+runs.report("locked", int(result.locked))
+runs.report("ref_dbc", spectrum.dbc(result.tones[4], result.tones[1]))
+runs.report("second_dbc", spectrum.dbc(result.tones[4], result.tones[2]))
+runs.report("third_dbc", spectrum.dbc(result.tones[4], result.tones[3]))
+runs.report("pout_dbm", result.pout_dbm)

@@ -1,0 +1,35 @@
+"""Whole circuit locked at 7.0, 7.25 and 7.5 GHz"""
+
+import runs
+
+REFERENCES = (7.0e9, 7.25e9, 7.5e9)
+
+here = runs.corner()
+runs.progress(f"whole at {here.name}: tuning curve and device list")
+curve, devices = runs.side_by_side(lambda function: function(here), [(runs.tuning_curve,), (runs.device_list,)])
+
+runs.progress("one free-running transient at the 7.25 GHz code")
+middle = runs.resonance.nearest_code(2 * curve, 4 * REFERENCES[1])
+codes, ratio = runs.codes_for(curve, middle, runs.free_running(here, middle), REFERENCES)
+
+runs.progress(f"locked runs at codes {codes}")
+results = runs.side_by_side(runs.locked_run, [(here, f"locked_{k}", code, reference, devices)
+                                              for k, (code, reference) in enumerate(zip(codes, REFERENCES))])
+
+for result in results:
+    label = f"{result.reference_hz / 1e9:g}".replace(".", "p")
+    runs.report(f"code_{label}", result.code)
+    runs.report(f"locked_{label}", int(result.locked))
+    runs.report(f"frequency_{label}_ghz", result.frequency_hz / 1e9)
+    runs.report(f"drift_{label}_deg", result.drift_deg)
+    for line in result.violations:
+        runs.progress(f"rating exceeded at {label}: {line}")
+
+runs.report("locked_count", sum(result.locked for result in results))
+runs.report("pout_28_dbm", results[0].pout_dbm)
+runs.report("pout_30_dbm", results[2].pout_dbm)
+runs.report("power_mw", results[1].power_mw)
+runs.report("soa_violations", sum(result.soa_count for result in results))
+runs.report("headroom_min_v", min(result.headroom_v for result in results))
+runs.report("ref_pin_v", min(result.pin_v for result in results))
+runs.report("ratio", ratio)

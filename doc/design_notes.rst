@@ -1,0 +1,52 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was built, with its cause and the fix that was taken.
+
+Oscillator and bank
+-------------------
+
+Tuning range set too high
+   The first fixed MIM put the tank at 14.58 to 12.50 GHz in the small-signal sweep. It was retuned on transient frequencies at the corner edges, not on the sweep.
+
+Small-signal peak below the running frequency
+   At full bias the peak of the small-signal impedance sat 1.4 to 3.6% below the transient frequency, because the pair's excess transconductance phase adds capacitance that the running oscillator does not have. Tuned on the sweep alone, code 63 at fast_hot ran at 14.24 GHz and missed 14.0 GHz. The tuning bench now scales the sweep onto transients at codes 0 and 63.
+
+A 1.8 mA tail breaks the headroom rule at fast_hot
+   The tank's parallel resistance is higher at 16.4 GHz than the plan assumed, so 1.8 mA gave 0.31 V single-ended and only 12 mV of headroom at code 0. A longer-channel tail of 1.4 mA gives 0.22 V and 0.15 V of headroom.
+
+Slow settling of the largest bank group
+   A minimum inverter on the 32-unit group took about 20 ns to discharge its switch nodes. Each inverter is now scaled with its group.
+
+Range margin lost to the real loads
+   With the real doubler and buffer on the tank, code 0 at slow_cold ran at only 30.01 GHz at the output. The fixed MIM halves went from 6.44 to 6.34 um, which gives 30.28 GHz there and 27.77 GHz at code 63 at fast_hot.
+
+14 GHz tone 18 dBc below the carrier
+   The first coil model was two uncoupled 225 pH halves, so the tank's common mode saw about 20 ohm at 14 GHz. The doubler's quad is itself a push-push pair and drives about 0.35 mA of common-mode current at twice the reference, which stood as 8.7 mV of common mode on the tank and reached emit through the DC-coupled bases (6.8 mV at emit, 16 mV at the output). A symmetric centre-tapped spiral couples its halves, so the coil is now modelled with k = 0.5 (150 pH a half, 75 pH of common mode a side). The 14 GHz tone fell to 29 dBc at typical, and the carrier at emit rose from 29 to 46 mV because the tank no longer carries a large common mode at the output frequency.
+
+Doubler
+-------
+
+Injection ratio near 0.19 with the lower pair in triode
+   The lower pair was a quarter of the width it needed, so its gate-source voltage sat near 0.83 V with the drain near 0.53 V. The pair was widened and its bias replica was given the same current density, which brought the ratio to 0.29 at 0.3 V at the pins.
+
+Injection ratio at 0.15 V only half of that at 0.3 V
+   At 0.15 V peak differential the npn13G2 quad does not switch fully, and fast_hot missed the 0.15 ratio. The quad went to Nx 2 with its bases biased closer to vcc, the degeneration was reduced, and a narrower pair with 0.7 mA sinks was used. The half-drive ratio is now 0.59 to 0.61 of the full-drive one.
+
+Buffer
+------
+
+Cascode headroom of 0.014 V at typical
+   The cascode collector swung 0.49 V into a load that was too high. A larger series MIM and a 290 pH match coil lowered the load, and the bias mirror was cut from 375 to 300 uA.
+
+Benches
+-------
+
+Device list garbled by a warning
+   ngspice writes its warnings to stderr, and with both streams joined a warning landed in the middle of a line of the expanded listing, which then named nodes such as ``xdwarning:``. The runs now keep stderr apart, and the listing reader refuses a line whose nodes are not plain names.
+
+Listing run reported as a failure
+   A deck that only lists the circuit runs no analysis, so ngspice exits with 1 and prints ``incomplete or empty netlist``. Such a run is accepted only when it was asked for without an analysis and ngspice says that none was run.
+
+Measures with a window read as missing
+   ``meas`` prints ``from=`` and ``to=`` after the value, and the reader took only bare ``name = value`` lines. It now accepts those two trailers and nothing else.

@@ -1,0 +1,60 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any circuit existed, in two rounds. The reviewers had the specification and the plan, worked concrete cases by hand, and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix taken into the plan or the design, and the test or run that covers it. A covering item named as *pending* is a part that is not built yet and stands in ``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The bank (231 to 309 fF) misses 14.0 GHz at fast_hot code 63 and 15.0 GHz at slow_cold code 0.
+     - serious
+     - The tank spans 13.3 to 15.75 GHz at typical (227 to 318 fF with every load).
+     - ``tuning`` at every corner, rows ``tuning_top`` (at least 30.0 GHz) and ``tuning_bottom`` (at most 28.0 GHz).
+   * - Calibration ends unlocked when the amplitude bump sits at an end of the code range.
+     - serious
+     - End rules for a first fall without a rise and for a search that reaches code 63.
+     - Logic bench cases with the bump at code 0 and code 63, and the model's calibration row (pending).
+   * - A positive comparator offset carries the climb past the far edge of the bump.
+     - serious
+     - Two strobes per step with the inputs exchanged; a rise or fall counts only when both agree.
+     - Logic bench with plus and minus 9 mV of offset, and the calibration row (pending). The comparator's cross switch is built.
+   * - The pair saturates at 3 mA and the detector bump vanishes.
+     - serious
+     - Tail near 1.8 mA for about 0.2 V swing; headroom rule relative to each device's own Vbe.
+     - ``whole`` prints ``headroom_min_v`` at every corner.
+   * - The buffer's common-emitter stage saturates at slow_cold.
+     - serious
+     - Devices of at least Nx 12, folded cascode if needed.
+     - ``whole`` at slow_cold: ``pout_28_dbm``, ``pout_30_dbm`` and ``headroom_min_v``.
+   * - det rises above the comparator supply at vcc 1.58 V with vdd 1.14 V, and the hold switch leaks.
+     - serious
+     - The detector shifts det to 0.8 V or less at every corner and crossing.
+     - ``comparator`` hold-droop case at the highest det level with vdd at 1.14 V; the crossing run of the detector bench.
+   * - A bench that sets 0.3 V as source EMF leaves half the injection at the pins.
+     - serious
+     - A 0.6 V EMF from 100 ohm differential, so 0.3 V peak differential stands at the pins.
+     - ``whole`` and ``lock_window`` print ``ref_pin_v``.
+   * - The comparator pair was sized with the per-device Pelgrom coefficient.
+     - serious
+     - Input devices of at least 7.6 um2 each, latch at most 1.3 mV referred to the input.
+     - Row ``comparator_offset`` over 30 samples, and the planted fault with the pair at minimum size.
+   * - CI would take 22 to 39 minutes on eight cores before the flow and the drawn core.
+     - serious
+     - Code searches by small-signal resonance with one confirming transient, parallel runs, full sweeps as make targets.
+     - The README's table of measured bench times.
+   * - Beat ripple at det near the lock edge after a 20 ns filter.
+     - minor
+     - The filter is about 50 ns and the model carries the beat.
+     - Detector bench beat case; the model (pending).
+   * - The quoted junction capacitances were those of Nx 4.
+     - minor
+     - Budgets use the kit's values per emitter.
+     - None needed; the schematics simulate the kit's models.

@@ -1,0 +1,112 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Output buffer} 0 -900 0 0 0.5 0.5 {}
+C {ipin.sym} -700 -700 0 0 {name=p1 lab=emit}
+C {iopin.sym} -700 -640 0 0 {name=p2 lab=out_int}
+C {opin.sym} -700 -580 0 0 {name=p3 lab=out}
+C {ipin.sym} -700 -520 0 0 {name=p4 lab=ib_buf}
+C {iopin.sym} -700 -460 0 0 {name=p5 lab=vcc}
+C {iopin.sym} -700 -400 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -300 -300 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -330 0 0 {name=p7 lab=emit}
+C {lab_pin.sym} -300 -270 0 0 {name=p8 lab=base}
+T {large against the base load, keeps most of the emit swing} -250 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 100 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 120 -130 0 0 {name=p9 lab=mid}
+C {lab_pin.sym} 80 -100 0 0 {name=p10 lab=base}
+C {lab_pin.sym} 120 -70 0 0 {name=p11 lab=vss}
+C {lab_pin.sym} 120 -100 0 0 {name=p12 lab=vss}
+T {Nx 8 twice, Vbe near 0.90 V at slow_cold} 150 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 400 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 420 -130 0 0 {name=p13 lab=mid}
+C {lab_pin.sym} 380 -100 0 0 {name=p14 lab=base}
+C {lab_pin.sym} 420 -70 0 0 {name=p15 lab=vss}
+C {lab_pin.sym} 420 -100 0 0 {name=p16 lab=vss}
+T {parallel half of the stage} 450 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 100 -400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 120 -430 0 0 {name=p17 lab=out_int}
+C {lab_pin.sym} 80 -400 0 0 {name=p18 lab=vcc}
+C {lab_pin.sym} 120 -370 0 0 {name=p19 lab=mid}
+C {lab_pin.sym} 120 -400 0 0 {name=p20 lab=vss}
+T {same size as the lower stage, base at vcc} 150 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 400 -400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 420 -430 0 0 {name=p21 lab=out_int}
+C {lab_pin.sym} 380 -400 0 0 {name=p22 lab=vcc}
+C {lab_pin.sym} 420 -370 0 0 {name=p23 lab=mid}
+C {lab_pin.sym} 420 -400 0 0 {name=p24 lab=vss}
+T {parallel half of the cascode} 450 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -530 0 0 {name=p25 lab=out_int}
+C {lab_pin.sym} 700 -470 0 0 {name=p26 lab=out}
+T {series arm of the match at 29 GHz} 750 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 70 0 0 {name=p27 lab=bias_hbt}
+C {lab_pin.sym} -100 130 0 0 {name=p28 lab=base}
+T {feeds the base, high against the base at 29 GHz} -50 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -100 400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -80 370 0 0 {name=p29 lab=bias_hbt}
+C {lab_pin.sym} -120 400 0 0 {name=p30 lab=ref_base}
+C {lab_pin.sym} -80 430 0 0 {name=p31 lab=vss}
+C {lab_pin.sym} -80 400 0 0 {name=p32 lab=vss}
+T {reference, one sixteenth of the stage} -50 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=R2 w=0.5e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 270 0 0 {name=p33 lab=bias_hbt}
+C {lab_pin.sym} -300 330 0 0 {name=p34 lab=ref_base}
+T {16 times R1, cancels the base current drop} -250 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C4 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 370 0 0 {name=p35 lab=bias_hbt}
+C {lab_pin.sym} 100 430 0 0 {name=p36 lab=vss}
+T {bias decoupling} 150 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 700 0 0 {name=M1 l=0.5e-6 w=2e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 670 0 0 {name=p37 lab=ib_buf}
+C {lab_pin.sym} -620 700 0 0 {name=p38 lab=ib_buf}
+C {lab_pin.sym} -580 730 0 0 {name=p39 lab=vss}
+C {lab_pin.sym} -580 700 0 0 {name=p40 lab=vss}
+T {takes the 100 uA of ib_buf} -550 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 700 0 0 {name=M2 l=0.5e-6 w=2e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 670 0 0 {name=p41 lab=bias_pmos}
+C {lab_pin.sym} -320 700 0 0 {name=p42 lab=ib_buf}
+C {lab_pin.sym} -280 730 0 0 {name=p43 lab=vss}
+C {lab_pin.sym} -280 700 0 0 {name=p44 lab=vss}
+T {100 uA to the pMOS mirror} -250 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 500 0 0 {name=M3 l=0.5e-6 w=2e-6 ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 470 0 0 {name=p45 lab=vcc}
+C {lab_pin.sym} -320 500 0 0 {name=p46 lab=bias_pmos}
+C {lab_pin.sym} -280 530 0 0 {name=p47 lab=bias_pmos}
+C {lab_pin.sym} -280 500 0 0 {name=p48 lab=vcc}
+T {pMOS mirror input} -250 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M4 l=0.5e-6 w=2e-6 ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=p49 lab=vcc}
+C {lab_pin.sym} -20 500 0 0 {name=p50 lab=bias_pmos}
+C {lab_pin.sym} 20 530 0 0 {name=p51 lab=bias_hbt}
+C {lab_pin.sym} 20 500 0 0 {name=p52 lab=vcc}
+T {300 uA into the reference diode} 50 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C5 model=cap_cmim w=30e-6 l=30e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 400 370 0 0 {name=p53 lab=vcc}
+C {lab_pin.sym} 400 430 0 0 {name=p54 lab=vss}
+T {holds the cascode base at 29 GHz} 450 380 0 0 0.15 0.15 {}
+T {Estimated wire loads, removed once drawn} 900 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 900 -280 0 0 {name=p55 lab=emit}
+C {lab_pin.sym} 900 -220 0 0 {name=p56 lab=vss}
+T {wire estimate} 950 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 -250 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1060 -280 0 0 {name=p57 lab=base}
+C {lab_pin.sym} 1060 -220 0 0 {name=p58 lab=vss}
+T {wire estimate} 1110 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1220 -250 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1220 -280 0 0 {name=p59 lab=mid}
+C {lab_pin.sym} 1220 -220 0 0 {name=p60 lab=vss}
+T {wire estimate} 1270 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1380 -250 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1380 -280 0 0 {name=p61 lab=out_int}
+C {lab_pin.sym} 1380 -220 0 0 {name=p62 lab=vss}
+T {wire estimate} 1430 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1540 -250 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1540 -280 0 0 {name=p63 lab=out}
+C {lab_pin.sym} 1540 -220 0 0 {name=p64 lab=vss}
+T {wire estimate} 1590 -270 0 0 0.15 0.15 {}

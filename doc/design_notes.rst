@@ -39,6 +39,45 @@ Buffer
 Cascode headroom of 0.014 V at typical
    The cascode collector swung 0.49 V into a load that was too high. A larger series MIM and a 290 pH match coil lowered the load, and the bias mirror was cut from 375 to 300 uA.
 
+Output power under -3 dBm in the whole circuit
+   The buffer was first sized for 85 mV of 2f at emit, but the oscillator gives 45 mV at code 0 down to 22 mV at code 63 because the headroom rule holds its swing near 0.2 V. The whole circuit gave -4.7 dBm at 29 GHz at typical. The buffer now runs about 12 mA, and a smaller series MIM (8.5 um, about 110 fF) with a 380 pH match coil presents about 100 ohm at the cascode collector instead of 55 ohm.
+
+Cascode swing capped with its base at vcc
+   The Vce floor allowed only about Vbe less 0.25 V of swing, and only 0.5 V at fast_hot. The cascode base now sits on its own node, casb, fed by a pMOS in triode, an rppd and a diode-connected npn13G2, which centres the cascode Vce near 0.95 V. With casb too low, the top of the swing first reached 1.92 V at fast_hot, so the rppd was lengthened to raise casb.
+
+Start-up overshoot at the buffer input
+   emit jumps about 0.12 V within 0.6 ns of start-up, and the input MIM passed it to the base, adding 0.15 to 0.2 V to the cascode Vce in the first nanosecond. A 130 ohm base feed and a larger base decoupling MIM bring the overshoot to about 0.08 V.
+
+Buffer current rising at fast_hot
+   The stage current spread 17% upward toward fast_hot, which made that corner swing-limited while slow_cold had the least gain. A 75 mV rppd in the reference emitter and a long nMOS mirror hold the stage at 10.9 to 11.7 mA over the corners.
+
+Detector
+--------
+
+Detector gain of 0.83
+   The plain mirror sink's current rose with det, so the level shift grew with the swing. Self-cascode sinks brought the gain to 0.88 to 0.89.
+
+Comparator
+----------
+
+Held sample jumped 6 mV after the first strobe
+   The StrongARM tail floated between sampling and comparing, so the input gates' charge changed. A reset switch now grounds the tail.
+
+Live side lagging det
+   With the live switch always on, part of the kickback returned into det as a DC current and an offset near 2 mV. The live switch is now opened only from the strobe's rise until after the latch reset, through a small NOR and NAND with a delay.
+
+Offset of 4 to 11 mV over mismatch samples
+   The input kick passed through small and mismatched cross-switch gates; mismatch on those gates alone gave -10.7 mV. Larger cross-switch gates (4 um and 8 um), the input well on vdd and a larger latch nMOS brought the estimated sigma to 1.7 mV over eight samples.
+
+Strobing while sample is high broke the hold
+   The hold did not settle between kicks and was off by -10 mV. The benches strobe only after sample falls, and the calibration logic must do the same.
+
+No decision at the top of det's range at the fast and hot crossing
+   With vdd at 1.14 V, fast models at 100 C and det at 0.78 V, the pMOS-input latch does not resolve within a 5 ns strobe, and at 0.65 V it decides with 5.3 mV of systematic offset. det reaches 0.62 to 0.76 V there. This is not mended yet and stands on the pending list.
+
+Comparator bench too slow for 30 samples
+   The first bench ran 1.8 us with a second comparator for the hold droop and took 3.5 minutes a sample. The droop moved to its own bench, and the ramp is fine only within 8 mV of the held level, which gives 54 s a sample.
+
 Benches
 -------
 

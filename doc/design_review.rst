@@ -58,3 +58,35 @@ First round
      - minor
      - Budgets use the kit's values per emitter.
      - None needed; the schematics simulate the kit's models.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At typical, 7.25 GHz and a 0.3 mV offset, the 0.9 mV background fall from code 0 to code 1 reads as a clear fall, and the search ends on code 0 unlocked.
+     - serious
+     - Every comparison gets a fixed minimum threshold above the background slope, beat ripple and hold error.
+     - Not built yet: the rule stands with the calibration logic on the pending list (``calibration_small_offset``), with cases at zero and small offsets.
+   * - At slow_cold and 7.45 GHz, code 0 is already locked, the first clear fall comes at code 7 or 8, and the search ends with no_peak.
+     - serious
+     - The first clear fall without an earlier rise, at any code, ends at the midpoint of code 0 and the code before the fall.
+     - Not built yet: pending (``calibration_first_fall``), with cases from 7.40 to 7.50 GHz.
+   * - The meaning of ``decision`` under ``swap`` was undefined, so the logic could reject real rises.
+     - serious
+     - ``decision`` is 1 when det exceeds the held sample for both values of swap; the comparator exchanges its latch outputs under the same swap.
+     - Row ``comparator_polarity``: decisions at plus and minus 20 mV with swap low and high.
+   * - The extracted-core rows (lock window, spurs) can pass on the schematic core.
+     - serious
+     - The benches must load the fresh extraction of the drawn core, print its source and fail without it.
+     - Still open and listed (``core_extracted_rows``): the drawn core is not built, so the figures are the schematic's and say so.
+   * - Between adjacent codes the detector step can fall under the offset, slope and hold error, so no rise is recorded.
+     - serious
+     - Compare codes about four apart and budget that difference.
+     - Not built yet: pending (``calibration_code_spacing``); the model will sweep the reference across one code spacing.

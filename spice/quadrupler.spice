@@ -10,5 +10,5 @@ xtank tank_p tank_n vcc tank_coil
 xdetector tank_p tank_n det ib_det vcc vss detector
 xcomparator det sample strobe swap decision vdd vss comparator
 xbuffer emit out_int out ib_buf vcc vss buffer
-xmatch out_int vcc match_coil l=290p
+xmatch out_int vcc match_coil l=380p
 .ends quadrupler

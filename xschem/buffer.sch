@@ -20,7 +20,7 @@ C {lab_pin.sym} 120 -130 0 0 {name=p9 lab=mid}
 C {lab_pin.sym} 80 -100 0 0 {name=p10 lab=base}
 C {lab_pin.sym} 120 -70 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 120 -100 0 0 {name=p12 lab=vss}
-T {Nx 8 twice, Vbe near 0.90 V at slow_cold} 150 -120 0 0 0.15 0.15 {}
+T {Nx 8 twice, 0.7 mA a unit, Nx 5 and 6 at the same current gave less output} 150 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 400 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 420 -130 0 0 {name=p13 lab=mid}
 C {lab_pin.sym} 380 -100 0 0 {name=p14 lab=base}
@@ -29,45 +29,45 @@ C {lab_pin.sym} 420 -100 0 0 {name=p16 lab=vss}
 T {parallel half of the stage} 450 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 100 -400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 120 -430 0 0 {name=p17 lab=out_int}
-C {lab_pin.sym} 80 -400 0 0 {name=p18 lab=vcc}
+C {lab_pin.sym} 80 -400 0 0 {name=p18 lab=casb}
 C {lab_pin.sym} 120 -370 0 0 {name=p19 lab=mid}
 C {lab_pin.sym} 120 -400 0 0 {name=p20 lab=vss}
-T {same size as the lower stage, base at vcc} 150 -420 0 0 0.15 0.15 {}
+T {same size as the lower stage, base on casb} 150 -420 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 400 -400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 420 -430 0 0 {name=p21 lab=out_int}
-C {lab_pin.sym} 380 -400 0 0 {name=p22 lab=vcc}
+C {lab_pin.sym} 380 -400 0 0 {name=p22 lab=casb}
 C {lab_pin.sym} 420 -370 0 0 {name=p23 lab=mid}
 C {lab_pin.sym} 420 -400 0 0 {name=p24 lab=vss}
 T {parallel half of the cascode} 450 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 0 {name=p25 lab=out_int}
 C {lab_pin.sym} 700 -470 0 0 {name=p26 lab=out}
-T {series arm of the match at 29 GHz} 750 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {series arm of the match, about 100 ohm at out_int, 7 and 8 um drove the cascode outside its Vce limits at fast_hot} 750 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=R1 w=4e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 70 0 0 {name=p27 lab=bias_hbt}
 C {lab_pin.sym} -100 130 0 0 {name=p28 lab=base}
-T {feeds the base, high against the base at 29 GHz} -50 80 0 0 0.15 0.15 {}
+T {130 ohm, short enough to settle the base within the start-up of the oscillator} -50 80 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} -100 400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -80 370 0 0 {name=p29 lab=bias_hbt}
 C {lab_pin.sym} -120 400 0 0 {name=p30 lab=ref_base}
-C {lab_pin.sym} -80 430 0 0 {name=p31 lab=vss}
+C {lab_pin.sym} -80 430 0 0 {name=p31 lab=ref_emit}
 C {lab_pin.sym} -80 400 0 0 {name=p32 lab=vss}
-T {reference, one sixteenth of the stage} -50 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=R2 w=0.5e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {reference, one sixteenth of the stage area} -50 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=R2 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 270 0 0 {name=p33 lab=bias_hbt}
 C {lab_pin.sym} -300 330 0 0 {name=p34 lab=ref_base}
 T {16 times R1, cancels the base current drop} -250 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C4 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C4 model=cap_cmim w=40e-6 l=40e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=p35 lab=bias_hbt}
 C {lab_pin.sym} 100 430 0 0 {name=p36 lab=vss}
-T {bias decoupling} 150 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 700 0 0 {name=M1 l=0.5e-6 w=2e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {absorbs the charge of the emit step at start-up} 150 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 700 0 0 {name=M1 l=2e-6 w=8e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 670 0 0 {name=p37 lab=ib_buf}
 C {lab_pin.sym} -620 700 0 0 {name=p38 lab=ib_buf}
 C {lab_pin.sym} -580 730 0 0 {name=p39 lab=vss}
 C {lab_pin.sym} -580 700 0 0 {name=p40 lab=vss}
-T {takes the 100 uA of ib_buf} -550 680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 700 0 0 {name=M2 l=0.5e-6 w=2e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {takes the 100 uA of ib_buf, long to cut the drain voltage error} -550 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 700 0 0 {name=M2 l=2e-6 w=8e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 670 0 0 {name=p41 lab=bias_pmos}
 C {lab_pin.sym} -320 700 0 0 {name=p42 lab=ib_buf}
 C {lab_pin.sym} -280 730 0 0 {name=p43 lab=vss}
@@ -79,16 +79,40 @@ C {lab_pin.sym} -320 500 0 0 {name=p46 lab=bias_pmos}
 C {lab_pin.sym} -280 530 0 0 {name=p47 lab=bias_pmos}
 C {lab_pin.sym} -280 500 0 0 {name=p48 lab=vcc}
 T {pMOS mirror input} -250 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M4 l=0.5e-6 w=2e-6 ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M4 l=0.5e-6 w=2e-6 ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=p49 lab=vcc}
 C {lab_pin.sym} -20 500 0 0 {name=p50 lab=bias_pmos}
 C {lab_pin.sym} 20 530 0 0 {name=p51 lab=bias_hbt}
 C {lab_pin.sym} 20 500 0 0 {name=p52 lab=vcc}
-T {300 uA into the reference diode} 50 480 0 0 0.15 0.15 {}
+T {100 uA into the reference} 50 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C5 model=cap_cmim w=30e-6 l=30e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=p53 lab=vcc}
 C {lab_pin.sym} 400 430 0 0 {name=p54 lab=vss}
-T {holds the cascode base at 29 GHz} 450 380 0 0 0.15 0.15 {}
+T {supply decoupling at the match coil} 450 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=M5 l=0.5e-6 w=2e-6 ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 670 0 0 {name=p65 lab=vcc}
+C {lab_pin.sym} 280 700 0 0 {name=p66 lab=bias_pmos}
+C {lab_pin.sym} 320 730 0 0 {name=p67 lab=casb}
+C {lab_pin.sym} 320 700 0 0 {name=p68 lab=vcc}
+T {feeds the cascode base string in triode, casb 0.09 to 0.16 V below vcc} 350 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=R3 w=1e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 670 0 0 {name=p69 lab=casb}
+C {lab_pin.sym} 600 730 0 0 {name=p70 lab=diode}
+T {0.5 to 0.7 V over one Vbe, centres the cascode Vce near 0.95 V between 0.25 V and 1.6 V} 650 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 600 900 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 870 0 0 {name=p71 lab=diode}
+C {lab_pin.sym} 580 900 0 0 {name=p72 lab=diode}
+C {lab_pin.sym} 620 930 0 0 {name=p73 lab=vss}
+C {lab_pin.sym} 620 900 0 0 {name=p74 lab=vss}
+T {tracks the cascode Vbe} 650 880 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 700 0 0 {name=C6 model=cap_cmim w=30e-6 l=30e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 900 670 0 0 {name=p75 lab=casb}
+C {lab_pin.sym} 900 730 0 0 {name=p76 lab=vss}
+T {holds the cascode base at 29 GHz} 950 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -100 600 0 0 {name=R4 w=5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 570 0 0 {name=p77 lab=ref_emit}
+C {lab_pin.sym} -100 630 0 0 {name=p78 lab=vss}
+T {75 mV at 100 uA, the ratio falls with temperature, holds the stage at 10.9 to 11.7 mA over the corners} -50 580 0 0 0.15 0.15 {}
 T {Estimated wire loads, removed once drawn} 900 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 0 {name=p55 lab=emit}

@@ -182,11 +182,11 @@ C {lab_pin.sym} 3320 170 0 0 {name=p127 sig_type=std_logic lab=code_b5}
 C {lab_pin.sym} 3280 200 0 0 {name=p128 sig_type=std_logic lab=code5}
 C {lab_pin.sym} 3320 230 0 0 {name=p129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 200 0 0 {name=p130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C13 model=cap_cmim w=6.30e-6 l=6.30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C13 model=cap_cmim w=6.22e-6 l=6.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=p131 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 0 530 0 0 {name=p132 sig_type=std_logic lab=tank_n}
 T {fixed range MIM in two mirrored halves, sized with every load so 15.0 GHz at slow_cold and 14.0 GHz at fast_hot keep near 0.13 GHz of margin} 40 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C14 model=cap_cmim w=6.30e-6 l=6.30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C14 model=cap_cmim w=6.22e-6 l=6.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=p133 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 300 530 0 0 {name=p134 sig_type=std_logic lab=tank_p}
 C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}

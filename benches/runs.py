@@ -95,7 +95,7 @@ def side_by_side(function, arguments):
 
 # free-running tuning curve
 
-def tuning_curve(here, start=11e9, stop=18e9, points=701):
+def tuning_curve(here, start=11.5e9, stop=17.5e9, points=301):
     """Tank resonance for every code from a small-signal sweep: the frequency of the peak differential impedance."""
     body = sources(here, 0) + ["* differential test current into the tank", "itest xdut.tank_p xdut.tank_n dc 0 ac 1"]
     control = []

@@ -47,13 +47,13 @@ rload out 0 50
 * one 10 uA 10 ps differential kick after the ramp
 ikick xdut.tank_p xdut.tank_n pulse(0 10u 1.5n 1p 1p 10p 1)
 
-.tran 0.5p 30n 0 0.5p
+.tran 0.5p 20n 0 0.5p
 .save v(xdut.tank_p) v(xdut.tank_n)
 
 .control
 run
 let swing = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran final_swing max swing from=28n to=30n
+meas tran final_swing max swing from=18n to=20n
 let threshold = 0.9 * final_swing
 meas tran t90 when swing=$&threshold rise=1
 let settle_ns = t90 * 1e9

@@ -16,7 +16,30 @@ The calibration logic, the real-number model and the drawn core are not built ye
 
 ## Results
 
-FIGURES_TABLE
+Every figure below comes from the schematic (transistors with estimated wire loads, no layout) in the sign-off run of commit b6cb1d6 (`signoff run signoff/quadrupler.toml`, SIGNOFF OPEN), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). No figure comes from an extracted layout or from the model yet.
+
+| row | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| locked at 7.0, 7.25 and 7.5 GHz (whole circuit) | 3 | 3 | 3 | 3 | `whole` |
+| lock at both edges of the 250 MHz window, 7.0 GHz code | 2 edges | 2 | 2 | 2 | `lock_window` |
+| tank phase at the window edges (90 degrees at the lock edge) | | +21.6 / -22.5 deg | +18.6 / -19.7 deg | +24.0 / -24.0 deg | `lock_window` |
+| output power at 28 GHz | at least -3 dBm | +0.69 dBm | -1.44 dBm | +1.58 dBm | `whole` |
+| output power at 30 GHz | at least -3 dBm | +0.71 dBm | -1.13 dBm | +1.35 dBm | `whole` |
+| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 115 dBc, worst of 8 samples 76 dBc | | | `spurs` |
+| 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 34.1 dBc, worst of 8 samples 23.1 dBc | | | `spurs` |
+| power, both supplies, locked at 7.25 GHz | at most 50 mW | 24.0 mW | 22.0 mW | 24.7 mW | `whole` |
+| ratings exceeded in the locked runs | 0 | 0 | 0 | 0 | `whole` |
+| smallest HBT headroom margin (Vce less 0.25 V where the base-collector junction is forward biased) | | 0.126 V | 0.134 V | 0.025 V | `whole` |
+| reference amplitude at the pins | 0.3 V peak differential | 0.298 V | 0.310 V | 0.285 V | `whole` |
+| free-running output at code 0 | at least 30.0 GHz (own row) | 31.39 GHz | 30.17 GHz | 32.72 GHz | `tuning` |
+| free-running output at code 63 | at most 28.0 GHz (own row) | 26.41 GHz | 25.15 GHz | 27.83 GHz | `tuning` |
+| largest step between adjacent codes | at most 125 MHz | 100.5 MHz | 102.3 MHz | 97.6 MHz | `tuning` |
+| start-up to 90% of the final swing, code 63 | at most 20 ns | 3.23 ns | 3.88 ns | 2.93 ns | `startup` |
+| comparator offset sigma, 30 mismatch samples | at most 3 mV | 2.07 mV | | | `comparator` |
+| comparator decisions wrong at plus and minus 20 mV, both swap values | 0 (own row) | 0 | | | `comparator` |
+| hold droop at det 0.8 V, vdd 1.14 V, 400 ns | at most 1 mV (own row) | 0.015 mV | 0.003 mV | -0.015 mV | `hold` |
+
+The lock-window, spur and power rows of the specification hold the extracted core and the whole circuit as transistors. The core is not drawn yet, so those figures are the schematic's. The calibration, model agreement, logic and flow rows have no bench yet and stand on the pending list, as do the stretch rows (phase noise and the 500 MHz window).
 
 ## Sign-off
 
@@ -63,4 +86,30 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 
 A code is the one whose free-running second harmonic lies nearest four times the reference. Lock is declared when the output's mean frequency over the last 10 ns equals four times the reference within 2 MHz and its phase against the reference moves by less than 10 degrees between the halves of that window. The measurements live in `measure/` and are tested in `tests/` against signals with known answers.
 
-BENCH_TIMES
+## Bench times
+
+The sign-off run of commit b6cb1d6 took 24 minutes for the specification table and 3 minutes for the planted fault, on this machine's 8 cores with no other load (`signoff run` runs benches side by side, and each command bench runs up to three ngspice processes of one thread each). The times below are wall times of single runs inside that crowded run, so a run alone is shorter: a 30 ns locked transient of the whole circuit at a 0.5 ps step took about 50 s alone on one core. A machine with 2 cores needs about four times as long, which is near the 2-hour limit of CI.
+
+| bench | runs a sign-off | wall time of one run |
+|---|---|---|
+| `lock_window` | 3 corners | 11 to 12 min (sweep, 1 or 2 free-running and 3 locked transients) |
+| `whole` | 3 corners | 9 to 10 min (sweep, listing, 1 free-running and 3 locked transients with ratings) |
+| `spurs` | tt and 8 mismatch samples | 6.5 to 11 min (sweep, 1 or 2 free-running and 1 locked transient) |
+| `startup` | 3 corners | 3.5 min (30 ns at 0.5 ps; now 20 ns) |
+| `tuning` | 3 corners | 2.7 to 2.9 min (64-code small-signal sweep and 2 free-running transients) |
+| `comparator` | 3 corners and 30 mismatch samples | 50 s to 1.5 min |
+| `hold` | 3 corners | 11 to 16 s |
+
+After that run the small-signal sweep went from 701 to 301 points and the start-up transient from 30 to 20 ns, which moved no figure of `tuning` and the start-up time by 0.1 ps in a typical run.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf schematics and the project's xschemrc |
+| `spice/` | the SPICE levels above the leaves and the coil models |
+| `benches/` | sign-off benches (decks and command benches) and `blocks/`, the block benches used while designing |
+| `measure/` | lock, tone, resonance and rating measurements |
+| `tests/` | tests of the measurements, their cases and the planted fault |
+| `signoff/` | the configuration, the locked rows and the pending list |
+| `doc/` | design review and design notes |

@@ -100,7 +100,7 @@ The sign-off run of commit b6cb1d6 took 24 minutes for the specification table a
 | `comparator` | 3 corners and 30 mismatch samples | 50 s to 1.5 min |
 | `hold` | 3 corners | 11 to 16 s |
 
-After that run the small-signal sweep went from 701 to 301 points and the start-up transient from 30 to 20 ns, which moved no figure of `tuning` and the start-up time by 0.1 ps in a typical run.
+After that run the small-signal sweep went from 701 to 301 points and the start-up transient from 30 to 20 ns. In the run of `bash .ci/run` on a clean clone of commit 1b8cbd6, with an empty HOME, the table took 20 minutes, the planted fault 3 minutes and the whole script 22.5 minutes, and no figure of the table above moved by more than 0.02 MHz or 0.1 ps.
 
 ## Layout of the repository
 

@@ -115,7 +115,7 @@ def free_running(here, code, stop=15e-9, span=5e-9):
     """Output frequency of the whole circuit at a code with no reference, started by a 10 uA 10 ps kick."""
     body = sources(here, code) + ["* start-up kick", "ikick xdut.tank_p xdut.tank_n pulse(0 10u 20p 1p 1p 10p 1)",
                                   f".tran {STEP} {stop} 0 {STEP}", ".save v(out)"]
-    control = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata out.txt v(out)"]
+    control = ["set wr_singlescale", "set wr_vecnames", "run", "wrdata out.txt v(out)"]
     folder, _ = run(here, f"free_{code}", deck(here, f"free-running at code {code}", body, control))
     data = waveform.read(folder / "out.txt", ["v(out)"])
     return lock.mean_frequency(data["time"], data["v(out)"], data["time"][-1] - span, data["time"][-1])
@@ -183,8 +183,8 @@ def locked_run(here, name, code, reference_hz, devices=(), stop=30e-9, span=10e-
     time, out = data["time"], data["v(out)"]
     is_locked, frequency, drift = lock.locked(time, out, reference_hz, span=span)
     start = spectrum.whole_periods(reference_hz, time[-1], span)
-    carrier = spectrum.tone(time, out, 4 * reference_hz, start, time[-1])
     tones = {harmonic: spectrum.tone(time, out, harmonic * reference_hz, start, time[-1]) for harmonic in (1, 2, 3, 4)}
+    carrier = tones[4]
     reference = spectrum.tone(time, data["v(ref_p)"] - data["v(ref_n)"], reference_hz, start, time[-1])
     # Take the phase of each sine, and the output against the fourth power of the reference
     phase = float(np.degrees(np.angle(1j * carrier / (1j * reference / abs(reference)) ** 4)))

@@ -13,13 +13,18 @@ def rising_crossings(time, value, level):
     return time[up] + fraction * (time[up + 1] - time[up])
 
 
+def window_crossings(time, value, start, stop):
+    """Rising crossings inside the window through the window's own mean."""
+    t, v = window(time, value, start, stop)
+    return rising_crossings(t, v, np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
 def mean_frequency(time, value, start, stop, group=1):
     """Mean frequency over the window from its rising crossings through the window's mean.
 
     The periods counted are a whole number of groups. A locked output repeats every reference period, so with group set
     to the multiple the reference tones that move each crossing cancel between the first and last one counted."""
-    t, v = window(time, value, start, stop)
-    crossings = rising_crossings(t, v, np.trapezoid(v, t) / (t[-1] - t[0]))
+    crossings = window_crossings(time, value, start, stop)
     periods = (len(crossings) - 1) // group * group
     if periods < 2:
         raise ValueError(f"only {len(crossings)} rising crossings between {start:g} and {stop:g} s")
@@ -30,8 +35,7 @@ def phase_drift_deg(time, value, target_hz, start, stop):
     """How far the output's phase against a tone at target_hz moves from the first half of the window to the second.
 
     Positive when the output runs ahead of the tone."""
-    t, v = window(time, value, start, stop)
-    crossings = rising_crossings(t, v, np.trapezoid(v, t) / (t[-1] - t[0]))
+    crossings = window_crossings(time, value, start, stop)
     middle = (start + stop) / 2
     halves = [crossings[crossings < middle], crossings[crossings >= middle]]
     if min(len(half) for half in halves) < 2:

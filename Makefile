@@ -6,8 +6,9 @@ XSCHEMRC := xschem/xschemrc
 LEAVES := vco_core cap_bank doubler buffer detector comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/quadrupler.toml
+CORE_CONFIG := signoff/core.toml
 
-.PHONY: all netlists unit lock signoff test clean
+.PHONY: all netlists unit lock signoff test clean layout core-png
 
 all: netlists
 
@@ -19,19 +20,45 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# Draw the oscillator core in Magic, then mark its rppd resistors for LVS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Render the drawn core
+core-png: doc/core.png
+
+doc/core.png: build/layout/core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 # Run the measurement tests
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Lock the whole circuit at 7.25 GHz at the typical corner
-lock: netlists
+lock: netlists layout
 	signoff sim $(CONFIG) lock --corner tt
 
 # Run every check of the sign-off; only SIGNOFF PASS is signed off
-signoff: netlists
+signoff: netlists layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 test: unit signoff
 
 clean:
 	rm -rf build spec
+
+# Run the shortest benches at the corner crossings, outside CI, into build/crossings/table.md
+.PHONY: crossings
+crossings: CORES ?= 3
+crossings: netlists
+	$(PYTHON) benches/crossings.py --cores $(CORES)

@@ -5,6 +5,7 @@ import runs
 HALF_WINDOW = 125e6
 
 here = runs.corner()
+runs.extracted_core(here)
 runs.progress(f"lock_window at {here.name}: code for 7.0 GHz")
 curve = runs.tuning_curve(here)
 code, second_harmonic = runs.code_for(here, curve, 7.0e9)

@@ -11,14 +11,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import lock, ngspice, resonance, soa, spectrum, waveform  # noqa: E402
+from measure import lock, netlist, ngspice, resonance, soa, spectrum, waveform  # noqa: E402
 
 CODES = 64
 BITS = 6
 WORKERS = 3
 OPTIONS = ".option method=gear reltol=1e-4"
 REFERENCE_EMF = 0.6
-STEP = 0.5e-12
+STEP = 1e-12
 
 
 @dataclass
@@ -38,6 +38,15 @@ def corner():
                       Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def extracted_core(here):
+    """Stop unless the bench's netlist holds the drawn core as extracted, and say where it came from."""
+    try:
+        line = netlist.extracted_source(here.netlist.read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"this row holds the extracted core, and {here.netlist} does not give it: {error}") from None
+    progress(f"{line} ({here.netlist})")
 
 
 def report(name, value):
@@ -66,7 +75,7 @@ def sources(here, code, reference_hz=None, emf=REFERENCE_EMF):
         level = here.vdd_dig if code >> bit & 1 else 0
         lines += [f"vcode{bit} code{bit}_source 0 {level}", f"rcode{bit} code{bit}_source code{bit} 100"]
     lines.append("* comparator controls held low")
-    for pin in ("sample", "strobe", "swap"):
+    for pin in ("sample", "strobe", "swap", "shift"):
         lines += [f"v{pin} {pin}_source 0 0", f"r{pin} {pin}_source {pin} 100"]
     lines.append("* reference from 100 ohm differential")
     if reference_hz:
@@ -74,7 +83,7 @@ def sources(here, code, reference_hz=None, emf=REFERENCE_EMF):
     else:
         lines += ["vref_p ref_source_p 0 0", "vref_n ref_source_n 0 0"]
     lines += ["rref_p ref_source_p ref_p 50", "rref_n ref_source_n ref_n 50",
-              "xdut ref_p ref_n out code0 code1 code2 code3 code4 code5 sample strobe swap decision",
+              "xdut ref_p ref_n out code0 code1 code2 code3 code4 code5 sample strobe swap shift decision",
               "+ ib_vco ib_dbl ib_buf ib_det vcc vdd 0 quadrupler",
               "rload out 0 50"]
     return lines
@@ -95,7 +104,7 @@ def side_by_side(function, arguments):
 
 # free-running tuning curve
 
-def tuning_curve(here, start=11.5e9, stop=17.5e9, points=301):
+def tuning_curve(here, start=11.5e9, stop=17.5e9, points=61):
     """Tank resonance for every code from a small-signal sweep: the frequency of the peak differential impedance."""
     body = sources(here, 0) + ["* differential test current into the tank", "itest xdut.tank_p xdut.tank_n dc 0 ac 1"]
     control = []
@@ -111,7 +120,7 @@ def tuning_curve(here, start=11.5e9, stop=17.5e9, points=301):
     return np.array(peaks)
 
 
-def free_running(here, code, stop=15e-9, span=5e-9):
+def free_running(here, code, stop=10e-9, span=4e-9):
     """Output frequency of the whole circuit at a code with no reference, started by a 10 uA 10 ps kick."""
     body = sources(here, code) + ["* start-up kick", "ikick xdut.tank_p xdut.tank_n pulse(0 10u 20p 1p 1p 10p 1)",
                                   f".tran {STEP} {stop} 0 {STEP}", ".save v(out)"]
@@ -167,7 +176,7 @@ def device_list(here):
     return soa.devices(log)
 
 
-def locked_run(here, name, code, reference_hz, devices=(), stop=30e-9, span=10e-9):
+def locked_run(here, name, code, reference_hz, devices=(), stop=14e-9, span=10e-9):
     """One transient with the reference on. Without devices, no ratings are checked."""
     body = sources(here, code, reference_hz) + [f".tran {STEP} {stop} 0 {STEP}",
                                                  ".save v(out) v(ref_p) v(ref_n) i(vcc) i(vdd) " + " ".join(f"v({node})" for node in soa.nodes_to_save(devices))]

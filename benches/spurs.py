@@ -4,6 +4,7 @@ import runs
 from measure import spectrum
 
 here = runs.corner()
+runs.extracted_core(here)
 runs.progress(f"spurs at {here.name}: code for 7.0 GHz")
 curve = runs.tuning_curve(here)
 code, _ = runs.code_for(here, curve, 7.0e9)

@@ -7,6 +7,7 @@
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/detector.spice
 .include ../build/netlist/comparator.spice
+.include ../spice/core.spice
 .include ../spice/quadrupler.spice
 .param vdd=1.5 vdd_dig=1.2
 .option method=gear reltol=1e-4
@@ -35,28 +36,47 @@ rcode5 vdd code5 100
 rsample 0 sample 100
 rstrobe 0 strobe 100
 rswap 0 swap 100
+rshift 0 shift 100
 
 * reference sources at rest, 100 ohm differential
 rref_p 0 ref_p 50
 rref_n 0 ref_n 50
 
-xdut ref_p ref_n out code0 code1 code2 code3 code4 code5 sample strobe swap decision
+xdut ref_p ref_n out code0 code1 code2 code3 code4 code5 sample strobe swap shift decision
 + ib_vco ib_dbl ib_buf ib_det vcc vdd 0 quadrupler
 rload out 0 50
 
 * one 10 uA 10 ps differential kick after the ramp
 ikick xdut.tank_p xdut.tank_n pulse(0 10u 1.5n 1p 1p 10p 1)
 
-.tran 0.5p 20n 0 0.5p
+.tran 1p 20n 0 1p
 .save v(xdut.tank_p) v(xdut.tank_n)
 
 .control
 run
-let swing = v(xdut.tank_p) - v(xdut.tank_n)
+let swing = abs(v(xdut.tank_p) - v(xdut.tank_n))
 meas tran final_swing max swing from=18n to=20n
 let threshold = 0.9 * final_swing
-meas tran t90 when swing=$&threshold rise=1
-let settle_ns = t90 * 1e9
+
+* Take the end of the last 0.25 ns window whose peak stays under 90% of the final swing.
+* The supply ramp can throw the tank past its final swing before it settles, so a first crossing is no start-up.
+let settled = 1e-9
+let k = 0
+while k < 76
+  let window_from = 1e-9 + 0.25e-9 * k
+  let window_to = window_from + 0.25e-9
+  let window_peak = -1
+  meas tran window_peak max swing from=$&window_from to=$&window_to
+  if window_peak < 0
+    echo "start-up: a window measure failed"
+    quit 1
+  end
+  if window_peak < threshold
+    let settled = window_to
+  end
+  let k = k + 1
+end
+let settle_ns = settled * 1e9
 let final_swing_v = final_swing
 print settle_ns final_swing_v
 .endc

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was built, with its cause and the fix that was taken.
+Each note is a failure met while the circuit and its layout were built, with its cause and the fix that was taken.
 
 Oscillator and bank
 -------------------
@@ -57,6 +57,15 @@ Detector
 Detector gain of 0.83
    The plain mirror sink's current rose with det, so the level shift grew with the swing. Self-cascode sinks brought the gain to 0.88 to 0.89.
 
+det followed vcc and Vbe
+   A fixed level-shift current left about 0.35 V of spread in det over the corners. The shift current now comes from a replica follower with its base on vcc through a 120 um rppd, mirrored into the det sink, so the spread fell to about 25 mV.
+
+Detector gain of 0.64 to 0.72 with a long-channel sink
+   The kit's output conductance is about 3.8% per 0.1 V even at 2 um length, so the det sink's current moved with det. A self-cascoded sink brought the gain back to 0.86 to 0.88.
+
+Replica mirror out of saturation
+   A 4 um by 2 um pMOS collector mirror needed 0.84 V across it. A 40 um by 0.5 um device fixed it.
+
 Comparator
 ----------
 
@@ -73,10 +82,46 @@ Strobing while sample is high broke the hold
    The hold did not settle between kicks and was off by -10 mV. The benches strobe only after sample falls, and the calibration logic must do the same.
 
 No decision at the top of det's range at the fast and hot crossing
-   With vdd at 1.14 V, fast models at 100 C and det at 0.78 V, the pMOS-input latch does not resolve within a 5 ns strobe, and at 0.65 V it decides with 5.3 mV of systematic offset. det reaches 0.62 to 0.76 V there. This is not mended yet and stands on the pending list.
+   With vdd at 1.14 V, fast models at 100 C and det at 0.78 V, the pMOS-input latch does not resolve within a 5 ns strobe, and at 0.65 V it decides with 5.3 mV of systematic offset. det reached 0.62 to 0.76 V there, because it followed vcc and Vbe one to one. The detector now takes its level shift from a replica follower (see Detector), which holds det at 0.37 to 0.39 V with a 0.3 V tank swing at every corner and crossing. The comparator still decides correctly with det 0.53 to 0.56 V, so at least 126 mV of margin remains.
+
+Swap edges move the held sample
+   Each swap edge shares the charge of the latch input gates between hold and live, which pulls hold about 7% of the way towards det (3.2 mV after two edges with 25 mV between them). The comparator bench keeps swap low through its ramp. The calibration logic must budget about 1 mV a comparison near the threshold.
+
+Bench sampled with the hold capacitor empty
+   Sampling began from sample low, and the hold capacitor's starting charge pulled det through the 50 ns filter, which had not settled by 100 ns (11 mV of error at fast_hot). sample now starts high in the benches.
 
 Comparator bench too slow for 30 samples
    The first bench ran 1.8 us with a second comparator for the hold droop and took 3.5 minutes a sample. The droop moved to its own bench, and the ramp is fine only within 8 mV of the held level, which gives 54 s a sample.
+
+Layout
+------
+
+Extraction too heavy to simulate
+   Every MOS finger and every bank unit came out of the extraction as a device of its own: 251 PSP transistors and 134 rppd against about 30 transistors with ``m`` in the schematic. A 2 ns transient of the whole circuit took 133 s against 28.6 s on the schematic, which CI could not afford. The bank units now share their switch nodes within a group, with one switch, one inverter and one bias resistor pair a group, and DC devices are drawn with few long fingers.
+
+Generator gate bars too close to the strips
+   With joined gates, the generator's Metal2 gate bar sat 0.105 um from the strips of the 0.5 um wide nMOS. Those inverters are drawn without generator vias and their gates are joined on Metal1.
+
+One-sided gate contacts
+   Turning off one gate contact of a generated MOS gave pSD.i and pSD.j errors. Both contacts are kept, and the unused pad gets a Metal2 stub for minimum area.
+
+code5 shorted to vss
+   The bank's ground column on Metal1 overlapped the contacts of the last switch. The column now starts at the guard ring.
+
+Bank units sharing nodes only in the schematic
+   With ``m``, the schematic's copies shared the switch nodes, while the first layout gave every unit its own, so LVS could not match. The layout and the schematic now agree on one node pair a group.
+
+emit loaded by a spread-out tail
+   Twelve tail units spread over 54 um put 42 fF on emit. Two mirrored multi-finger devices brought it to 23 fF.
+
+Tank capacitance of the first bank floorplan
+   A 6 um row pitch put 40 fF on each tank net. Turning the switch across the axis allowed a 3.4 um pitch and 27 fF. A TopMetal2 rail with TopVia2 onto each MIM gave 34 fF and was dropped.
+
+Mismatch
+--------
+
+14 GHz tone at 23 dBc in the worst sample
+   The kit's npn13G2 model draws its area mismatch once an instance, 10% sigma whatever Nx, and the pair's draw set the tone: with the pair's mismatch switched off, the worst of eight samples went from 23.1 to 36.8 dBc at typical, while switching off the doubler's or every other block's mismatch changed it by under 1 dB. Each pair device is now two instances on a common centroid, which put the eight schematic samples at 24.3 to 40.4 dBc.
 
 Benches
 -------
@@ -89,3 +134,6 @@ Listing run reported as a failure
 
 Measures with a window read as missing
    ``meas`` prints ``from=`` and ``to=`` after the value, and the reader took only bare ``name = value`` lines. It now accepts those two trailers and nothing else.
+
+Sign-off over CPU budget
+   The first sign-off took 157 core-minutes on the schematic, over the 120 that leave room for the model and the flow. Transients moved from a 0.5 ps to a 1 ps step and locked runs from 30 to 20 ns. In one comparison at typical (7.25 GHz, code 27) the output power moved by 0.19 dB and the 14 GHz tone by 0.8 dB, and the lock's frequency error stayed under 0.2 MHz. The tuning sweep takes 61 points in place of 301, which moves a tank peak by under 0.5 MHz.

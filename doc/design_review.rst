@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit existed, in two rounds. The reviewers had the specification and the plan, worked concrete cases by hand, and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix taken into the plan or the design, and the test or run that covers it. A covering item named as *pending* is a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed by reading, before any circuit existed, in two rounds, and the first circuit was read in a third. The reviewers had the specification and the plan, worked concrete cases by hand, and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix taken into the plan or the design, and the test or run that covers it. A covering item named as *pending* is a part that is not built yet and stands in ``signoff/pending``.
 
 First round
 -----------
@@ -84,9 +84,59 @@ Second round
      - Row ``comparator_polarity``: decisions at plus and minus 20 mV with swap low and high.
    * - The extracted-core rows (lock window, spurs) can pass on the schematic core.
      - serious
-     - The benches must load the fresh extraction of the drawn core, print its source and fail without it.
-     - Still open and listed (``core_extracted_rows``): the drawn core is not built, so the figures are the schematic's and say so.
+     - ``core`` is a cell of every command bench, with its layout key, and ``quadrupler.spice`` no longer includes the core's schematic. ``lock_window`` and ``spurs`` read the core's definition in their netlist, print where it came from and stop unless it is Magic's extraction.
+     - ``lock_window`` and ``spurs`` in the sign-off run print the source line; the measurement's tests refuse a schematic core.
    * - Between adjacent codes the detector step can fall under the offset, slope and hold error, so no rise is recorded.
      - serious
      - Compare codes about four apart and budget that difference.
      - Not built yet: pending (``calibration_code_spacing``); the model will sweep the reference across one code spacing.
+
+Third round
+-----------
+
+The first circuit was read as a whole: its netlists, its benches, one locked waveform and its spectrum, and a clean-clone sign-off run. The plan's calibration, CPU budget, drawn core and planted fault sections were then changed and read again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff, vcc 1.58 V, vdd 1.14 V and 100 C, det reaches 0.76 V, where the pMOS-input latch gives no decision.
+     - serious
+     - The detector's level shift follows a replica follower, so det stays at 0.37 to 0.39 V with a 0.3 V tank swing at every corner and crossing, at least 126 mV under the top of the comparator's range.
+     - Row ``comparator_range`` (decisions 20 mV either side of the highest det with vdd 1.14 V) at every corner; the crossing runs.
+   * - A fixed threshold at the latch cancels against the offset: T = 6 mV and Vos = -9 mV leave a 3 mV dead zone, and the first comparison ends on code 0 unlocked.
+     - serious
+     - The comparator's ``shift`` input moves the held sample by plus or minus T (switched MIMs on the hold node), so four strobes a comparison see a dead zone of T plus the offset's magnitude.
+     - Row ``comparator_threshold`` (T between 5 and 10 mV) at every corner; the model's and the logic's cases at Vos = -T are not built yet and stand on the pending list.
+   * - The comparator bench drives det from 1 kohm, so kickback and hold error settle unlike the circuit.
+     - serious
+     - The comparator, range and hold benches drive det from the detector itself and read every level from det.
+     - Row ``comparator_offset`` over 30 samples.
+   * - The buffer's cascode keeps 25 mV of margin against the saturation rule at fast_hot.
+     - serious
+     - The buffer's output match and bias were changed for at least 75 mV at every corner and crossing.
+     - Row ``hbt_headroom`` at every corner; the crossing runs.
+   * - The whole-circuit benches would simulate the schematic core with no message once the core is drawn.
+     - serious
+     - As in the second round's case: ``core`` in every command bench, checked source in ``lock_window`` and ``spurs``.
+     - The source line in the sign-off log of both benches.
+   * - The CPU budget does not close once the drawn core, the model and the flow are added.
+     - serious
+     - 1 ps steps, 20 ns locked runs, a 61-point tuning sweep, an extraction with about the schematic's device count, and a cheaper comparator bench.
+     - The README's run-time table, from ``time bash .ci/run`` on a clean clone.
+   * - The planted detector fault would not fail the calibration row.
+     - serious
+     - The model's bench prints the detector gain from its block run and a project row holds it at typical.
+     - Not built yet: the model stands on the pending list with the fault.
+   * - The 14 GHz tone reaches 23.1 dBc in the worst of eight samples against 20 dBc, before layout.
+     - serious
+     - Each pair device is two instances on a common centroid, and the core is drawn mirror-symmetric.
+     - Rows ``spur_second_mismatch`` and ``spur_second_typ`` on the extracted core.
+   * - The unused ``vcc`` port of ``vco_core`` would stand unmatched in LVS.
+     - minor
+     - The port was removed. The pair's collectors take vcc through the tank coil's centre tap outside the cell.
+     - LVS of ``core`` in ``signoff/core.toml``.

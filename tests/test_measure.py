@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import lock, ngspice, resonance, soa, spectrum, waveform
+from measure import lock, netlist, ngspice, resonance, soa, spectrum, waveform
 
 CASES = Path(__file__).parent / "cases"
 REFERENCE = 7.25e9
@@ -105,6 +105,14 @@ def lorentzian(centre, width=0.7e9):
 
 def test_peak_found_between_grid_points():
     assert resonance.peak_frequency(*lorentzian(14.3213e9)) == pytest.approx(14.3213e9, abs=1e6)
+
+
+def test_peak_of_a_tank_on_the_bench_grid():
+    # The tuning sweep takes 61 points from 11.5 to 17.5 GHz: 100 MHz apart, against a tank Q near 8
+    frequency = np.linspace(11.5e9, 17.5e9, 61)
+    for centre in (13.31e9, 14.5037e9, 15.77e9):
+        impedance = 1 / np.abs(1 + 8j * (frequency / centre - centre / frequency))
+        assert resonance.peak_frequency(frequency, impedance) == pytest.approx(centre, abs=1e6)
 
 
 def test_peak_at_the_sweep_edge_fails():
@@ -209,3 +217,59 @@ def test_garbled_listing_fails():
     text = "  1372 : q.xdut.xq1.qnpn13g2 xdut.c xdut.xdwarning: output of xdut.xq1.t xdut.xq1:npn13g2_nx_vbic\n"
     with pytest.raises(ValueError):
         soa.devices(text)
+
+
+# source of the core netlist
+
+EXTRACTED_CORE = """* The cells of bench spurs
+* core, extracted by Magic
+.subckt core tank_p tank_n vss
+XQ1 tank_p tank_n emit vss npn13G2 Nx=1
+Cw0 tank_p vss 2.5e-15
+Cw1 tank_n vss 1.5e-15
+.ends core
+.subckt core tank_p tank_n vss
+xvco tank_p tank_n emit vss vco_core
+.ends core
+"""
+
+SCHEMATIC_CORE = """* The cells of bench spurs
+* Oscillator core
+.subckt core tank_p tank_n vss
+xvco tank_p tank_n emit vss vco_core
+xbank tank_p tank_n vss cap_bank
+.ends core
+"""
+
+
+def test_the_first_core_is_the_extraction_and_its_wiring_is_summed():
+    line = netlist.extracted_source(EXTRACTED_CORE)
+    assert "extracted by Magic" in line
+    assert "2 wiring capacitors" in line
+    assert "4.0 fF" in line
+    assert "1 devices" in line
+
+
+def test_a_schematic_core_is_refused():
+    with pytest.raises(ValueError, match="not the extraction"):
+        netlist.extracted_source(SCHEMATIC_CORE)
+
+
+def test_a_schematic_core_ahead_of_the_extraction_is_refused():
+    # ngspice keeps the first definition, so the order decides
+    schematic_first = SCHEMATIC_CORE + EXTRACTED_CORE.split("\n", 1)[1]
+    with pytest.raises(ValueError):
+        netlist.extracted_source(schematic_first)
+
+
+def test_an_extraction_without_wiring_is_refused():
+    bare = "\n".join(line for line in EXTRACTED_CORE.split("\n") if not line.startswith("Cw"))
+    with pytest.raises(ValueError, match="no wiring"):
+        netlist.extracted_source(bare)
+
+
+def test_a_missing_or_cut_core_fails():
+    with pytest.raises(ValueError, match="no .subckt core"):
+        netlist.extracted_source("* nothing here\n.subckt other a b\n.ends other\n")
+    with pytest.raises(ValueError, match="no .ends"):
+        netlist.extracted_source("* core, extracted by Magic\n.subckt core a b\nCw0 a b 1e-15\n")

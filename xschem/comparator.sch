@@ -8,9 +8,10 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=det}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=sample}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=strobe}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=swap}
-C {opin.sym} -400 160 0 0 {name=p5 lab=decision}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+C {ipin.sym} -400 160 0 0 {name=p8 lab=shift}
+C {opin.sym} -400 200 0 0 {name=p5 lab=decision}
+C {iopin.sym} -400 240 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=sample_b}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sample}
@@ -499,5 +500,79 @@ C {sg13g2_pr/cap_cpara.sym} 1680 3000 0 0 {name=C11 model=cparasitic C=1f spicep
 C {lab_pin.sym} 1680 2970 0 1 {name=l317 lab=o2}
 C {lab_pin.sym} 1680 3030 0 1 {name=l318 lab=vss}
 T {wire estimate} 1740 3050 0 0 0.15 0.15 {}
-T {C3 to C11 are wire estimates until the block is drawn.} 0 3400 0 0 0.2 0.2 {}
-T {decision is high when det is above the held sample, for both states of swap.} 0 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3000 0 0 {name=MP44 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2970 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 2080 3000 0 0 {name=l401 lab=sample_b}
+C {lab_pin.sym} 2120 3030 0 1 {name=l402 lab=tsample_a}
+C {lab_pin.sym} 2120 3000 0 1 {name=l403 lab=vdd}
+T {long channel, so the threshold step follows the hold switch opening} 2160 3050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 3000 0 0 {name=MN44 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 2970 0 1 {name=l404 lab=tsample_a}
+C {lab_pin.sym} 2500 3000 0 0 {name=l405 lab=sample_b}
+C {lab_pin.sym} 2540 3030 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 2540 3000 0 1 {name=l407 lab=vss}
+T {half the width of MP44} 2580 3050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 3000 0 0 {name=MP45 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 2970 0 1 {name=l408 lab=vdd}
+C {lab_pin.sym} 2920 3000 0 0 {name=l409 lab=tsample_a}
+C {lab_pin.sym} 2960 3030 0 1 {name=l410 lab=tsample_b}
+C {lab_pin.sym} 2960 3000 0 1 {name=l411 lab=vdd}
+T {long channel delay stage} 3000 3050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MN45 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 1 {name=l412 lab=tsample_b}
+C {lab_pin.sym} -20 3300 0 0 {name=l413 lab=tsample_a}
+C {lab_pin.sym} 20 3330 0 1 {name=l414 lab=vss}
+C {lab_pin.sym} 20 3300 0 1 {name=l415 lab=vss}
+T {half the width of MP45} 60 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3300 0 0 {name=MP46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3270 0 1 {name=l416 lab=vdd}
+C {lab_pin.sym} 400 3300 0 0 {name=l417 lab=tsample_b}
+C {lab_pin.sym} 440 3330 0 1 {name=l418 lab=tsample}
+C {lab_pin.sym} 440 3300 0 1 {name=l419 lab=vdd}
+T {drives C12} 480 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3300 0 0 {name=MN46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 3270 0 1 {name=l420 lab=tsample}
+C {lab_pin.sym} 820 3300 0 0 {name=l421 lab=tsample_b}
+C {lab_pin.sym} 860 3330 0 1 {name=l422 lab=vss}
+C {lab_pin.sym} 860 3300 0 1 {name=l423 lab=vss}
+T {half the width of MP46} 900 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3300 0 0 {name=MP47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 3270 0 1 {name=l424 lab=vdd}
+C {lab_pin.sym} 1240 3300 0 0 {name=l425 lab=shift}
+C {lab_pin.sym} 1280 3330 0 1 {name=l426 lab=shift_b}
+C {lab_pin.sym} 1280 3300 0 1 {name=l427 lab=vdd}
+T {shift complement} 1320 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3300 0 0 {name=MN47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 3270 0 1 {name=l428 lab=shift_b}
+C {lab_pin.sym} 1660 3300 0 0 {name=l429 lab=shift}
+C {lab_pin.sym} 1700 3330 0 1 {name=l430 lab=vss}
+C {lab_pin.sym} 1700 3300 0 1 {name=l431 lab=vss}
+T {half the width of MP47} 1740 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3300 0 0 {name=MP48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 3270 0 1 {name=l432 lab=vdd}
+C {lab_pin.sym} 2080 3300 0 0 {name=l433 lab=shift_b}
+C {lab_pin.sym} 2120 3330 0 1 {name=l434 lab=tshift}
+C {lab_pin.sym} 2120 3300 0 1 {name=l435 lab=vdd}
+T {drives C13 from vdd, like MP46} 2160 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 3300 0 0 {name=MN48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 3270 0 1 {name=l436 lab=tshift}
+C {lab_pin.sym} 2500 3300 0 0 {name=l437 lab=shift_b}
+C {lab_pin.sym} 2540 3330 0 1 {name=l438 lab=vss}
+C {lab_pin.sym} 2540 3300 0 1 {name=l439 lab=vss}
+T {half the width of MP48} 2580 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2940 3600 0 0 {name=C12 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2940 3570 0 1 {name=l440 lab=hold}
+C {lab_pin.sym} 2940 3630 0 1 {name=l441 lab=tsample}
+T {about 7 mV of threshold T at vdd 1.2 V on the 1 pF hold} 3000 3650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=C13 model=cap_cmim w=2e-6 l=2e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 0 3870 0 1 {name=l442 lab=hold}
+C {lab_pin.sym} 0 3930 0 1 {name=l443 lab=tshift}
+T {two units of C12, so shift moves hold by 2 T} 60 3950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3900 0 0 {name=C14 model=cap_cmim w=2e-6 l=2e-6 m=3 spiceprefix=X}
+C {lab_pin.sym} 420 3870 0 1 {name=l444 lab=live}
+C {lab_pin.sym} 420 3930 0 1 {name=l445 lab=vss}
+T {three units on live, to match the hold side's load} 480 3950 0 0 0.15 0.15 {}
+T {C3 to C11 are wire estimates until the block is drawn.} 0 4400 0 0 0.2 0.2 {}
+T {decision is high when det is above the held sample, for both states of swap.} 0 4440 0 0 0.2 0.2 {}
+T {When sample falls, C12 lowers hold by T; shift high then raises it by 2 T. So held - T is compared with shift low and held + T with shift high.} 0 4480 0 0 0.2 0.2 {}
+T {shift must be low while sample is high, and change only while strobe is low.} 0 4520 0 0 0.2 0.2 {}

@@ -48,30 +48,30 @@ C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R5 w=0.5e-6 l=8e-6 model=rppd body=vss sp
 C {lab_pin.sym} 0 70 0 0 {name=p24 lab=bias_quad}
 C {lab_pin.sym} 0 130 0 0 {name=p25 lab=base_n}
 T {same as R4} 50 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 300 -500 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 300 -500 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 -530 0 0 {name=p26 lab=tank_p}
 C {lab_pin.sym} 280 -500 0 0 {name=p27 lab=base_p}
 C {lab_pin.sym} 320 -470 0 0 {name=p28 lab=emit_p}
 C {lab_pin.sym} 320 -500 0 0 {name=p29 lab=vss}
-T {Nx 2 keeps the pair in saturation at slow_cold, small load on the tank} 350 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+T {two Nx 1 units, the kit's drawn npn13G2, for the cross-quad; together as Nx 2, which keeps the pair in saturation at slow_cold with a small load on the tank} 350 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 -330 0 0 {name=p30 lab=tank_n}
 C {lab_pin.sym} 280 -300 0 0 {name=p31 lab=base_n}
 C {lab_pin.sym} 320 -270 0 0 {name=p32 lab=emit_p}
 C {lab_pin.sym} 320 -300 0 0 {name=p33 lab=vss}
-T {quad device} 350 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 600 -500 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+T {quad device, unit a} 350 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 600 -500 0 0 {name=Q3a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -530 0 0 {name=p34 lab=tank_p}
 C {lab_pin.sym} 580 -500 0 0 {name=p35 lab=base_n}
 C {lab_pin.sym} 620 -470 0 0 {name=p36 lab=emit_n}
 C {lab_pin.sym} 620 -500 0 0 {name=p37 lab=vss}
-T {quad device} 650 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 600 -300 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+T {quad device, unit a} 650 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 600 -300 0 0 {name=Q4a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -330 0 0 {name=p38 lab=tank_n}
 C {lab_pin.sym} 580 -300 0 0 {name=p39 lab=base_p}
 C {lab_pin.sym} 620 -270 0 0 {name=p40 lab=emit_n}
 C {lab_pin.sym} 620 -300 0 0 {name=p41 lab=vss}
-T {quad device} 650 -320 0 0 0.15 0.15 {}
+T {quad device, unit a} 650 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M1 l=0.13e-6 w=26e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=p42 lab=emit_p}
 C {lab_pin.sym} 280 -100 0 0 {name=p43 lab=gate_p}
@@ -152,52 +152,27 @@ C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=C6 model=cap_cmim w=20e-6 l=20e-6 m
 C {lab_pin.sym} 700 570 0 0 {name=p90 lab=bias_quad}
 C {lab_pin.sym} 700 630 0 0 {name=p91 lab=vss}
 T {bias decoupling} 750 580 0 0 0.15 0.15 {}
-T {Estimated wire loads, removed once drawn} 900 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -550 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 -580 0 0 {name=p92 lab=tank_p}
-C {lab_pin.sym} 900 -520 0 0 {name=p93 lab=vss}
-T {wire estimate} 950 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1060 -550 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1060 -580 0 0 {name=p94 lab=tank_n}
-C {lab_pin.sym} 1060 -520 0 0 {name=p95 lab=vss}
-T {wire estimate} 1110 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1220 -550 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1220 -580 0 0 {name=p96 lab=emit_p}
-C {lab_pin.sym} 1220 -520 0 0 {name=p97 lab=vss}
-T {wire estimate} 1270 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 -550 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1380 -580 0 0 {name=p98 lab=emit_n}
-C {lab_pin.sym} 1380 -520 0 0 {name=p99 lab=vss}
-T {wire estimate} 1430 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1540 -550 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1540 -580 0 0 {name=p100 lab=gate_p}
-C {lab_pin.sym} 1540 -520 0 0 {name=p101 lab=vss}
-T {wire estimate} 1590 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 -550 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1700 -580 0 0 {name=p102 lab=gate_n}
-C {lab_pin.sym} 1700 -520 0 0 {name=p103 lab=vss}
-T {wire estimate} 1750 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -400 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 -430 0 0 {name=p104 lab=base_p}
-C {lab_pin.sym} 900 -370 0 0 {name=p105 lab=vss}
-T {wire estimate} 950 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1060 -400 0 0 {name=C17 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1060 -430 0 0 {name=p106 lab=base_n}
-C {lab_pin.sym} 1060 -370 0 0 {name=p107 lab=vss}
-T {wire estimate} 1110 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1220 -400 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1220 -430 0 0 {name=p108 lab=source_p}
-C {lab_pin.sym} 1220 -370 0 0 {name=p109 lab=vss}
-T {wire estimate} 1270 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 -400 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1380 -430 0 0 {name=p110 lab=source_n}
-C {lab_pin.sym} 1380 -370 0 0 {name=p111 lab=vss}
-T {wire estimate} 1430 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1540 -400 0 0 {name=C20 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1540 -430 0 0 {name=p112 lab=ref_p}
-C {lab_pin.sym} 1540 -370 0 0 {name=p113 lab=vss}
-T {wire estimate} 1590 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 -400 0 0 {name=C21 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 -430 0 0 {name=p114 lab=ref_n}
-C {lab_pin.sym} 1700 -370 0 0 {name=p115 lab=vss}
-T {wire estimate} 1750 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1500 -500 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1520 -530 0 0 {name=p201 lab=tank_p}
+C {lab_pin.sym} 1480 -500 0 0 {name=p202 lab=base_p}
+C {lab_pin.sym} 1520 -470 0 0 {name=p203 lab=emit_p}
+C {lab_pin.sym} 1520 -500 0 0 {name=p204 lab=vss}
+T {second unit of Q1} 1550 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1500 -300 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1520 -330 0 0 {name=p205 lab=tank_n}
+C {lab_pin.sym} 1480 -300 0 0 {name=p206 lab=base_n}
+C {lab_pin.sym} 1520 -270 0 0 {name=p207 lab=emit_p}
+C {lab_pin.sym} 1520 -300 0 0 {name=p208 lab=vss}
+T {quad device, unit b} 1550 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1800 -500 0 0 {name=Q3b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 -530 0 0 {name=p209 lab=tank_p}
+C {lab_pin.sym} 1780 -500 0 0 {name=p210 lab=base_n}
+C {lab_pin.sym} 1820 -470 0 0 {name=p211 lab=emit_n}
+C {lab_pin.sym} 1820 -500 0 0 {name=p212 lab=vss}
+T {quad device, unit b} 1850 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1800 -300 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 -330 0 0 {name=p213 lab=tank_n}
+C {lab_pin.sym} 1780 -300 0 0 {name=p214 lab=base_p}
+C {lab_pin.sym} 1820 -270 0 0 {name=p215 lab=emit_n}
+C {lab_pin.sym} 1820 -300 0 0 {name=p216 lab=vss}
+T {quad device, unit b} 1850 -320 0 0 0.15 0.15 {}

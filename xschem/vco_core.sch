@@ -8,21 +8,30 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=tank_p}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=tank_n}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=emit}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=ib_vco}
-C {iopin.sym} -600 -280 0 0 {name=p5 lab=vcc}
-C {iopin.sym} -600 -250 0 0 {name=p6 lab=vss}
-T {vcc reaches the pair through the tank coil centre tap outside this cell} -600 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -200 -300 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -180 -330 0 0 {name=p7 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} -220 -300 0 0 {name=p8 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} -180 -270 0 0 {name=p9 sig_type=std_logic lab=emit}
-C {lab_pin.sym} -180 -300 0 0 {name=p10 sig_type=std_logic lab=vss}
-T {Nx=1: smallest junction load on the tank, peak current well under ikf} -160 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 200 -300 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 -330 0 0 {name=p11 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 180 -300 0 0 {name=p12 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 220 -270 0 0 {name=p13 sig_type=std_logic lab=emit}
-C {lab_pin.sym} 220 -300 0 0 {name=p14 sig_type=std_logic lab=vss}
-T {mirror of Q1, bases DC-coupled to the opposite collector} 240 -360 0 0 0.15 0.15 {}
+C {iopin.sym} -600 -280 0 0 {name=p6 lab=vss}
+T {vcc reaches the pair through the tank coil centre tap outside this cell} -600 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -300 -300 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -280 -330 0 0 {name=p7 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} -320 -300 0 0 {name=p8 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} -280 -270 0 0 {name=p9 sig_type=std_logic lab=emit}
+C {lab_pin.sym} -280 -300 0 0 {name=p10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} -100 -300 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -80 -330 0 0 {name=p23 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} -120 -300 0 0 {name=p24 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} -80 -270 0 0 {name=p25 sig_type=std_logic lab=emit}
+C {lab_pin.sym} -80 -300 0 0 {name=p26 sig_type=std_logic lab=vss}
+T {Nx=1: smallest junction load on the tank, peak current well under ikf. Two instances a side, because the model draws the area mismatch once an instance whatever Nx, and the pair's mismatch sets the 14 GHz tone at the output} -300 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 100 -300 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 120 -330 0 0 {name=p11 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 80 -300 0 0 {name=p12 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 120 -270 0 0 {name=p13 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 120 -300 0 0 {name=p14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 -330 0 0 {name=p27 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 280 -300 0 0 {name=p28 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 320 -270 0 0 {name=p29 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 320 -300 0 0 {name=p30 sig_type=std_logic lab=vss}
+T {mirror of Q1a and Q1b, bases DC-coupled to the opposite collector; drawn as a cross-quad with them} 100 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 0 {name=p15 sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} -220 0 0 0 {name=p16 sig_type=std_logic lab=ib_vco}
@@ -35,19 +44,3 @@ C {lab_pin.sym} 180 0 0 0 {name=p20 sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} 220 30 0 0 {name=p21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=p22 sig_type=std_logic lab=vss}
 T {tail, 12 units for about 1.4 mA: near 0.2 V single-ended swing at code 0, fast and hot. Knee near 0.25 V, emit stays above 0.53 V} 240 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -200 270 0 0 {name=p23 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} -200 330 0 0 {name=p24 sig_type=std_logic lab=vss}
-T {wire estimate} -160 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=p25 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 0 330 0 0 {name=p26 sig_type=std_logic lab=vss}
-T {wire estimate} 40 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=p27 sig_type=std_logic lab=emit}
-C {lab_pin.sym} 200 330 0 0 {name=p28 sig_type=std_logic lab=vss}
-T {wire estimate, emitters to tail and buffer} 240 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 0 {name=p29 sig_type=std_logic lab=ib_vco}
-C {lab_pin.sym} 400 330 0 0 {name=p30 sig_type=std_logic lab=vss}
-T {wire estimate} 440 240 0 0 0.15 0.15 {}

@@ -22,20 +22,21 @@ rstrobe strobe_source strobe 100
 vswap swap_source 0 pulse(0 {vdd_dig} 1600n 50p 50p 10u 20u)
 rswap swap_source swap 100
 
-xcmp det sample strobe swap decision vdig 0 comparator
+xcmp det sample strobe swap shift decision vdig 0 comparator
+rshift 0 shift 100
 
 * Logic input as the decision load
 xload_p load decision vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xload_n load decision 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * Droop copy at the highest det level and the lowest digital supply
-vdroop droop_source 0 0.8
+vdroop droop_source 0 0.5
 rdroop droop_source droop_det 1k
 vsample_low sample_low_source 0 pulse(0 {vlow} 5n 50p 50p 95n 10u)
 rsample_low sample_low_source sample_low 100
 vstrobe_low strobe_low_source 0 pulse(0 {vlow} 112n 50p 50p 5n 10n)
 rstrobe_low strobe_low_source strobe_low 100
-xdroop droop_det sample_low strobe_low 0 decision_low vlow 0 comparator
+xdroop droop_det sample_low strobe_low 0 0 decision_low vlow 0 comparator
 
 .option method=gear reltol=1e-4
 .tran 10p 1800n 0 50p

@@ -10,16 +10,13 @@ runs.progress(f"lock_window at {here.name}: code for 7.0 GHz")
 curve = runs.tuning_curve(here)
 code, second_harmonic = runs.code_for(here, curve, 7.0e9)
 
-runs.progress(f"code {code} runs free at {second_harmonic / 1e9:.4f} GHz; centre and both edges")
-references = [(second_harmonic + offset) / 4 for offset in (0, -HALF_WINDOW, HALF_WINDOW)]
-centre, low, high = runs.side_by_side(runs.locked_run, [(here, f"edge_{k}", code, reference) for k, reference in enumerate(references)])
+runs.progress(f"code {code} runs free at {second_harmonic / 1e9:.4f} GHz; both edges")
+references = [(second_harmonic + offset) / 4 for offset in (-HALF_WINDOW, HALF_WINDOW)]
+low, high = runs.side_by_side(runs.locked_run, [(here, f"edge_{k}", code, reference) for k, reference in enumerate(references)])
 
 runs.report("code", code)
 runs.report("f2_ghz", second_harmonic / 1e9)
-runs.report("centre_locked", int(centre.locked))
+runs.report("low_locked", int(low.locked))
+runs.report("high_locked", int(high.locked))
 runs.report("edges_locked", int(low.locked) + int(high.locked))
-
-# Halve the output's phase step to give the tank's phase against the injection
-runs.report("phase_low_deg", runs.wrapped(low.phase_deg - centre.phase_deg) / 2)
-runs.report("phase_high_deg", runs.wrapped(high.phase_deg - centre.phase_deg) / 2)
-runs.report("ref_pin_v", min(result.pin_v for result in (centre, low, high)))
+runs.report("ref_pin_v", min(result.pin_v for result in (low, high)))

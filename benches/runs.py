@@ -159,7 +159,6 @@ class Locked:
     locked: bool
     frequency_hz: float
     drift_deg: float
-    phase_deg: float
     pout_dbm: float
     tones: dict
     power_mw: float
@@ -193,14 +192,8 @@ def locked_run(here, name, code, reference_hz, devices=(), stop=14e-9, span=10e-
     is_locked, frequency, drift = lock.locked(time, out, reference_hz, span=span)
     start = spectrum.whole_periods(reference_hz, time[-1], span)
     tones = {harmonic: spectrum.tone(time, out, harmonic * reference_hz, start, time[-1]) for harmonic in (1, 2, 3, 4)}
-    carrier = tones[4]
     reference = spectrum.tone(time, data["v(ref_p)"] - data["v(ref_n)"], reference_hz, start, time[-1])
-    # Take the phase of each sine, and the output against the fourth power of the reference
-    phase = float(np.degrees(np.angle(1j * carrier / (1j * reference / abs(reference)) ** 4)))
-    return Locked(reference_hz, code, is_locked, frequency, drift, phase, spectrum.dbm(carrier), tones,
+    return Locked(reference_hz, code, is_locked, frequency, drift, spectrum.dbm(tones[4]), tones,
                   -(vcc_current * here.vdd + vdd_current * here.vdd_dig) * 1e3, abs(reference), count,
                   margin if margin is not None else float("inf"), violations)
 
-
-def wrapped(degrees):
-    return float((degrees + 180) % 360 - 180)

@@ -20,7 +20,7 @@ C {lab_pin.sym} 120 -130 0 0 {name=p9 lab=mid}
 C {lab_pin.sym} 80 -100 0 0 {name=p10 lab=base}
 C {lab_pin.sym} 120 -70 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 120 -100 0 0 {name=p12 lab=vss}
-T {Nx 8 twice, 0.7 mA a unit, Nx 5 and 6 at the same current gave less output} 150 -120 0 0 0.15 0.15 {}
+T {Nx 8 twice, 0.875 mA a unit at tt (14 mA), Nx 5 and 6 gave less output} 150 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 400 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 420 -130 0 0 {name=p13 lab=mid}
 C {lab_pin.sym} 380 -100 0 0 {name=p14 lab=base}
@@ -39,10 +39,10 @@ C {lab_pin.sym} 380 -400 0 0 {name=p22 lab=casb}
 C {lab_pin.sym} 420 -370 0 0 {name=p23 lab=mid}
 C {lab_pin.sym} 420 -400 0 0 {name=p24 lab=vss}
 T {parallel half of the cascode} 450 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 0 {name=p25 lab=out_int}
 C {lab_pin.sym} 700 -470 0 0 {name=p26 lab=out}
-T {series arm of the match, about 100 ohm at out_int, 7 and 8 um drove the cascode outside its Vce limits at fast_hot} 750 -520 0 0 0.15 0.15 {}
+T {series arm of the match, large enough that the cascode swing fits its Vce window with fast HBTs, where 11.5 um left 30 to 70 mV of headroom} 750 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=R1 w=4e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 70 0 0 {name=p27 lab=bias_hbt}
 C {lab_pin.sym} -100 130 0 0 {name=p28 lab=base}
@@ -50,7 +50,7 @@ T {130 ohm, short enough to settle the base within the start-up of the oscillato
 C {sg13g2_pr/npn13G2.sym} -100 400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -80 370 0 0 {name=p29 lab=bias_hbt}
 C {lab_pin.sym} -120 400 0 0 {name=p30 lab=ref_base}
-C {lab_pin.sym} -80 430 0 0 {name=p31 lab=ref_emit}
+C {lab_pin.sym} -80 430 0 0 {name=p31 lab=vss}
 C {lab_pin.sym} -80 400 0 0 {name=p32 lab=vss}
 T {reference, one sixteenth of the stage area} -50 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=R2 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -79,12 +79,16 @@ C {lab_pin.sym} -320 500 0 0 {name=p46 lab=bias_pmos}
 C {lab_pin.sym} -280 530 0 0 {name=p47 lab=bias_pmos}
 C {lab_pin.sym} -280 500 0 0 {name=p48 lab=vcc}
 T {pMOS mirror input} -250 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M4 l=0.5e-6 w=2e-6 ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M4 l=0.5e-6 w=2e-6 ng=1 m=60 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=p49 lab=vcc}
 C {lab_pin.sym} -20 500 0 0 {name=p50 lab=bias_pmos}
 C {lab_pin.sym} 20 530 0 0 {name=p51 lab=bias_hbt}
 C {lab_pin.sym} 20 500 0 0 {name=p52 lab=vcc}
-T {100 uA into the reference} 50 480 0 0 0.15 0.15 {}
+T {1.5 mA, shared between the reference and the rsil shunt} 50 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 200 600 0 0 {name=R4 w=0.5e-6 l=72e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 570 0 0 {name=p77 lab=bias_hbt}
+C {lab_pin.sym} 200 630 0 0 {name=p78 lab=vss}
+T {about 1 kohm, takes 0.9 mA at tt. Rsil rises with heat and with slow HBT corners while Vbe falls, so the stage runs about 9 mA with fast HBTs in the cold and 18 mA with slow ones in the heat, which narrows the gain spread} 250 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C5 model=cap_cmim w=30e-6 l=30e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=p53 lab=vcc}
 C {lab_pin.sym} 400 430 0 0 {name=p54 lab=vss}
@@ -109,10 +113,6 @@ C {sg13g2_pr/cap_cmim.sym} 900 700 0 0 {name=C6 model=cap_cmim w=30e-6 l=30e-6 m
 C {lab_pin.sym} 900 670 0 0 {name=p75 lab=casb}
 C {lab_pin.sym} 900 730 0 0 {name=p76 lab=vss}
 T {holds the cascode base at 29 GHz} 950 680 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -100 600 0 0 {name=R4 w=5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 570 0 0 {name=p77 lab=ref_emit}
-C {lab_pin.sym} -100 630 0 0 {name=p78 lab=vss}
-T {75 mV at 100 uA, the ratio falls with temperature, holds the stage at 10.9 to 11.7 mA over the corners} -50 580 0 0 0.15 0.15 {}
 T {Estimated wire loads, removed once drawn} 900 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 0 {name=p55 lab=emit}

@@ -51,6 +51,15 @@ Start-up overshoot at the buffer input
 Buffer current rising at fast_hot
    The stage current spread 17% upward toward fast_hot, which made that corner swing-limited while slow_cold had the least gain. A 75 mV rppd in the reference emitter and a long nMOS mirror hold the stage at 10.9 to 11.7 mA over the corners.
 
+Cascode headroom of 25 mV at fast_hot
+   The load of about 100 ohm at the cascode collector let it swing 1.2 V peak to peak, which filled the whole Vce window between the saturation rule and the 1.6 V rating. A larger series MIM (10.5 um) and more stage current bring the swing to about 1.0 V for the same power. Lowering casb alone pushed the cascode Vce to 1.646 V, over the rating.
+
+Stage current following the HBT corner
+   The bias reference ran near one ninth of the stage's current density, so the mirror ratio moved with the HBT corner at high current: the stage current rose 38% at the slow-MOS crossing and fell 32% at the fast-MOS one, where the output fell to -4.5 dBm. The reference now runs at the stage's density.
+
+Output power spread over the crossings
+   At a fixed current, fast HBTs in the cold give the most gain and slow HBTs in the heat the least, about 7 dB apart between the two MOS crossings. The cascode saturated at ``cross_slow_mos`` (13 mV of margin) and the output missed -3 dBm at ``cross_fast_mos``. An rsil shunt now takes part of the bias mirror's current, and its resistance rises with heat and the slow corner while Vbe falls, so the stage runs about 9 mA in the cold with fast HBTs and 18 mA in the heat with slow ones. A 13 um series MIM trims the remaining swing. Scaling the bias current alone moved the output by under 1 dB, because at 28 GHz the gain is limited by the HBTs' speed.
+
 Detector
 --------
 
@@ -59,6 +68,9 @@ Detector gain of 0.83
 
 det followed vcc and Vbe
    A fixed level-shift current left about 0.35 V of spread in det over the corners. The shift current now comes from a replica follower with its base on vcc through a 120 um rppd, mirrored into the det sink, so the spread fell to about 25 mV.
+
+Replica follower near saturation
+   The replica's collector sat one pMOS gate-source voltage under vcc, which left it 55 to 75 mV beyond the saturation rule at the corners. Four times wider mirror devices, near weak inversion at about 20 uA, give it 110 to 170 mV without moving det.
 
 Detector gain of 0.64 to 0.72 with a long-channel sink
    The kit's output conductance is about 3.8% per 0.1 V even at 2 um length, so the det sink's current moved with det. A self-cascoded sink brought the gain back to 0.86 to 0.88.
@@ -93,6 +105,9 @@ Bench sampled with the hold capacitor empty
 Comparator bench too slow for 30 samples
    The first bench ran 1.8 us with a second comparator for the hold droop and took 3.5 minutes a sample. The droop moved to its own bench, and the ramp is fine only within 8 mV of the held level, which gives 54 s a sample.
 
+Comparator bench too slow once det came from the detector
+   With the detector in the bench and 74 strobes, a run took 90 to 120 s, and the 30 samples with the planted fault's rerun cost over 100 core-minutes. The ramp now strobes each kind every 20 ns only within about 4 mV of its trip point and every 40 ns further out, sampling lasts 40 ns, and the polarity checks read eight strobes: 32 strobes and 44 to 53 s a run. Looser tolerances were tried and dropped, because at reltol 1e-3 a third of the samples moved by one ramp step, and at 3e-4 one sample stopped on a time step too small.
+
 Layout
 ------
 
@@ -117,11 +132,20 @@ emit loaded by a spread-out tail
 Tank capacitance of the first bank floorplan
    A 6 um row pitch put 40 fF on each tank net. Turning the switch across the axis allowed a 3.4 um pitch and 27 fF. A TopMetal2 rail with TopVia2 onto each MIM gave 34 fF and was dropped.
 
+Steps of twice an LSB at the group boundaries
+   Once the groups shared their switch nodes, every group's nodes carried about 4 fF that does not scale with the group: about 2 fF of the rppd's own end capacitance and the wiring that every group needs. In the off state a small group then loses more of its swing than a large one, and the steps at codes 15 and 31 reached 186 and 191 MHz. Placing each group in its own run of rows made the bus wiring proportional but left the fixed part. The small groups' unit MIMs are now wider (2.37, 2.10, 2.03, 2.00 and 1.92 um against 1.9 um), which brought the largest step to 97 MHz at tt. Scaling the area by the measured ratio over-corrected, because a larger MIM also loses less to the fixed load, and one refit from the measured response was needed. The MIMs grow in width only, because sides over 1.96 um break the Metal5 wide-metal spacing (M5.e) at the 3.4 um row pitch.
+
+Start-up read from the supply ramp
+   The start-up figure took the first time the tank swing crossed 90% of its final value. The drawn core's asymmetry throws the tank to 0.67 V during the supply ramp, after which the swing falls to 0.29 V and grows again to its final 0.42 V, so the first crossing gave 1.04 ns for a start-up near 8 ns. The benches now take the end of the last 0.25 ns window whose peak stays under 90% of the final swing.
+
 Mismatch
 --------
 
 14 GHz tone at 23 dBc in the worst sample
    The kit's npn13G2 model draws its area mismatch once an instance, 10% sigma whatever Nx, and the pair's draw set the tone: with the pair's mismatch switched off, the worst of eight samples went from 23.1 to 36.8 dBc at typical, while switching off the doubler's or every other block's mismatch changed it by under 1 dB. Each pair device is now two instances on a common centroid, which put the eight schematic samples at 24.3 to 40.4 dBc.
+
+14 GHz tone at 18.4 dBc in one sample of the extracted core
+   On the drawn core with two pair instances a side, the eight samples gave 18.4 to 37.8 dBc, so the row misses in sample 7. With the mismatch of everything but the pair switched off, sample 7 still gave 21.6 dBc, and with only the doubler's or only the other devices' mismatch it gave 31 dBc, the tone of the typical circuit. The pair stays the cause, and its random tone adds to a systematic one of about 31 dBc from the doubler's common-mode current at twice the reference. With four instances a side, added to the extracted netlist without redrawing, samples 4 and 7 gave 33.6 and 31.9 dBc, locked at 7.0 GHz on code 34, since the added devices move the tuning curve. Four instances a side are not drawn yet, and the row stands on the pending list.
 
 Benches
 -------

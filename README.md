@@ -12,7 +12,7 @@ ref_p/ref_n --[100 ohm term, MIM coupling]--> doubler --(2f current)--+--> tank_
                                   buffer (cascode) --> match coil (model, Q=10) --> out (50 ohm)
 ```
 
-The calibration logic, the real-number model and the drawn core are not built yet. Until the logic lands, the bank code and the comparator's controls come from the bench. Every open item stands in `signoff/pending`, which CI prints.
+The oscillator core (pair, bank and doubler) is drawn in Magic and simulated extracted. The calibration logic and the real-number model are not built yet, so the bank code and the comparator's controls come from the bench. Every open item stands in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -47,27 +47,30 @@ The project needs the `signoff` command of this machine, which judges every row 
 
 ## Set-up
 
-You need ngspice 45, xschem 3.4, the `signoff` command, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, GNU make, and Python 3 with numpy and pytest. `.ci/run` installs the Python packages and any missing Debian tools, and fails if a tool that no registry serves is missing.
+You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Python module (`$PYTHON_EXE`), the `signoff` command, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, GNU make, and Python 3 with numpy and pytest. `.ci/run` installs the Python packages and any missing Debian tools, and fails if a tool that no registry serves is missing.
 
 | command | what it does |
 |---|---|
-| `make lock` | netlists the schematics and runs the whole circuit locked at 7.25 GHz at the typical corner, printing the code, lock, frequency, output power, power, ratings and headroom |
-| `make test` | runs the measurement tests, then `signoff run signoff/quadrupler.toml` |
+| `make lock` | netlists the schematics, draws the core and runs the whole circuit locked at 7.25 GHz at the typical corner, printing the code, lock, frequency, output power, power, ratings and headroom |
+| `make test` | runs the measurement tests, then `signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml` |
 | `make netlists` | writes `build/netlist/CELL.spice` from each schematic |
+| `make layout` | draws the core into `build/layout/core.gds` with `layout/core.tcl` |
+| `make core-png` | renders the drawn core into `doc/core.png`, which is committed as generated |
+| `make crossings` | runs the shortest benches at the corner crossings, outside CI (`doc/crossings.rst`) |
 | `bash .ci/run` | what CI runs: installs, prints the pending list, runs `make test` |
 
 ## Blocks
 
 | block | file | ports |
 |---|---|---|
-| `vco_core` | `xschem/vco_core.sch` | tank_p tank_n emit ib_vco vcc vss |
+| `vco_core` | `xschem/vco_core.sch` | tank_p tank_n emit ib_vco vss |
 | `cap_bank` | `xschem/cap_bank.sch` | tank_p tank_n code0 code1 code2 code3 code4 code5 vdd vss |
 | `doubler` | `xschem/doubler.sch` | ref_p ref_n tank_p tank_n ib_dbl vcc vss |
 | `buffer` | `xschem/buffer.sch` | emit out_int out ib_buf vcc vss |
 | `detector` | `xschem/detector.sch` | tank_p tank_n det ib_det vcc vss |
-| `comparator` | `xschem/comparator.sch` | det sample strobe swap decision vdd vss |
-| `core` | `spice/core.spice` | vco_core, cap_bank and doubler on one tank |
-| `quadrupler` | `spice/quadrupler.spice` | the whole circuit with both coils |
+| `comparator` | `xschem/comparator.sch` | det sample strobe swap shift decision vdd vss |
+| `core` | `spice/core.spice`, drawn by `layout/core.tcl` | vco_core, cap_bank and doubler on one tank |
+| `quadrupler` | `spice/quadrupler.spice` | the whole circuit with both coils; the core comes from the bench's cells |
 | coils | `spice/coils.spice` | tank coil (450 pH differential, halves coupled with k = 0.5) and match coil, Q of 10 |
 
 The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank drivers from `vdd` (1.14 to 1.26 V). Each `ib_*` pin takes 100 uA from the bench. The reference comes from a 100 ohm differential source with a 0.6 V peak EMF, so 0.3 V peak differential stands at `ref_p`/`ref_n`.
@@ -77,14 +80,27 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | bench | kind | what it prints |
 |---|---|---|
 | `tuning` | command | f_top_ghz and f_bottom_ghz (free-running output at codes 0 and 63, by transient) and max_step_mhz (small-signal resonance of all 64 codes, scaled onto those transients) |
-| `startup` | deck | settle_ns: time to 90% of the final swing at code 63 after a 1 ns supply ramp and a 10 uA 10 ps kick |
-| `lock_window` | command | edges_locked at (f2 - 125 MHz) / 4 and (f2 + 125 MHz) / 4 for the 7.0 GHz code, and the tank phase at each edge against the centre |
+| `startup` | deck | settle_ns: the end of the last 0.25 ns window whose peak tank swing stays under 90% of the final swing, at code 63 after a 1 ns supply ramp and a 10 uA 10 ps kick |
+| `core_startup` | deck (`signoff/core.toml`) | settle_ns as `startup`, for the drawn core alone with its tank coil, loaded by the buffer and the detector |
+| `lock_window` | command | edges_locked at (f2 - 125 MHz) / 4 and (f2 + 125 MHz) / 4 for the 7.0 GHz code, and the source of the core netlist |
 | `whole` | command | locked_count at 7.0, 7.25 and 7.5 GHz, pout_28_dbm, pout_30_dbm, power_mw, soa_violations, headroom_min_v and ref_pin_v |
-| `spurs` | command | ref_dbc and second_dbc: the 7 and 14 GHz tones below the 28 GHz carrier at 7.0 GHz |
-| `comparator` | deck | offset_mv from one slow ramp with repeated strobes, the decisions at plus and minus 20 mV under both values of swap, and the hold droop |
+| `spurs` | command | ref_dbc and second_dbc: the 7 and 14 GHz tones below the 28 GHz carrier at 7.0 GHz, and the source of the core netlist |
+| `comparator` | deck | offset_mv and threshold_mv from one ramp of det through the detector with strobes at shift low and high, and the decisions at plus and minus 20 mV under both values of swap and shift |
+| `comparator_range` | deck | range_errors: decisions 20 mV either side of the highest det, with vdd at 1.14 V |
+| `hold` | deck | droop_mv: the held sample at the highest det with vdd at 1.14 V over a 400 ns dwell |
 | `lock` | command | the whole circuit at 7.25 GHz alone, for `make lock` |
 
-A code is the one whose free-running second harmonic lies nearest four times the reference. Lock is declared when the output's mean frequency over the last 10 ns equals four times the reference within 2 MHz and its phase against the reference moves by less than 10 degrees between the halves of that window. The measurements live in `measure/` and are tested in `tests/` against signals with known answers.
+A code is the one whose free-running second harmonic lies nearest four times the reference. Lock is declared when the output's mean frequency over the last 10 ns equals four times the reference within 2 MHz and its phase against the reference moves by less than 10 degrees between the halves of that window. Locked runs last 14 ns and free-running ones 10 ns, at a 1 ps step. The measurements live in `measure/` and are tested in `tests/` against signals with known answers.
+
+The command benches list `core` among their cells, so they simulate Magic's extraction of the drawn core (capacitance only). `lock_window` and `spurs` hold rows on the extracted core: they read the core's definition in their netlist, print where it came from, and stop if it is not the extraction.
+
+## Drawn core
+
+`layout/core.tcl` draws `core` in Magic, 139 um by 370 um. The tank coil stays outside, so tank_p, tank_n and vcc leave the cell at the coil edge, with the oscillator pair next to it. The cell is mirror-symmetric about the tank axis. The pair is four npn13G2 on a common centroid, two a side, because the kit draws an HBT's area mismatch once an instance. The bank's six groups lie in runs of rows below the pair, each unit a MIM to tank_p and its mirror to tank_n, with one switch a group on the axis. The doubler's quad is a cross-quad at the far end, with the reference entering at the bottom edge.
+
+The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2.03, 2.00 and 1.92 um against 1.9 um, all 1.9 um tall), because every group's switch nodes carry about 4 fF that does not scale with the group. Without the trim the steps at codes 15 and 31 were 186 and 191 MHz.
+
+![Drawn core](doc/core.png)
 
 ## Bench times
 
@@ -108,8 +124,9 @@ After that run the small-signal sweep went from 701 to 301 points and the start-
 |---|---|
 | `xschem/` | leaf schematics and the project's xschemrc |
 | `spice/` | the SPICE levels above the leaves and the coil models |
-| `benches/` | sign-off benches (decks and command benches) and `blocks/`, the block benches used while designing |
-| `measure/` | lock, tone, resonance and rating measurements |
-| `tests/` | tests of the measurements, their cases and the planted fault |
-| `signoff/` | the configuration, the locked rows and the pending list |
-| `doc/` | design review and design notes |
+| `layout/` | the core's Magic script, the rppd marker fix and the PNG renderer |
+| `benches/` | sign-off benches (decks and command benches), the crossings' configuration and runner, and `blocks/`, the block benches used while designing |
+| `measure/` | lock, tone, resonance, rating and netlist-source measurements |
+| `tests/` | tests of the measurements, their cases and the planted faults |
+| `signoff/` | both configurations, the locked rows and the pending list |
+| `doc/` | design review, design notes, the crossing runs and the core's picture |

@@ -118,8 +118,8 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - Row ``comparator_offset`` over 30 samples.
    * - The buffer's cascode keeps 25 mV of margin against the saturation rule at fast_hot.
      - serious
-     - The buffer's output match and bias were changed for at least 75 mV at every corner and crossing.
-     - Row ``hbt_headroom`` at every corner; the crossing runs.
+     - A larger series MIM lowers the cascode's swing, and an rsil shunt on the bias mirror lowers the stage current where the HBTs have the most gain. Every buffer HBT keeps at least 77 mV at every corner and crossing. The oscillator pair keeps only 46 to 58 mV at fast_hot and two fast crossings, which stands on the pending list.
+     - Row ``hbt_headroom`` (at least 0) at every corner; the crossing runs.
    * - The whole-circuit benches would simulate the schematic core with no message once the core is drawn.
      - serious
      - As in the second round's case: ``core`` in every command bench, checked source in ``lock_window`` and ``spurs``.
@@ -134,8 +134,16 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - Not built yet: the model stands on the pending list with the fault.
    * - The 14 GHz tone reaches 23.1 dBc in the worst of eight samples against 20 dBc, before layout.
      - serious
-     - Each pair device is two instances on a common centroid, and the core is drawn mirror-symmetric.
+     - Each pair device is two instances on a common centroid, and the core is drawn mirror-symmetric. The extracted core still gives 18.4 dBc in one of eight samples, so the row stands on the pending list; four instances a side gave 31.9 dBc in that sample when added to the extracted netlist.
      - Rows ``spur_second_mismatch`` and ``spur_second_typ`` on the extracted core.
+   * - With the bank groups on shared switch nodes, a fixed 4 fF a group makes the steps at codes 15 and 31 about 190 MHz against the 125 MHz row.
+     - serious (found in the drawn core)
+     - Each group in its own run of rows, and the small groups' unit MIMs widened against the fixed load.
+     - Row ``step`` at every corner on the extracted core.
+   * - The extraction of the first drawn core held 251 MOS and 134 rppd, and simulated 4.7 times slower than the schematic.
+     - serious (found in the drawn core)
+     - One switch, inverter and bias resistor pair a bank group, and DC devices in few long fingers: 51 MOS and 20 rppd, faster than the schematic.
+     - The README's run-time table.
    * - The unused ``vcc`` port of ``vco_core`` would stand unmatched in LVS.
      - minor
      - The port was removed. The pair's collectors take vcc through the tank coil's centre tap outside the cell.

@@ -178,7 +178,7 @@ for {set k 0} {$k < 6} {incr k} {
 set cfixed [device sg13g2::cap_cmim [list w $cfix l $cfix]]
 set rbank [device sg13g2::rppd {w 0.5 l 40 bar 0}]
 set nmir [device sg13g2::sg13_lv_nmos {w 6 l 0.5 nf 1 guard 1}]
-set ntail [device sg13g2::sg13_lv_nmos {w 18 l 0.5 nf 2 guard 1}]
+set ntail [device sg13g2::sg13_lv_nmos {w 12 l 0.5 nf 2 guard 1}]
 for {set k 0} {$k < 6} {incr k} {
     set n [expr {1 << $k}]
     set swnf($k) [expr {$k < 4 ? 1 : 2}]
@@ -276,8 +276,8 @@ track TL vss -47.6
 set yt -36.2
 vbar m4 0 $yqa $::track(TU,emit) 0.4
 reach TU emit 0
-mos pads $ntail 0.5 18 2 -4.0 $yt TU TL TL vss emit ib_vco vss
-mos pads $ntail 0.5 18 2 4.0 $yt TU TL TL vss emit ib_vco vss h
+mos pads $ntail 0.5 12 2 -4.0 $yt TU TL TL vss emit ib_vco vss
+mos pads $ntail 0.5 12 2 4.0 $yt TU TL TL vss emit ib_vco vss h
 mos pads $nmir 0.5 6 1 0 $yt TU TL TL ib_vco vss ib_vco vss
 trunk ib_vco -30.0 {TU TL}
 

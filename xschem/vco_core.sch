@@ -38,9 +38,9 @@ C {lab_pin.sym} -220 0 0 0 {name=p16 sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} -180 30 0 0 {name=p17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 0 0 0 {name=p18 sig_type=std_logic lab=vss}
 T {mirror input for 100 uA, long channel to hold the ratio as emit moves} -160 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.5u w=6u ng=2 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.5u w=6u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=p19 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 180 0 0 0 {name=p20 sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} 220 30 0 0 {name=p21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=p22 sig_type=std_logic lab=vss}
-T {tail, 12 units for about 1.4 mA: near 0.2 V single-ended swing at code 0, fast and hot. Knee near 0.25 V, emit stays above 0.53 V} 240 -60 0 0 0.15 0.15 {}
+T {tail, 8 units for about 0.9 mA: with four pair devices at lower Vbe, 1.4 mA swung the tank past the saturation rule at code 0, fast and hot} 240 -60 0 0 0.15 0.15 {}

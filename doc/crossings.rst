@@ -75,6 +75,8 @@ To rerun one case and rewrite the table, for example:
 First pass
 ----------
 
+This pass predates the drawn core, the four-device oscillator pair, the eight-unit tail and the final buffer, so its figures do not describe the circuit as it now stands. The crossings of the current circuit have not been run yet, and the item stands on the pending list. After this pass the buffer was changed for its two misses below, and ``whole`` on the schematic core then gave -1.28 and -0.98 dBm at ``cross_fast_mos`` (``signoff sim benches/crossings.toml whole --corner cross_fast_mos --schematic --samples 0``) and at least 77 mV of margin for every buffer HBT at the five crossings (``whole`` or single locked runs at 7.25 GHz), still with the 1.4 mA oscillator tail.
+
 The table below comes from one run of the crossings on 2026-12-21, on the working tree on top of commit 14155b5, view: schematic (transistors with estimated wire loads). The bank schematic (``xschem/cap_bank.sch``) was taken as in that commit, because the working tree then held the bank as vectors of instances, and their node names (``sw_a1[1]``) break the ratings check of ``whole``. Both describe the same circuit. The runs took about 46 minutes of wall time on three cores, in three pieces, because the first run was stopped to change the scheduler. A single ``make crossings`` needs about 40 minutes on three free cores.
 
 Values are as the benches print them, and a bold word marks a row that is missed at that crossing. The power and lock_typ rows hold tt alone in sign-off and are shown for reference.

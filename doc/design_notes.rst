@@ -24,6 +24,9 @@ Range margin lost to the real loads
 14 GHz tone 18 dBc below the carrier
    The first coil model was two uncoupled 225 pH halves, so the tank's common mode saw about 20 ohm at 14 GHz. The doubler's quad is itself a push-push pair and drives about 0.35 mA of common-mode current at twice the reference, which stood as 8.7 mV of common mode on the tank and reached emit through the DC-coupled bases (6.8 mV at emit, 16 mV at the output). A symmetric centre-tapped spiral couples its halves, so the coil is now modelled with k = 0.5 (150 pH a half, 75 pH of common mode a side). The 14 GHz tone fell to 29 dBc at typical, and the carrier at emit rose from 29 to 46 mV because the tank no longer carries a large common mode at the output frequency.
 
+Pair past the saturation rule on the extracted core
+   With four pair devices at a lower current density, and the bank retuned so that code 0 reaches 32 GHz at fast_hot, the 1.4 mA tail swung the tank past the rule by 75 mV at fast_hot and 7.5 GHz (and by 54 mV at tt). Ten tail units gave -28 mV, and eight units (about 0.9 mA) give +62 mV at fast_hot and +113 mV at slow_cold. The output at 28 GHz at slow_cold fell from +1.6 to -2.3 dBm, and the 14 GHz tone rises with the smaller swing.
+
 Doubler
 -------
 
@@ -145,7 +148,7 @@ Mismatch
    The kit's npn13G2 model draws its area mismatch once an instance, 10% sigma whatever Nx, and the pair's draw set the tone: with the pair's mismatch switched off, the worst of eight samples went from 23.1 to 36.8 dBc at typical, while switching off the doubler's or every other block's mismatch changed it by under 1 dB. Each pair device is now two instances on a common centroid, which put the eight schematic samples at 24.3 to 40.4 dBc.
 
 14 GHz tone at 18.4 dBc in one sample of the extracted core
-   On the drawn core with two pair instances a side, the eight samples gave 18.4 to 37.8 dBc, so the row misses in sample 7. With the mismatch of everything but the pair switched off, sample 7 still gave 21.6 dBc, and with only the doubler's or only the other devices' mismatch it gave 31 dBc, the tone of the typical circuit. The pair stays the cause, and its random tone adds to a systematic one of about 31 dBc from the doubler's common-mode current at twice the reference. With four instances a side, added to the extracted netlist without redrawing, samples 4 and 7 gave 33.6 and 31.9 dBc, locked at 7.0 GHz on code 34, since the added devices move the tuning curve. Four instances a side are not drawn yet, and the row stands on the pending list.
+   On the drawn core with two pair instances a side, the eight samples gave 18.4 to 37.8 dBc, so the row misses in sample 7. With the mismatch of everything but the pair switched off, sample 7 still gave 21.6 dBc, and with only the doubler's or only the other devices' mismatch it gave 31 dBc, the tone of the typical circuit. The pair stays the cause, and its random tone adds to a systematic one of about 31 dBc from the doubler's common-mode current at twice the reference. With four instances a side, added to the extracted netlist without redrawing, samples 4 and 7 gave 33.6 and 31.9 dBc, locked at 7.0 GHz on code 34, since the added devices move the tuning curve. With the tail lowered to 0.9 mA for the saturation rule, the carrier fell and the worst sample went to 16.8 dBc (sample 7, and 19.4 dBc in sample 4). Four instances a side are not drawn yet, and the row stands on the pending list.
 
 Benches
 -------

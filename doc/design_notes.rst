@@ -27,6 +27,18 @@ Range margin lost to the real loads
 Pair past the saturation rule on the extracted core
    With four pair devices at a lower current density, and the bank retuned so that code 0 reaches 32 GHz at fast_hot, the 1.4 mA tail swung the tank past the rule by 75 mV at fast_hot and 7.5 GHz (and by 54 mV at tt). Ten tail units gave -28 mV, and eight units (about 0.9 mA) give +62 mV at fast_hot and +113 mV at slow_cold. The output at 28 GHz at slow_cold fell from +1.6 to -2.3 dBm, and the 14 GHz tone rises with the smaller swing.
 
+Saturation rule against output power with DC-coupled bases
+   With each base tied to the opposite collector, a pair device's Vce at the bottom of its swing is its Vbe less twice the single-ended amplitude, so the rule capped the swing near 0.23 V at fast_hot and the tail at 0.9 mA, which left -2.3 dBm at 28 GHz at slow_cold. The bases are now coupled through 10 um MIMs and biased about 0.2 V under vcc from a divider on vcc through 4 kohm, so that margin grows by the bias offset. The tail went back up to 12 units (about 1.3 mA).
+
+Doubler quad past the rule after the larger swing
+   With the larger tank swing the doubler's quad, whose bases sat about 50 mV under vcc, kept only 40 mV beyond the rule at fast_hot and 7.5 GHz. Its bias resistor went from 1.3 to 3 um, which lowers the quad's bases to about 0.1 V under vcc and gives 92 mV there (netlist of the extracted core with the resistor changed, before the redraw).
+
+Tuning range moved down by the larger pair
+   Eight pair devices, the coupling MIMs and their wiring moved the range down by about 3.5%, so code 0 ran at 29.30 GHz at slow_cold. The fixed MIM halves went from 5.22 um square to 4.12 um by 5.22 um. They keep their height, because at 4.5 um square the TopMetal1 tabs of the two halves came closer than 1.64 um across the axis.
+
+14 GHz tone from the base tracks' neighbours
+   In the first drawing of the eight-device pair, emit ran beside base_n only, which gave base_n 2.8 fF more to emit than base_p, and the typical circuit gave 25.8 dBc for the 14 GHz tone. With emit moved between the base tracks, the bias track lay beside base_n only (4.8 fF more than base_p) and gave 25.1 dBc. The same circuit added to the older extracted netlist had given 33.8 dBc. Each base track now has a bias track beside it, and ground tracks lie on both sides of the lower tank tracks, so every coupling of the pair's nets matches within 0.05 fF, and the typical circuit gives 30.9 dBc. Each figure is from ``signoff sim signoff/quadrupler.toml spurs --corner tt --samples 0`` on the extracted core of that drawing.
+
 Doubler
 -------
 

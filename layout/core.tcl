@@ -6,8 +6,10 @@ gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load core -silent
 
-# fixed range MIM side in um, as C13 and C14 in cap_bank.sch
-set cfix 5.22
+# fixed range MIM width and height in um, as C13 and C14 in cap_bank.sch. The height stays at
+# 5.22 so that the TopMetal1 tabs of the two halves keep their space across the axis.
+set cfixw 4.12
+set cfixl 5.22
 
 # bank unit MIM width and height in um for groups 0 to 5, as in cap_bank.sch.
 # The small groups are widened so that each switches as much per unit as group 5
@@ -167,6 +169,27 @@ proc mos {style def l w nf x y chsd chg chb drain source gate bulk {orient {}}} 
     tap $chb $bulk [expr {$x - $mirror * [ringx $l $nf]}] $y 1
 }
 
+# HBT quad: two facing rows of four between collector channels top and bottom, bases and
+# emitters in the channel between the rows; each entry is x, row, collector, base, emitter
+proc quad {top middle bottom y0 devices} {
+    foreach {x row collector base emitter} $devices {
+        set s [expr {$x < 0 ? 1 : -1}]
+        if {$row eq "a"} {
+            set y [expr {$y0 - 5.7}]; set up 1; set outer $top
+            place npn13G2 $x $y [expr {$x < 0 ? {} : {h}}]
+        } else {
+            set y [expr {$y0 - 16.7}]; set up -1; set outer $bottom
+            place npn13G2 $x $y [expr {$x < 0 ? {v} : {180}}]
+        }
+        vbar m1 $x [expr {$y + $up * 1.1}] [expr {$y + $up * 1.9}] 0.4
+        tap $outer $collector $x [expr {$y + $up * 1.75}] 1
+        set xb [expr {$x + $s * $up * 0.25}]
+        vbar m1 $xb [expr {$y - $up * 1.1}] [expr {$y - $up * 1.9}] 0.4
+        tap $middle $base $xb [expr {$y - $up * 1.75}] 1
+        tap $middle $emitter [expr {$x - $s * $up * 0.75}] $y
+    }
+}
+
 # device sizes
 
 puts "core: generating devices"
@@ -175,10 +198,10 @@ for {set k 0} {$k < 6} {incr k} {
     lassign [lindex $units $k] w l
     set mim($k) [device sg13g2::cap_cmim [list w $w l $l wmin 1.14 lmin 1.14]]
 }
-set cfixed [device sg13g2::cap_cmim [list w $cfix l $cfix]]
+set cfixed [device sg13g2::cap_cmim [list w $cfixw l $cfixl]]
 set rbank [device sg13g2::rppd {w 0.5 l 40 bar 0}]
 set nmir [device sg13g2::sg13_lv_nmos {w 6 l 0.5 nf 1 guard 1}]
-set ntail [device sg13g2::sg13_lv_nmos {w 12 l 0.5 nf 2 guard 1}]
+set ntail [device sg13g2::sg13_lv_nmos {w 12 l 0.5 nf 3 guard 1}]
 for {set k 0} {$k < 6} {incr k} {
     set n [expr {1 << $k}]
     set swnf($k) [expr {$k < 4 ? 1 : 2}]
@@ -198,11 +221,14 @@ set pbias [device sg13g2::sg13_lv_pmos {w 8 l 0.5 nf 1 guard 1}]
 set nrep [device sg13g2::sg13_lv_nmos {w 3.25 l 0.13 nf 1 guard 1}]
 set c16 [device sg13g2::cap_cmim {w 16 l 16}]
 set c20 [device sg13g2::cap_cmim {w 20 l 20}]
+set ccouple [device sg13g2::cap_cmim {w 10 l 10}]
 set rterm [device sg13g2::rppd {w 4 l 1.3 bar 0}]
 set rbias [device sg13g2::rppd {w 0.5 l 8 bar 0}]
 set rdeg [device sg13g2::rppd {w 16 l 0.6 bar 0}]
 set rrep [device sg13g2::rppd {w 0.5 l 2.5 bar 0}]
-set rquad [device sg13g2::rppd {w 1 l 1.3 bar 0}]
+set rtop [device sg13g2::rppd {w 0.5 l 2 bar 0}]
+set rbot [device sg13g2::rppd {w 0.5 l 13 bar 0}]
+set rquad [device sg13g2::rppd {w 1 l 3 bar 0}]
 
 # floorplan: tank axis at x = 0, coil side at the top edge y = 0
 set xtank 5.25
@@ -212,72 +238,98 @@ set west -70.0
 
 puts "core: oscillator pair and tail"
 
-# oscillator pair as a cross-quad: Q1a and Q2a in the upper row at the coil edge,
-# Q2b and Q1b flipped below them, so each side holds one unit of each device
-set yqa -7.0
-set yqb -16.5
-place npn13G2 -5.0 $yqa
-place npn13G2 5.0 $yqa h
-place npn13G2 -5.0 $yqb v
-place npn13G2 5.0 $yqb 180
-
-# upper collectors and lower bases up to their own side's rail
-foreach s {-1 1} {
-    set x [expr {$s * 5.0}]
-    vbar m1 $x [expr {$yqa + 1.1}] -2.0 0.6
-    stack $x -2.0 1 7
-    set ylocal [expr {$yqb + 2.3}]
-    vbar m1 $x [expr {$yqb + 1.1}] $ylocal 0.4
-    stack $x $ylocal 1 7
-    rect m6 [expr {$s * 4.18}] [expr {$ylocal - 0.82}] [expr {$s * 7.12}] -10.68
-}
-
-# emitters joined in each row, and the rows joined on the axis
-foreach y [list $yqa $yqb] {
-    foreach s {-1 1} {cut 2 [expr {$s * 5.0}] $y}
-    hbar m3 $y -5.0 5.0 0.4
-    cut 3 0 $y
-}
-vbar m3 0 $yqa 0 0.4
-
-# upper bases cross to the far rail: the left wire on Metal3, its mirror on Metal5
-set ycross -11.5
-vbar m1 -5.0 [expr {$yqa - 1.1}] [expr {$ycross - 1.0}] 0.4
-stack -5.0 [expr {$ycross - 1.0}] 1 3
-vbar m3 -5.0 [expr {$ycross - 1.0}] $ycross 0.4
-hbar m3 $ycross -5.0 6.3 0.4
-stack 6.3 $ycross 3 7
-vbar m1 5.0 [expr {$yqa - 1.1}] [expr {$ycross - 1.0}] 0.4
-stack 5.0 [expr {$ycross - 1.0}] 1 5
-vbar m5 5.0 [expr {$ycross - 1.0}] $ycross 0.6
-hbar m5 $ycross 5.0 -6.3 0.6
-stack -6.3 $ycross 5 7
-
-# lower collectors cross the same way below the lower row
-set ycross -21.0
-vbar m1 -5.0 [expr {$yqb - 1.1}] [expr {$ycross - 1.0}] 0.4
-stack -5.0 [expr {$ycross - 1.0}] 1 3
-vbar m3 -5.0 [expr {$ycross - 1.0}] $ycross 0.4
-hbar m3 $ycross -5.0 6.3 0.4
-stack 6.3 $ycross 3 7
-vbar m1 5.0 [expr {$yqb - 1.1}] [expr {$ycross - 1.0}] 0.4
-stack 5.0 [expr {$ycross - 1.0}] 1 5
-vbar m5 5.0 [expr {$ycross - 1.0}] $ycross 0.6
-hbar m5 $ycross 5.0 -6.3 0.6
-stack -6.3 $ycross 5 7
-
-# tail: two mirrored two-finger halves with emit on the middle strip, the mirror input on the axis
-
-track TU emit -24.0
-track TU vss -24.8
-track TU ib_vco -25.6
+# tail channels above and below the tail
+track TU emit -24.8
+track TU vss -25.6
+track TU ib_vco -26.4
 track TL ib_vco -46.8
 track TL vss -47.6
+
+# oscillator pair: four units a device as an HBT quad, row a under the coil edge.
+# emit runs between the two base tracks, a bias track lies beside each base track, and ground
+# tracks on both sides of the lower tank tracks keep tank_n off the tail's emit track, so that
+# both sides see the same neighbours.
+set yp -0.8
+track PT tank_p $yp
+track PT tank_n [expr {$yp - 0.8}]
+track PQ bias [expr {$yp - 9.2}]
+track PM base_p [expr {$yp - 10}]
+track PM emit [expr {$yp - 10.8}]
+track PM base_n [expr {$yp - 11.6}]
+track PM bias [expr {$yp - 12.4}]
+track PV vss [expr {$yp - 20.3}]
+track PB tank_p [expr {$yp - 21.1}]
+track PB tank_n [expr {$yp - 21.9}]
+track PB vss [expr {$yp - 22.7}]
+quad PT PM PB $yp {
+    -12 a tank_p base_p emit   -4 a tank_n base_n emit
+      4 a tank_p base_p emit   12 a tank_n base_n emit
+    -12 b tank_n base_n emit   -4 b tank_p base_p emit
+      4 b tank_n base_n emit   12 b tank_p base_p emit
+}
+foreach x {-13.5 13.5} {reach PV vss $x; reach PB vss $x}
+foreach s {-1 1} net {tank_p tank_n} {
+    foreach channel {PT PB} {stack [expr {$s * $xtank}] $::track($channel,$net) 4 7; reach $channel $net [expr {$s * $xtank}]}
+}
+
+# emit straight down the axis from its port through the pair to the tail
+vbar m3 0 0 $::track(TU,emit) 0.4
+foreach channel {PM TU} {cut 3 0 $::track($channel,emit); reach $channel emit 0}
+
+# coupling capacitors beside the pair: the top plate on the near tank rail, the bottom plate
+# on the far side's bases
+set ycc [expr {$::track(PM,base_n) - 6.4}]
+foreach s {-1 1} tank {tank_p tank_n} base {base_n base_p} {
+    set x [expr {$s * 21.0}]
+    place $ccouple $x $ycc
+    vbar m5 $x [expr {$ycc + 5.3}] $::track(PM,$base) 0.6
+    cut 4 $x $::track(PM,$base)
+    reach PM $base $x
+    hbar m6 [expr {$ycc + 1.5}] $x [expr {$s * $xtank}] 1.64
+    cut 6 [expr {$s * $xtank}] [expr {$ycc + 1.5}]
+}
+
+# base bias resistors, and the divider that sets bias from vcc on the right
+set yr [expr {$::track(PM,base_p) - 1.2}]
+foreach s {-1 1} base {base_n base_p} {
+    set x [expr {$s * 29.0}]
+    place $rbias $x $yr
+    vbar m2 $x [expr {$yr + 4.24}] [expr {$yr + 4.9}] 0.36
+    vbar m2 $x [expr {$yr - 4.24}] [expr {$yr - 4.9}] 0.36
+    tap PQ bias $x [expr {$yr + 4.24}]
+    tap PM $base $x [expr {$yr - 4.24}]
+    tap TU vss [expr {$x - 0.81}] $yr 1
+}
+trunk bias 33.0 {PQ PM}
+set ytop -5.0
+place $rtop 36.0 $ytop
+vbar m2 36.0 [expr {$ytop + 1.24}] -1.5 0.36
+stack 36.0 -1.5 2 7
+vbar m2 36.0 [expr {$ytop - 1.24}] [expr {$ytop - 1.9}] 0.36
+tap PM bias 36.0 [expr {$ytop - 1.24}]
+tap TU vss 35.19 $ytop 1
+place $rbot 42.0 $yr
+vbar m2 42.0 [expr {$yr + 6.74}] [expr {$yr + 7.4}] 0.36
+vbar m2 42.0 [expr {$yr - 6.74}] [expr {$yr - 7.4}] 0.36
+tap PM bias 42.0 [expr {$yr + 6.74}]
+tap TU vss 42.0 [expr {$yr - 6.74}]
+tap TU vss 41.19 $yr 1
+
+# bias decoupling on the left: bottom plate to ground, top plate to bias
+set xdec -44.0
+place $c16 $xdec $yr
+vbar m5 $xdec [expr {$yr - 8.3}] $::track(TU,vss) 0.6
+cut 4 $xdec $::track(TU,vss)
+reach TU vss $xdec
+hbar m6 $::track(PM,bias) $xdec -33.0 1.64
+stack -33.0 $::track(PM,bias) 4 6
+reach PM bias -33.0
+
+# tail: two mirrored three-finger halves, the mirror input on the axis
+
 set yt -36.2
-vbar m4 0 $yqa $::track(TU,emit) 0.4
-reach TU emit 0
-mos pads $ntail 0.5 12 2 -4.0 $yt TU TL TL vss emit ib_vco vss
-mos pads $ntail 0.5 12 2 4.0 $yt TU TL TL vss emit ib_vco vss h
+mos pads $ntail 0.5 12 3 -4.5 $yt TU TL TL vss emit ib_vco vss
+mos pads $ntail 0.5 12 3 4.5 $yt TU TL TL vss emit ib_vco vss h
 mos pads $nmir 0.5 6 1 0 $yt TU TL TL ib_vco vss ib_vco vss
 trunk ib_vco -30.0 {TU TL}
 
@@ -436,17 +488,17 @@ foreach k {0 1 2 3 4 5} {
 }
 
 # fixed range MIM in two mirrored halves; each bottom plate crosses the axis to the far rail
-set yfix [expr {$ylast - 3.4 - $cfix / 2.0}]
+set yfix [expr {$ylast - 3.4 - $cfixl / 2.0}]
 # The TopMetal1 tabs stay inside the far plate's edge, and their vias sit apart on either
 # side of the axis, because a small plate leaves less than two tab widths and a space.
-set tab [expr {min(2.0, $cfix / 2.0 - 1.02)}]
+set tab [expr {min(2.0, $cfixl / 2.0 - 1.02)}]
 foreach s {-1 1} {
     set x [expr {$s * $xtank}]
     set ytab [expr {$yfix - $s * $tab}]
     place $cfixed $x $yfix
-    hbar m5 $ytab [expr {$s * ($xtank - $cfix / 2.0)}] [expr {-$s * 1.2}] 0.6
+    hbar m5 $ytab [expr {$s * ($xtank - $cfixw / 2.0)}] [expr {-$s * 1.2}] 0.6
     cut 5 [expr {-$s * 1.2}] $ytab
-    hbar m6 $ytab [expr {-$s * 1.2}] [expr {-$s * ($xtank - $cfix / 2.0 + 0.5)}] 1.64
+    hbar m6 $ytab [expr {-$s * 1.2}] [expr {-$s * ($xtank - $cfixw / 2.0 + 0.5)}] 1.64
 }
 
 # tank rails: top metal 2 from the coil edge, top metal 1 over the bank MIMs
@@ -460,10 +512,8 @@ puts "core: doubler"
 
 # doubler quad: two facing rows, each device split in two units on a common centroid
 
-set yd [expr {$yfix - $cfix / 2.0 - 3.2}]
+set yd [expr {$yfix - $cfixl / 2.0 - 3.2}]
 
-set yqa [expr {$yd - 5.7}]
-set yqb [expr {$yd - 16.7}]
 track QT tank_p $yd
 track QT tank_n [expr {$yd - 0.8}]
 track QM base_p [expr {$yd - 10}]
@@ -472,27 +522,11 @@ track QM emit_p [expr {$yd - 11.6}]
 track QM emit_n [expr {$yd - 12.4}]
 track QB tank_p [expr {$yd - 21.1}]
 track QB tank_n [expr {$yd - 21.9}]
-set quad {
+quad QT QM QB $yd {
     -12 a tank_p base_p emit_p   -4 a tank_p base_n emit_n
       4 a tank_n base_p emit_n   12 a tank_n base_n emit_p
     -12 b tank_n base_n emit_p   -4 b tank_n base_p emit_n
       4 b tank_p base_n emit_n   12 b tank_p base_p emit_p
-}
-foreach {x row collector base emitter} $quad {
-    set s [expr {$x < 0 ? 1 : -1}]
-    if {$row eq "a"} {
-        set y $yqa; set up 1; set outer QT
-        place npn13G2 $x $y [expr {$x < 0 ? {} : {h}}]
-    } else {
-        set y $yqb; set up -1; set outer QB
-        place npn13G2 $x $y [expr {$x < 0 ? {v} : {180}}]
-    }
-    vbar m1 $x [expr {$y + $up * 1.1}] [expr {$y + $up * 1.9}] 0.4
-    tap $outer $collector $x [expr {$y + $up * 1.75}] 1
-    set xb [expr {$x + $s * $up * 0.25}]
-    vbar m1 $xb [expr {$y - $up * 1.1}] [expr {$y - $up * 1.9}] 0.4
-    tap QM $base $xb [expr {$y - $up * 1.75}] 1
-    tap QM $emitter [expr {$x - $s * $up * 0.75}] $y
 }
 
 # tank rails down the bank to the quad
@@ -552,8 +586,8 @@ tap GL replica 40.0 [expr {$yr + 1.49}]
 tap RL vss 40.0 [expr {$yr - 1.49}]
 tap RL vss 39.19 $yr 1
 place $rquad 44.0 $yr
-tap GL vcc 44.0 [expr {$yr + 0.89}]
-tap RL bias_quad 44.0 [expr {$yr - 0.89}]
+tap GL vcc 44.0 [expr {$yr + 1.74}]
+tap RL bias_quad 44.0 [expr {$yr - 1.74}]
 tap RL vss 42.96 $yr 1
 foreach net {gate_p gate_n bias_gate bias_quad ib_dbl vcc bias_pmos replica} x {-26.0 26.0 -47.0 47.0 -49.0 49.0 51.0 53.0} {
     trunk $net $x {GL RL}
@@ -593,7 +627,7 @@ foreach s {-1 1} net {ref_p ref_n} {
 
 # supplies: ground spine on the west side, vcc down both outer edges from the coil edge
 
-trunk vss $xvss {TU TL IL GU GL RL BT}
+trunk vss $xvss {PV PB TU TL IL GU GL RL BT}
 foreach s {-1 1} {
     set x [expr {$s * $xvcc}]
     hbar m7 -1.5 [expr {$s * 10.0}] [expr {$x + $s}] 2.0

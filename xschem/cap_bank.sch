@@ -202,10 +202,10 @@ C {lab_pin.sym} 3320 170 0 0 {name=p127 sig_type=std_logic lab=code_b5}
 C {lab_pin.sym} 3280 200 0 0 {name=p128 sig_type=std_logic lab=code5}
 C {lab_pin.sym} 3320 230 0 0 {name=p129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 200 0 0 {name=p130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C13 model=cap_cmim w=5.22e-6 l=5.22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C13 model=cap_cmim w=4.12e-6 l=5.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=p131 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 0 530 0 0 {name=p132 sig_type=std_logic lab=tank_n}
 T {fixed range MIM in two mirrored halves, set on the extracted core so that code 0 clears 30 GHz at slow_cold and code 63 clears 28 GHz at fast_hot by about the same margin} 40 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C14 model=cap_cmim w=5.22e-6 l=5.22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C14 model=cap_cmim w=4.12e-6 l=5.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=p133 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 300 530 0 0 {name=p134 sig_type=std_logic lab=tank_p}

@@ -138,10 +138,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C5 model=cap_cmim w=20e-6 l=20e-6 m
 C {lab_pin.sym} 300 570 0 0 {name=p82 lab=bias_gate}
 C {lab_pin.sym} 300 630 0 0 {name=p83 lab=vss}
 T {bias decoupling} 350 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=R8 w=1e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=R8 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 370 0 0 {name=p84 lab=vcc}
 C {lab_pin.sym} 500 430 0 0 {name=p85 lab=bias_quad}
-T {drop near 0.05 V, quad bases just under vcc} 550 380 0 0 0.15 0.15 {}
+T {drop near 0.1 V, so the quad keeps its base-collector margin under the pair's full tank swing} 550 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=M10 l=0.5e-6 w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=p86 lab=bias_quad}
 C {lab_pin.sym} 480 600 0 0 {name=p87 lab=ib_dbl}

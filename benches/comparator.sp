@@ -58,7 +58,9 @@ xcmp det sample strobe swap shift decision vdig 0 comparator
 xload_p load decision vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xload_n load decision 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
-.option method=gear reltol=1e-4
+* reltol 2e-4 takes a fifth of the time points off each strobe and leaves every decision as at 1e-4.
+* At 3e-4 the detector's follower stops one mismatch sample on a time step too small.
+.option method=gear reltol=2e-4
 .tran 10p 1125n 0 2n
 
 .control

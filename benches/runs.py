@@ -19,6 +19,10 @@ WORKERS = 3
 OPTIONS = ".option method=gear reltol=1e-4"
 REFERENCE_EMF = 0.6
 STEP = 1e-12
+# Transient over small-signal frequency, 1.019 to 1.024 at tt and slow_cold, as a first guess of the code
+RATIO_GUESS = 1.02
+# Largest change of the free-running frequency between the halves of its window, as a fraction
+SETTLED = 2e-4
 
 
 @dataclass
@@ -106,7 +110,10 @@ def side_by_side(function, arguments):
 
 def tuning_curve(here, start=11.5e9, stop=17.5e9, points=61):
     """Tank resonance for every code from a small-signal sweep: the frequency of the peak differential impedance."""
-    body = sources(here, 0) + ["* differential test current into the tank", "itest xdut.tank_p xdut.tank_n dc 0 ac 1"]
+    # Start each operating point with gmin stepping. The plain Newton start fails here at every code and costs
+    # 100 iterations, half the work of the sweep.
+    body = sources(here, 0) + ["* differential test current into the tank", "itest xdut.tank_p xdut.tank_n dc 0 ac 1",
+                               ".option noopiter"]
     control = []
     for code in range(CODES):
         control += [f"alter vcode{bit} dc = {here.vdd_dig if code >> bit & 1 else 0}" for bit in range(BITS)]
@@ -120,21 +127,37 @@ def tuning_curve(here, start=11.5e9, stop=17.5e9, points=61):
     return np.array(peaks)
 
 
-def free_running(here, code, stop=10e-9, span=4e-9):
-    """Output frequency of the whole circuit at a code with no reference, started by a 10 uA 10 ps kick."""
-    body = sources(here, code) + ["* start-up kick", "ikick xdut.tank_p xdut.tank_n pulse(0 10u 20p 1p 1p 10p 1)",
-                                  f".tran {STEP} {stop} 0 {STEP}", ".save v(out)"]
-    control = ["set wr_singlescale", "set wr_vecnames", "run", "wrdata out.txt v(out)"]
-    folder, _ = run(here, f"free_{code}", deck(here, f"free-running at code {code}", body, control))
-    data = waveform.read(folder / "out.txt", ["v(out)"])
-    return lock.mean_frequency(data["time"], data["v(out)"], data["time"][-1] - span, data["time"][-1])
+def free_running(here, code, stop=6e-9, span=3e-9):
+    """Output frequency of the whole circuit at a code with no reference, started by a 10 uA 10 ps kick.
+
+    The oscillator settles within 2 ns. A run whose window still drifts between its halves is run again twice as long."""
+    for length in (stop, 2 * stop):
+        body = sources(here, code) + ["* start-up kick", "ikick xdut.tank_p xdut.tank_n pulse(0 10u 20p 1p 1p 10p 1)",
+                                      f".tran {STEP} {length} 0 {STEP}", ".save v(out)"]
+        control = ["set wr_singlescale", "set wr_vecnames", "run", "wrdata out.txt v(out)"]
+        folder, _ = run(here, f"free_{code}", deck(here, f"free-running at code {code}", body, control))
+        data = waveform.read(folder / "out.txt", ["v(out)"])
+        time, out = data["time"], data["v(out)"]
+        start, end = time[-1] - span, time[-1]
+        frequency = lock.mean_frequency(time, out, start, end)
+        halves = [lock.mean_frequency(time, out, start + k * span / 2, start + (k + 1) * span / 2) for k in (0, 1)]
+        if abs(halves[1] - halves[0]) <= SETTLED * frequency:
+            return frequency
+        progress(f"code {code} still drifts {(halves[1] / halves[0] - 1) * 1e6:+.0f} ppm at {length * 1e9:g} ns")
+    raise ngspice.SimulationError(f"the free-running frequency at code {code} has not settled by {length * 1e9:g} ns")
+
+
+def first_code(curve, reference_hz):
+    """The code expected nearest four times the reference, from the small-signal peaks and the usual ratio."""
+    return resonance.nearest_code(2 * curve * RATIO_GUESS, 4 * reference_hz)
 
 
 def code_for(here, curve, reference_hz):
     """(code, its free-running output frequency) for one reference, confirmed by transients.
 
-    The small-signal peak picks a code, one transient there scales the curve, and a second one runs if that moves the code."""
-    code = resonance.nearest_code(2 * curve, 4 * reference_hz)
+    The scaled small-signal peak picks a code, one transient there scales the curve, and a second one runs if that moves
+    the code."""
+    code = first_code(curve, reference_hz)
     measured = free_running(here, code)
     better = codes_for(curve, code, measured, [reference_hz])[0][0]
     if better != code:

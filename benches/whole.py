@@ -12,9 +12,8 @@ runs.progress("one free-running transient at the 7.25 GHz code")
 middle = runs.resonance.nearest_code(2 * curve, 4 * REFERENCES[1])
 codes, ratio = runs.codes_for(curve, middle, runs.free_running(here, middle), REFERENCES)
 
-# Lock at these codes settles within 5 ns, so each run lasts 10 ns and is judged over its last 5 ns
 runs.progress(f"locked runs at codes {codes}")
-results = runs.side_by_side(runs.locked_run, [(here, f"locked_{k}", code, reference, devices, 10e-9, 5e-9)
+results = runs.side_by_side(runs.locked_run, [(here, f"locked_{k}", code, reference, devices)
                                               for k, (code, reference) in enumerate(zip(codes, REFERENCES))])
 
 for result in results:

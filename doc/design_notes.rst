@@ -160,7 +160,7 @@ Mismatch
    The kit's npn13G2 model draws its area mismatch once an instance, 10% sigma whatever Nx, and the pair's draw set the tone: with the pair's mismatch switched off, the worst of eight samples went from 23.1 to 36.8 dBc at typical, while switching off the doubler's or every other block's mismatch changed it by under 1 dB. Each pair device is now two instances on a common centroid, which put the eight schematic samples at 24.3 to 40.4 dBc.
 
 14 GHz tone at 18.4 dBc in one sample of the extracted core
-   On the drawn core with two pair instances a side, the eight samples gave 18.4 to 37.8 dBc, so the row misses in sample 7. With the mismatch of everything but the pair switched off, sample 7 still gave 21.6 dBc, and with only the doubler's or only the other devices' mismatch it gave 31 dBc, the tone of the typical circuit. The pair stays the cause, and its random tone adds to a systematic one of about 31 dBc from the doubler's common-mode current at twice the reference. With four instances a side, added to the extracted netlist without redrawing, samples 4 and 7 gave 33.6 and 31.9 dBc, locked at 7.0 GHz on code 34, since the added devices move the tuning curve. With the tail lowered to 0.9 mA for the saturation rule, the carrier fell and the worst sample went to 16.8 dBc (sample 7, and 19.4 dBc in sample 4). Four instances a side are not drawn yet, and the row stands on the pending list.
+   On the drawn core with two pair instances a side, the eight samples gave 18.4 to 37.8 dBc, so the row misses in sample 7. With the mismatch of everything but the pair switched off, sample 7 still gave 21.6 dBc, and with only the doubler's or only the other devices' mismatch it gave 31 dBc, the tone of the typical circuit. The pair stays the cause, and its random tone adds to a systematic one of about 31 dBc from the doubler's common-mode current at twice the reference. With four instances a side, added to the extracted netlist without redrawing, samples 4 and 7 gave 33.6 and 31.9 dBc, locked at 7.0 GHz on code 34, since the added devices move the tuning curve. With the tail lowered to 0.9 mA for the saturation rule, the carrier fell and the worst sample went to 16.8 dBc (sample 7, and 19.4 dBc in sample 4). The pair is now drawn with four instances a side, with MIM-coupled bases and a 1.3 mA tail, and the eight samples give 30.1 to 35.0 dBc (30.9 dBc at typical), from ``signoff sim signoff/quadrupler.toml spurs -j 4`` on the extracted core of commit ba5429d.
 
 Benches
 -------

@@ -118,7 +118,7 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - Row ``comparator_offset`` over 30 samples.
    * - The buffer's cascode keeps 25 mV of margin against the saturation rule at fast_hot.
      - serious
-     - A larger series MIM lowers the cascode's swing, and an rsil shunt on the bias mirror lowers the stage current where the HBTs have the most gain. Every buffer HBT keeps at least 77 mV at every corner and crossing. With its tail at 0.9 mA the oscillator pair keeps 62 mV at fast_hot on the extracted core, under the 75 mV aim, which stands on the pending list.
+     - A larger series MIM lowers the cascode's swing, and an rsil shunt on the bias mirror lowers the stage current where the HBTs have the most gain. Every buffer HBT keeps at least 77 mV at every corner and crossing. The oscillator pair's bases are MIM-coupled and biased about 0.2 V under vcc, and the doubler's quad bases about 0.1 V under it, so every HBT keeps at least 101 mV at the five crossings with the extracted core.
      - Row ``hbt_headroom`` (at least 0) at every corner; the crossing runs.
    * - The whole-circuit benches would simulate the schematic core with no message once the core is drawn.
      - serious
@@ -134,7 +134,7 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - Not built yet: the model stands on the pending list with the fault.
    * - The 14 GHz tone reaches 23.1 dBc in the worst of eight samples against 20 dBc, before layout.
      - serious
-     - Each pair device is two instances on a common centroid, and the core is drawn mirror-symmetric. The extracted core still gives 16.8 dBc in the worst of eight samples, so the row stands on the pending list; four instances a side gave 31.9 dBc in that sample when added to the extracted netlist.
+     - Each pair device is four instances on a common centroid, with MIM-coupled bases so that the tail can give the larger swing, and the core is drawn mirror-symmetric with matched neighbours for the pair's tracks. Two instances a side had given 16.8 dBc in the worst of eight samples on the extracted core; four give 30.1 dBc.
      - Rows ``spur_second_mismatch`` and ``spur_second_typ`` on the extracted core.
    * - With the bank groups on shared switch nodes, a fixed 4 fF a group makes the steps at codes 15 and 31 about 190 MHz against the 125 MHz row.
      - serious (found in the drawn core)
@@ -146,5 +146,5 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - The README's run-time table.
    * - The unused ``vcc`` port of ``vco_core`` would stand unmatched in LVS.
      - minor
-     - The port was removed. The pair's collectors take vcc through the tank coil's centre tap outside the cell.
+     - The port was removed at first. The pair's bases are now MIM-coupled and biased from a divider on vcc, so ``vco_core`` has a used ``vcc`` port again. The collectors still take vcc through the tank coil's centre tap outside the cell.
      - LVS of ``core`` in ``signoff/core.toml``.

@@ -66,7 +66,7 @@ You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Py
 
 | block | file | ports |
 |---|---|---|
-| `vco_core` | `xschem/vco_core.sch` | tank_p tank_n emit ib_vco vss |
+| `vco_core` | `xschem/vco_core.sch` | tank_p tank_n emit ib_vco vcc vss |
 | `cap_bank` | `xschem/cap_bank.sch` | tank_p tank_n code0 code1 code2 code3 code4 code5 vdd vss |
 | `doubler` | `xschem/doubler.sch` | ref_p ref_n tank_p tank_n ib_dbl vcc vss |
 | `buffer` | `xschem/buffer.sch` | emit out_int out ib_buf vcc vss |
@@ -93,13 +93,13 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `hold` | deck | droop_mv: the held sample at the highest det with vdd at 1.14 V over a 400 ns dwell |
 | `lock` | command | the whole circuit at 7.25 GHz alone, for `make lock` |
 
-A code is the one whose free-running second harmonic lies nearest four times the reference. Lock is declared when the output's mean frequency over the last 10 ns equals four times the reference within 2 MHz and its phase against the reference moves by less than 10 degrees between the halves of that window. Locked runs last 14 ns and free-running ones 10 ns, at a 1 ps step. The measurements live in `measure/` and are tested in `tests/` against signals with known answers.
+A code is the one whose free-running second harmonic lies nearest four times the reference. Lock is declared when the output's mean frequency over the last 10 ns equals four times the reference within 2 MHz and its phase against the reference moves by less than 10 degrees between the halves of that window. Locked runs last 14 ns, except in `spurs`, whose tones come from the last 5 ns of a 10 ns run. A free-running run lasts 6 ns and is read over its last 3 ns, and runs again for 12 ns if the halves of that window differ by more than 200 ppm. Every transient steps at 1 ps. The measurements live in `measure/` and are tested in `tests/` against signals with known answers.
 
 The command benches list `core` among their cells, so they simulate Magic's extraction of the drawn core (capacitance only). `lock_window` and `spurs` hold rows on the extracted core: they read the core's definition in their netlist, print where it came from, and stop if it is not the extraction.
 
 ## Drawn core
 
-`layout/core.tcl` draws `core` in Magic, 139 um by 370 um. The tank coil stays outside, so tank_p, tank_n and vcc leave the cell at the coil edge, with the oscillator pair next to it. The cell is mirror-symmetric about the tank axis. The pair is four npn13G2 on a common centroid, two a side, because the kit draws an HBT's area mismatch once an instance. The bank's six groups lie in runs of rows below the pair, each unit a MIM to tank_p and its mirror to tank_n, with one switch a group on the axis. The doubler's quad is a cross-quad at the far end, with the reference entering at the bottom edge.
+`layout/core.tcl` draws `core` in Magic, 139 um by 370 um. The tank coil stays outside, so tank_p, tank_n and vcc leave the cell at the coil edge, with the oscillator pair next to it. The cell is mirror-symmetric about the tank axis. The pair is eight npn13G2, four a side, in two facing rows on a common centroid, because the kit draws an HBT's area mismatch once an instance. Their bases are coupled from the opposite collectors through 10 um MIMs beside the rows and biased about 0.2 V under vcc from a divider, and the pair's emit, base and bias tracks are laid out so that each side sees the same neighbours. The bank's six groups lie in runs of rows below the pair, each unit a MIM to tank_p and its mirror to tank_n, with one switch a group on the axis. The doubler's quad is drawn as the same two-row array at the far end, with the reference entering at the bottom edge.
 
 The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2.03, 2.00 and 1.92 um against 1.9 um, all 1.9 um tall), because every group's switch nodes carry about 4 fF that does not scale with the group. Without the trim the steps at codes 15 and 31 were 186 and 191 MHz.
 

@@ -88,6 +88,11 @@ proc track {channel net y} {set ::track($channel,$net) $y}
 
 proc reach {channel net x} {lappend ::reach($channel,$net) $x}
 
+# several tracks, each given as channel, net and depth below y0
+proc tracks_below {y0 list} {
+    foreach {channel net depth} $list {track $channel $net [expr {$y0 - $depth}]}
+}
+
 # terminal on Metal2 (level 2) or Metal1 (level 1) at (x, y)
 proc tap {channel net x y {level 2}} {
     set yt $::track($channel,$net)
@@ -119,6 +124,18 @@ proc trunk {net x channels} {
     }
     set ys [lsort -real $ys]
     vbar m5 $x [lindex $ys 0] [lindex $ys end] 0.6
+}
+
+# rppd of 0.5 um width: an end at y plus and minus half, each on a short Metal2 stub to its own
+# channel, and the body tap beside it; top, bottom and body are each a channel and a net
+proc resistor {def x y half top bottom body} {
+    place $def $x $y
+    foreach side {1 -1} end [list $top $bottom] {
+        set ye [expr {$y + $side * $half}]
+        vbar m2 $x $ye [expr {$ye + $side * 0.66}] 0.36
+        tap {*}$end $x $ye
+    }
+    tap {*}$body [expr {$x - 0.81}] $y 1
 }
 
 # MOS geometry from the generator: strip pitch, gate pad and guard ring offsets
@@ -250,17 +267,13 @@ track TL vss -47.6
 # tracks on both sides of the lower tank tracks keep tank_n off the tail's emit track, so that
 # both sides see the same neighbours.
 set yp -0.8
-track PT tank_p $yp
-track PT tank_n [expr {$yp - 0.8}]
-track PQ bias [expr {$yp - 9.2}]
-track PM base_p [expr {$yp - 10}]
-track PM emit [expr {$yp - 10.8}]
-track PM base_n [expr {$yp - 11.6}]
-track PM bias [expr {$yp - 12.4}]
-track PV vss [expr {$yp - 20.3}]
-track PB tank_p [expr {$yp - 21.1}]
-track PB tank_n [expr {$yp - 21.9}]
-track PB vss [expr {$yp - 22.7}]
+tracks_below $yp {
+    PT tank_p 0      PT tank_n 0.8
+    PQ bias 9.2
+    PM base_p 10     PM emit 10.8     PM base_n 11.6   PM bias 12.4
+    PV vss 20.3
+    PB tank_p 21.1   PB tank_n 21.9   PB vss 22.7
+}
 quad PT PM PB $yp {
     -12 a tank_p base_p emit   -4 a tank_n base_n emit
       4 a tank_p base_p emit   12 a tank_n base_n emit
@@ -293,12 +306,7 @@ foreach s {-1 1} tank {tank_p tank_n} base {base_n base_p} {
 set yr [expr {$::track(PM,base_p) - 1.2}]
 foreach s {-1 1} base {base_n base_p} {
     set x [expr {$s * 29.0}]
-    place $rbias $x $yr
-    vbar m2 $x [expr {$yr + 4.24}] [expr {$yr + 4.9}] 0.36
-    vbar m2 $x [expr {$yr - 4.24}] [expr {$yr - 4.9}] 0.36
-    tap PQ bias $x [expr {$yr + 4.24}]
-    tap PM $base $x [expr {$yr - 4.24}]
-    tap TU vss [expr {$x - 0.81}] $yr 1
+    resistor $rbias $x $yr 4.24 {PQ bias} [list PM $base] {TU vss}
 }
 trunk bias 33.0 {PQ PM}
 set ytop -5.0
@@ -308,12 +316,7 @@ stack 36.0 -1.5 2 7
 vbar m2 36.0 [expr {$ytop - 1.24}] [expr {$ytop - 1.9}] 0.36
 tap PM bias 36.0 [expr {$ytop - 1.24}]
 tap TU vss 35.19 $ytop 1
-place $rbot 42.0 $yr
-vbar m2 42.0 [expr {$yr + 6.74}] [expr {$yr + 7.4}] 0.36
-vbar m2 42.0 [expr {$yr - 6.74}] [expr {$yr - 7.4}] 0.36
-tap PM bias 42.0 [expr {$yr + 6.74}]
-tap TU vss 42.0 [expr {$yr - 6.74}]
-tap TU vss 41.19 $yr 1
+resistor $rbot 42.0 $yr 6.74 {PM bias} {TU vss} {TU vss}
 
 # bias decoupling on the left: bottom plate to ground, top plate to bias
 set xdec -44.0
@@ -514,14 +517,11 @@ puts "core: doubler"
 
 set yd [expr {$yfix - $cfixl / 2.0 - 3.2}]
 
-track QT tank_p $yd
-track QT tank_n [expr {$yd - 0.8}]
-track QM base_p [expr {$yd - 10}]
-track QM base_n [expr {$yd - 10.8}]
-track QM emit_p [expr {$yd - 11.6}]
-track QM emit_n [expr {$yd - 12.4}]
-track QB tank_p [expr {$yd - 21.1}]
-track QB tank_n [expr {$yd - 21.9}]
+tracks_below $yd {
+    QT tank_p 0      QT tank_n 0.8
+    QM base_p 10     QM base_n 10.8   QM emit_p 11.6   QM emit_n 12.4
+    QB tank_p 21.1   QB tank_n 21.9
+}
 quad QT QM QB $yd {
     -12 a tank_p base_p emit_p   -4 a tank_p base_n emit_n
       4 a tank_n base_p emit_n   12 a tank_n base_n emit_p
@@ -566,12 +566,7 @@ trunk base_n 22.0 {QM GL RL}
 # bias resistors and bias generator
 set yr [expr {$yd - 49.6}]
 foreach {x net top} {-24 bias_quad base_p -20.5 bias_gate gate_p 20.5 bias_gate gate_n 24 bias_quad base_n} {
-    place $rbias $x $yr
-    vbar m2 $x [expr {$yr + 4.24}] [expr {$yr + 4.9}] 0.36
-    vbar m2 $x [expr {$yr - 4.24}] [expr {$yr - 4.9}] 0.36
-    tap GL $top $x [expr {$yr + 4.24}]
-    tap RL $net $x [expr {$yr - 4.24}]
-    tap RL vss [expr {$x - 0.81}] $yr 1
+    resistor $rbias $x $yr 4.24 [list GL $top] [list RL $net] {RL vss}
 }
 mos pads $nbias 0.5 8 1 -31.0 $yr GL RL RL ib_dbl vss ib_dbl vss
 mos pads $nbias 0.5 8 1 -35.0 $yr GL RL RL bias_pmos vss ib_dbl vss
@@ -579,12 +574,7 @@ mos pads $nbias 0.5 8 1 -39.0 $yr GL RL RL bias_quad vss ib_dbl vss
 mos bar $nrep 0.13 3.25 1 -43.0 $yr GL RL RL bias_gate replica bias_gate vss
 mos pads $pbias 0.5 8 1 31.0 $yr GL RL RL bias_pmos vcc bias_pmos vcc
 mos pads $pbias 0.5 8 1 35.5 $yr GL RL RL bias_gate vcc bias_pmos vcc
-place $rrep 40.0 $yr
-vbar m2 40.0 [expr {$yr + 1.49}] [expr {$yr + 2.1}] 0.36
-vbar m2 40.0 [expr {$yr - 1.49}] [expr {$yr - 2.1}] 0.36
-tap GL replica 40.0 [expr {$yr + 1.49}]
-tap RL vss 40.0 [expr {$yr - 1.49}]
-tap RL vss 39.19 $yr 1
+resistor $rrep 40.0 $yr 1.49 {GL replica} {RL vss} {RL vss}
 place $rquad 44.0 $yr
 tap GL vcc 44.0 [expr {$yr + 1.74}]
 tap RL bias_quad 44.0 [expr {$yr - 1.74}]

@@ -60,5 +60,5 @@ clean:
 # Run the shortest benches at the corner crossings, outside CI, into build/crossings/table.md
 .PHONY: crossings
 crossings: CORES ?= 3
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) benches/crossings.py --cores $(CORES)

@@ -108,7 +108,7 @@ def table(crossings, rows, wall_minutes):
     """Write table.md: every figure that a row holds, for every crossing, with signoff's verdict, and the run times."""
     timing = f", {wall_minutes:.0f} min wall time" if wall_minutes else ""
     lines = ["# Benches at the corner crossings", "",
-             f"Run {datetime.date.today().isoformat()}, {revision()}, view: schematic{timing}.", "",
+             f"Run {datetime.date.today().isoformat()}, {revision()}, view: extracted core with the buffer, detector and comparator as schematics{timing}.", "",
              "| Figure | Crossing | Value | Row | Status |", "|---|---|---|---|---|"]
     failed = []
     for bench in BENCHES:

@@ -60,7 +60,7 @@ The passives stay with the HBTs, because the MIM values and the HBT capacitances
 Running the crossings
 ---------------------
 
-Run ``make crossings`` from the project's root. It netlists the schematics and runs ``tuning``, ``startup``, ``whole``, ``comparator`` and ``hold`` at every crossing, each as ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0``. At most ``CORES`` ngspice processes run at once (3 by default). ``whole`` counts as three and ``tuning`` as two, so no more than three benches run at a time. Each bench's output goes to ``build/crossings/logs/BENCH.CROSSING.log`` and its run folder to ``build/crossings/runs/``.
+Run ``make crossings`` from the project's root. It netlists the schematics, draws the core and runs ``tuning``, ``startup``, ``whole``, ``comparator`` and ``hold`` at every crossing, each as ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0``. At most ``CORES`` ngspice processes run at once (3 by default). ``whole`` counts as three and ``tuning`` as two, so no more than three benches run at a time. Each bench's output goes to ``build/crossings/logs/BENCH.CROSSING.log`` and its run folder to ``build/crossings/runs/``.
 
 The script writes ``build/crossings/table.md``, with every figure that a row of ``signoff/quadrupler.toml`` holds, at each crossing, and the verdict that ``signoff sim`` printed for that row. A row that the sign-off configuration holds at tt alone (power, lock_typ) is still judged at the crossing, and the table says so. With ``--samples 0`` the comparator runs once without mismatch, so ``offset_mv`` is the nominal offset and the sigma row is not judged. The table also lists ``whole.headroom_min_v``, which the design holds at 75 mV or more.
 
@@ -72,14 +72,14 @@ To rerun one case and rewrite the table, for example:
 
 ``--table`` rewrites the table from the logs that are there and runs nothing.
 
-First pass
-----------
+Results
+-------
 
-This pass predates the drawn core, the four-device oscillator pair, the eight-unit tail and the final buffer, so its figures do not describe the circuit as it now stands. The crossings of the current circuit have not been run yet, and the item stands on the pending list. After this pass the buffer was changed for its two misses below, and ``whole`` on the schematic core then gave -1.28 and -0.98 dBm at ``cross_fast_mos`` (``signoff sim benches/crossings.toml whole --corner cross_fast_mos --schematic --samples 0``) and at least 77 mV of margin for every buffer HBT at the five crossings (``whole`` or single locked runs at 7.25 GHz), still with the 1.4 mA oscillator tail.
+Every row holds at every crossing, and every HBT keeps at least 101 mV beyond the 0.25 V saturation rule (``whole.headroom_min_v``), so the 75 mV that the design aims at holds as well.
 
-The table below comes from one run of the crossings on 2026-12-21, on the working tree on top of commit 14155b5, view: schematic (transistors with estimated wire loads). The bank schematic (``xschem/cap_bank.sch``) was taken as in that commit, because the working tree then held the bank as vectors of instances, and their node names (``sw_a1[1]``) break the ratings check of ``whole``. Both describe the same circuit. The runs took about 46 minutes of wall time on three cores, in three pieces, because the first run was stopped to change the scheduler. A single ``make crossings`` needs about 40 minutes on three free cores.
+The table comes from one ``make crossings`` on 2026-12-21, view: the extracted core with the buffer, detector and comparator as schematics. The circuit is that of commit ba5429d (four pair devices a side with MIM-coupled bases, 1.3 mA tail). ``whole`` and ``tuning`` ran the benches of that commit. ``startup``, ``comparator`` and ``hold`` ran after the bench changes of commit b50a7ae were merged (free-running runs of 6 ns, the comparator deck at reltol 2e-4), which move no figure by more than 0.05 dB, 0.1% or 0.001 mV. The start-up at ``cross_fast_mos`` ran on the drawing of commit b91394b, which differs from ba5429d only by a 0.05 um longer Metal2 stub on one doubler resistor. The runs took about 64 minutes on three cores, with another sign-off job running beside them for most of that time.
 
-Values are as the benches print them, and a bold word marks a row that is missed at that crossing. The power and lock_typ rows hold tt alone in sign-off and are shown for reference.
+Values are as the benches print them. The power and lock_typ rows hold tt alone in sign-off and are shown for reference. With ``--samples 0`` the comparator runs once without mismatch, so its offset is the nominal one.
 
 .. list-table::
    :header-rows: 1
@@ -92,154 +92,114 @@ Values are as the benches print them, and a bold word marks a row that is missed
      - ``cross_slow_mos``
      - ``cross_fast_mos``
    * - ``whole.locked_count``
-     - at least 3 frequencies
-     - 3
-     - 3
-     - 3
-     - 3
-     - 3
+     - lock_all (min 3)
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
    * - ``whole.pout_28_dbm``
-     - at least -3 dBm
-     - -1.5826
-     - 1.0168
-     - 2.0783
-     - 3.6483
-     - -3.2447 **missed**
+     - pout_28 (min -3)
+     - -0.97291 dBm
+     - -0.30801 dBm
+     - 0.88359 dBm
+     - 0.47897 dBm
+     - -2.1694 dBm
    * - ``whole.pout_30_dbm``
-     - at least -3 dBm
-     - -1.1074
-     - 1.1113
-     - 2.0364
-     - 3.7545
-     - -3.0115 **missed**
+     - pout_30 (min -3)
+     - -0.38674 dBm
+     - 0.51765 dBm
+     - 1.6259 dBm
+     - 1.0343 dBm
+     - -1.3172 dBm
    * - ``whole.power_mw``
-     - at most 50 mW, tt alone
-     - 27.412
-     - 30.111
-     - 35.5
-     - 28.471
-     - 33.294
+     - power (max 50)
+     - 24.735 mW
+     - 31.302 mW
+     - 37.673 mW
+     - 20.963 mW
+     - 38.722 mW
    * - ``whole.locked_count``
-     - at least 3 frequencies, tt alone
-     - 3
-     - 3
-     - 3
-     - 3
-     - 3
+     - lock_typ (min 3)
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
    * - ``whole.soa_violations``
-     - at most 0 violations
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - soa (max 0)
+     - 0 violations
+     - 0 violations
+     - 0 violations
+     - 0 violations
+     - 0 violations
    * - ``whole.headroom_min_v``
-     - at least 0 V
-     - 0.072743
-     - 0.073877
-     - 0.067471
-     - 0.012988
-     - 0.093466
+     - hbt_headroom (min 0)
+     - 0.11886 V
+     - 0.11668 V
+     - 0.10935 V
+     - 0.11271 V
+     - 0.10078 V
    * - ``tuning.max_step_mhz``
-     - at most 125 MHz
-     - 103.85
-     - 97.987
-     - 97.623
-     - 97.05
-     - 104.45
+     - step (max 125)
+     - 106.35 MHz
+     - 97.116 MHz
+     - 96.638 MHz
+     - 95.49 MHz
+     - 107.73 MHz
    * - ``tuning.f_top_ghz``
-     - at least 30 GHz
-     - 30.322
-     - 32.816
-     - 32.812
-     - 32.893
-     - 30.241
+     - tuning_top (min 30)
+     - 30.349 GHz
+     - 32.319 GHz
+     - 32.332 GHz
+     - 32.397 GHz
+     - 30.278 GHz
    * - ``tuning.f_bottom_ghz``
-     - at most 28 GHz
-     - 25.242
-     - 27.898
-     - 27.911
-     - 28.014 **missed**
-     - 25.133
+     - tuning_bottom (max 28)
+     - 25.396 GHz
+     - 27.601 GHz
+     - 27.621 GHz
+     - 27.748 GHz
+     - 25.247 GHz
    * - ``startup.settle_ns``
-     - at most 20 ns
-     - 4.3424
-     - 3.4271
-     - 3.3546
-     - 2.9908
-     - 5.7859
+     - startup (max 20)
+     - 10.5 ns
+     - 7 ns
+     - 7.25 ns
+     - 8.75 ns
+     - 10.25 ns
    * - ``comparator.offset_mv``
-     - at most 3 mV
-     - 0.068975 (one run, no mismatch)
-     - 0.28945 (one run, no mismatch)
-     - 0.29983 (one run, no mismatch)
-     - -0.12455 (one run, no mismatch)
-     - 0.009 (one run, no mismatch)
+     - comparator_offset (max 3)
+     - 0.14575 mV (one run, no mismatch)
+     - 0.37255 mV (one run, no mismatch)
+     - 0.3878 mV (one run, no mismatch)
+     - -0.03205 mV (one run, no mismatch)
+     - 0.082025 mV (one run, no mismatch)
    * - ``comparator.polarity_errors``
-     - at most 0 decisions
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - comparator_polarity (max 0)
+     - 0 decisions
+     - 0 decisions
+     - 0 decisions
+     - 0 decisions
+     - 0 decisions
    * - ``comparator.threshold_mv``
-     - at least 5, at most 10 mV
-     - 6.7324
-     - 6.3197
-     - 6.2797
-     - 6.7697
-     - 6.7138
+     - comparator_threshold (min 5 max 10)
+     - 6.7336 mV
+     - 6.3224 mV
+     - 6.2806 mV
+     - 6.7678 mV
+     - 6.7187 mV
    * - ``hold.droop_mv``
-     - at most 1 mV
-     - -0.0004
-     - -0.2088
-     - -0.1969
-     - -0.0005
-     - -0.1656
+     - hold_droop (max 1)
+     - -0.0005 mV
+     - -0.2079 mV
+     - -0.1965 mV
+     - -0.0005 mV
+     - -0.1642 mV
 
-The hbt_headroom row asks only that the 0.25 V rule holds, and the design aims at 75 mV beyond it. The smallest margins of ``whole`` at each crossing are:
+The lowest output power is -2.17 dBm at 28 GHz at ``cross_fast_mos``, where slow HBTs in the heat give the buffer its least gain, and the code-0 frequency there (30.28 GHz) is the closest to its row. The highest code-63 frequency is 27.75 GHz at ``cross_slow_mos``.
 
-.. list-table::
-   :header-rows: 1
+History
+-------
 
-   * - Crossing
-     - Buffer
-     - Detector
-     - Doubler or oscillator
-   * - ``cross_fast_hot_low``
-     - 127 mV (buffer.q3)
-     - 74 mV (detector.q3)
-     - 89 mV (doubler.q1a)
-   * - ``cross_fast_hot_split``
-     - 107 mV (buffer.q3)
-     - 67 mV (detector.q3)
-     - 82 mV (doubler.q1a)
-   * - ``cross_fast_mos``
-     - 279 mV (buffer.q1)
-     - 93 mV (detector.q3)
-     - 101 mV (doubler.q1a)
-   * - ``cross_slow_cold``
-     - 121 mV (buffer.q1)
-     - 73 mV (detector.q3)
-     - 204 mV (doubler.q1a)
-   * - ``cross_slow_mos``
-     - 13 mV (buffer.q3)
-     - 55 mV (detector.q3)
-     - 190 mV (vco.q1)
-
-Misses
-------
-
-Output power at ``cross_fast_mos``
-   ``pout_28_dbm`` is -3.24 dBm and ``pout_30_dbm`` is -3.01 dBm, so both rows miss their -3 dBm. Slow HBTs in the heat give the buffer its least gain at 29 GHz. At ``cross_slow_mos`` fast HBTs in the cold give its most, so the output power spans about 7 dB across the two crossings, against 3 dB across the sign-off corners, where the HBT corner and the temperature partly cancel. More stage current here would push the cascode at ``cross_slow_mos`` past its Vce rating. The buffer needs an output swing that does not follow the HBT corner and the temperature, for example a stage bias regulated on the output amplitude. This is not done yet.
-
-Buffer headroom at ``cross_slow_mos``
-   The cascode keeps 13 mV above the 0.25 V rule, so the hbt_headroom row is met but the 75 mV aim is not. Its collector swings 1.28 V peak to peak, from 0.26 V to 1.54 V of Vce, which is the same gain spread as above.
-
-Tuning at ``cross_slow_mos``
-   Code 63 runs at 28.014 GHz, just above the 28.0 GHz that ``tuning_bottom`` allows. Slow bank switches with the smallest MIM values raise the lowest frequency. This is a miss of the bank and tank, not of the buffer.
-
-Detector headroom
-   The detector's Q3 keeps 55 to 74 mV at every crossing, under the 75 mV aim, though the rule itself holds.
-
-The first run of these crossings found one more fault, which is mended. The buffer's bias reference ran near one ninth of the stage's current density, so the 16 to 1 mirror followed the HBT corner at high current. The stage current, seen as the drop across the match coil, rose by about 38% at ``cross_slow_mos`` and fell by about 32% at ``cross_fast_mos``, where ``pout_28_dbm`` was -4.5 dBm. The reference now runs at 875 uA, the stage's own density, without emitter degeneration.
+A first pass of these crossings ran on the schematic, before the drawn core, with the oscillator pair two devices a side and DC-coupled. It found the output power at ``cross_fast_mos`` (-3.24 dBm), the buffer's cascode 13 mV beyond the saturation rule at ``cross_slow_mos``, code 63 at 28.014 GHz at ``cross_slow_mos``, the detector replica at 55 to 74 mV, and a buffer bias reference that followed the HBT corner. The design notes keep the causes and fixes of the buffer and detector findings, and the bank's fixed MIM has been retuned since.

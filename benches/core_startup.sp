@@ -1,6 +1,6 @@
 * Drawn core start-up at code 63
 .param vdd=1.5 vdd_dig=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=5e-4
 
 * supplies ramped over 1 ns
 vcc vcc 0 pwl(0 0 1n {vdd})

@@ -16,7 +16,9 @@ from measure import lock, netlist, ngspice, resonance, soa, spectrum, waveform  
 CODES = 64
 BITS = 6
 WORKERS = 3
-OPTIONS = ".option method=gear reltol=1e-4"
+# The 1 ps maximum step sets the accuracy of the RF runs; reltol 5e-4 in place of 1e-4 saves Newton
+# iterations and moved the spur and power figures by under 0.01 dB at tt.
+OPTIONS = ".option method=gear reltol=5e-4"
 REFERENCE_EMF = 0.6
 STEP = 1e-12
 # Transient over small-signal frequency, 1.019 to 1.024 at tt and slow_cold, as a first guess of the code

@@ -16,33 +16,33 @@ The oscillator core (pair, bank and doubler) is drawn in Magic and simulated ext
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of commit 240c218 with an empty HOME (`signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/quadrupler.toml`, SIGNOFF OPEN), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. No figure comes from the model yet.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of commit 05991da with an empty HOME (`signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/quadrupler.toml`, SIGNOFF OPEN), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. No figure comes from the model yet.
 
 | row | limit | tt | slow_cold | fast_hot | view | bench |
 |---|---|---|---|---|---|---|
 | locked at 7.0, 7.25 and 7.5 GHz (whole circuit) | 3 | 3 | 3 | 3 | extracted core | `whole` |
 | lock at both edges of the 250 MHz window, 7.0 GHz code | 2 edges | 2 | 2 | 2 | extracted core | `lock_window` |
-| output power at 28 GHz | at least -3 dBm | -0.85 dBm | -2.34 dBm | -0.22 dBm | extracted core | `whole` |
-| output power at 30 GHz | at least -3 dBm | -0.31 dBm | -1.76 dBm | +0.44 dBm | extracted core | `whole` |
-| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 74.3 dBc, worst of 8 samples 59.3 dBc | | | extracted core | `spurs` |
-| 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 27.7 dBc, worst of 8 samples **16.8 dBc, missed** (samples 7 and 4, 16.8 and 19.4 dBc) | | | extracted core | `spurs` |
-| power, both supplies, locked at 7.25 GHz | at most 50 mW at tt | 29.2 mW | 23.7 mW | 36.4 mW | extracted core | `whole` |
+| output power at 28 GHz | at least -3 dBm | +0.44 dBm | -0.97 dBm | +1.00 dBm | extracted core | `whole` |
+| output power at 30 GHz | at least -3 dBm | +1.01 dBm | -0.39 dBm | +1.69 dBm | extracted core | `whole` |
+| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 76.5 dBc, worst of 8 samples 62.3 dBc | | | extracted core | `spurs` |
+| 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 30.9 dBc, worst of 8 samples 30.1 dBc (sample 2; the others up to 35.1 dBc) | | | extracted core | `spurs` |
+| power, both supplies, locked at 7.25 GHz | at most 50 mW at tt | 30.3 mW | | | extracted core | `whole` |
 | ratings exceeded in the locked runs | 0 | 0 | 0 | 0 | extracted core | `whole` |
-| smallest HBT margin beyond the saturation rule | at least 0 V (own row) | 0.093 V | 0.113 V | 0.062 V | extracted core | `whole` |
+| smallest HBT margin beyond the saturation rule | at least 0 V (own row), 75 mV by design | 0.142 V | 0.119 V | 0.105 V | extracted core | `whole` |
 | reference amplitude at the pins | 0.3 V peak differential | 0.297 V | 0.309 V | 0.285 V | extracted core | `whole` |
-| free-running output at code 0 | at least 30.0 GHz (own row) | 31.34 GHz | 30.33 GHz | 32.45 GHz | extracted core | `tuning` |
-| free-running output at code 63 | at most 28.0 GHz (own row) | 26.41 GHz | 25.31 GHz | 27.63 GHz | extracted core | `tuning` |
-| largest step between adjacent codes | at most 125 MHz | 104.0 MHz | 108.0 MHz | 100.1 MHz | extracted core | `tuning` |
-| start-up of the whole circuit to 90% of the final swing, code 63 | at most 20 ns | 8.25 ns | 10.75 ns | 6.50 ns | extracted core | `startup` |
-| start-up of the drawn core alone, code 63 | at most 20 ns | 8.50 ns | 11.25 ns | 6.50 ns | extracted core | `core_startup` |
+| free-running output at code 0 | at least 30.0 GHz (own row) | 31.30 GHz | 30.35 GHz | 32.35 GHz | extracted core | `tuning` |
+| free-running output at code 63 | at most 28.0 GHz (own row) | 26.45 GHz | 25.40 GHz | 27.62 GHz | extracted core | `tuning` |
+| largest step between adjacent codes | at most 125 MHz | 103.0 MHz | 106.3 MHz | 98.0 MHz | extracted core | `tuning` |
+| start-up of the whole circuit to 90% of the final swing, code 63 | at most 20 ns | 8.25 ns | 10.50 ns | 6.25 ns | extracted core | `startup` |
+| start-up of the drawn core alone, code 63 | at most 20 ns | 8.25 ns | 11.00 ns | 6.25 ns | extracted core | `core_startup` |
 | comparator offset sigma, 30 mismatch samples | at most 3 mV | 2.73 mV | | | schematic | `comparator` |
-| comparator threshold T | 5 to 10 mV (own row) | 7.21 mV | 6.73 mV | 7.21 mV | schematic | `comparator` |
+| comparator threshold T | 5 to 10 mV (own row) | 7.22 mV | 6.73 mV | 7.21 mV | schematic | `comparator` |
 | comparator decisions wrong at plus and minus 20 mV, both swap and shift values | 0 (own row) | 0 | 0 | 0 | schematic | `comparator` |
 | comparator decisions wrong at the top of det's range, vdd 1.14 V | 0 (own row) | 0 | 0 | 0 | schematic | `comparator_range` |
 | hold droop at the highest det, vdd 1.14 V, 400 ns | at most 1 mV (own row) | -0.002 mV | -0.0005 mV | -0.197 mV | schematic | `hold` |
 | core DRC errors and LVS | 0 and a match | 0, match | | | layout | `signoff/core.toml` |
 
-The 14 GHz tone over mismatch misses the specification in two of eight samples. The oscillator pair's area mismatch sets it, and the row stands on the pending list with its attempts (see the design notes). The calibration, model agreement, logic and flow rows have no bench yet and stand on the pending list, as do the stretch rows (phase noise and the 500 MHz window). The planted faults are caught: the comparator pair at minimum size by `comparator_offset`, and the open cross-coupling wire of the drawn core by LVS.
+Every transistor row is met at every corner it names, and at the five corner crossings of `doc/crossings.rst` as well (`make crossings`, run on the extracted core of commit ba5429d). The calibration, model agreement, logic and flow rows have no bench yet and stand on the pending list, as do the stretch rows (phase noise and the 500 MHz window). The planted faults are caught: the open cross-coupling wire of the drawn core by LVS, and the comparator pair at minimum size by `comparator_offset`, whose trip points then lie outside the bench's ramp in 27 of 30 samples, so the row has no value and fails.
 
 ## Sign-off
 
@@ -107,17 +107,17 @@ The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit 240c218, with an empty HOME and a copy of the shared folder beside it, took 23.4 minutes of wall time and 163.6 core-minutes of CPU (user 162.3, sys 1.3) on this machine's 8 cores with no other load. That is over the 120 core-minutes that the model and the flow need room in, and stands on the pending list. On a machine with 2 cores it would need about 85 minutes. `signoff run signoff/core.toml` took about 2.5 minutes of it (DRC 15 s, LVS 6 s, start-up 105 s, the planted fault 7 s). The table gives the sum of the ngspice run times of each bench in the models configuration, read from the run folders of an earlier run of the same benches (commit 0aba908, 26 minutes, 172 core-minutes), where runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit 05991da, with an empty HOME and a copy of the shared folder beside it, took 21.8 minutes of wall time and 131.3 core-minutes of CPU (user 130.0, sys 1.3) on this machine's 8 cores with no other load. That is under the project's 150 core-minutes but over the 120 that leave room for the model and the flow, which stands on the pending list. On a machine with 2 cores it would need about 66 minutes. `signoff run signoff/core.toml` took about 2.5 minutes of it (DRC 17 s, LVS 8 s, start-up 112 s, the planted fault 9 s). The table gives, from the run folders of that run, the sum of the wall times of each bench's ngspice runs. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | ngspice minutes, all runs |
 |---|---|---|
-| `spurs` | tt and 8 mismatch samples, each a sweep, 1 or 2 free-running and 1 locked transient | 63 |
-| `whole` | 3 corners, each a sweep, a listing, 1 free-running and 3 locked transients with ratings | 55 |
-| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 42 (with 3 locked transients then) |
-| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 27, and about as much for the fault |
-| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 16 |
-| `startup` | 3 corners | 11 |
-| `comparator_range`, `hold` | 3 corners each | 3.5 |
+| `whole` | 3 corners, each a sweep, a listing, 1 free-running and 3 locked transients with ratings | 61 |
+| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 45 |
+| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 44 |
+| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 21, and 16 for the fault |
+| `startup` | 3 corners | 8 |
+| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 7 |
+| `comparator_range`, `hold` | 3 corners each | 2.6 |
 
 ## Layout of the repository
 

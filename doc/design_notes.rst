@@ -175,4 +175,4 @@ Measures with a window read as missing
    ``meas`` prints ``from=`` and ``to=`` after the value, and the reader took only bare ``name = value`` lines. It now accepts those two trailers and nothing else.
 
 Sign-off over CPU budget
-   The first sign-off took 157 core-minutes on the schematic, over the 120 that leave room for the model and the flow. Transients moved from a 0.5 ps to a 1 ps step and locked runs from 30 to 20 ns. In one comparison at typical (7.25 GHz, code 27) the output power moved by 0.19 dB and the 14 GHz tone by 0.8 dB, and the lock's frequency error stayed under 0.2 MHz. The tuning sweep takes 61 points in place of 301, which moves a tank peak by under 0.5 MHz. A second round, measured on the circuit of commit 49b0012: every operating point of the tuning sweep failed its plain Newton start and spent 100 iterations before gmin stepping, so the sweep now starts with gmin stepping (``.option noopiter``), with the same 64 peaks. Free-running runs settle within 2 ns, so they last 6 ns and are read over 3 ns, and a run whose halves differ by more than 200 ppm runs again for 12 ns. The first code guess scales the small-signal peaks by 1.02, the usual ratio of transient to small-signal frequency, so the second free-running run is seldom needed. The spur bench's locked run lasts 10 ns and reads its tones over the last 5 ns, and the comparator deck runs at reltol 2e-4 (3e-4 stopped one mismatch sample on a time step too small). Every row's figure moved by at most 0.05 dB, 0.1% or 0 mV at tt and slow_cold. At 1.5 and 2 ps steps the typical output power fell by 0.18 and 0.52 dB and the 14 GHz tone by 1.2 and 2.3 dB against 1 ps, so the 1 ps figures lean to the safe side. The rebuilt pair made the RF runs about 17% slower (spurs at tt took 178 s of CPU against 152 s), and the whole CI run took 155 core-minutes. With the step held at 1 ps, reltol 5e-4 in place of 1e-4 in the RF runs and the start-up decks cut spurs at tt to 138 s, whole at slow_cold from 591 to 550 s and startup at slow_cold from 193 to 182 s, with the same figures to four digits (14 GHz tone 30.941 against 30.947 dBc). At reltol 1e-3 spurs took as long as at 5e-4.
+   The first sign-off took 157 core-minutes on the schematic, over the 120 that leave room for the model and the flow. Transients moved from a 0.5 ps to a 1 ps step and locked runs from 30 to 20 ns. In one comparison at typical (7.25 GHz, code 27) the output power moved by 0.19 dB and the 14 GHz tone by 0.8 dB, and the lock's frequency error stayed under 0.2 MHz. The tuning sweep takes 61 points in place of 301, which moves a tank peak by under 0.5 MHz. A second round, measured on the circuit of commit 49b0012: every operating point of the tuning sweep failed its plain Newton start and spent 100 iterations before gmin stepping, so the sweep now starts with gmin stepping (``.option noopiter``), with the same 64 peaks. Free-running runs settle within 2 ns, so they last 6 ns and are read over 3 ns, and a run whose halves differ by more than 200 ppm runs again for 12 ns. The first code guess scales the small-signal peaks by 1.02, the usual ratio of transient to small-signal frequency, so the second free-running run is seldom needed. The spur bench's locked run lasts 10 ns and reads its tones over the last 5 ns, and the comparator deck runs at reltol 2e-4 (3e-4 stopped one mismatch sample on a time step too small). Every row's figure moved by at most 0.05 dB, 0.1% or 0 mV at tt and slow_cold. At 1.5 and 2 ps steps the typical output power fell by 0.18 and 0.52 dB and the 14 GHz tone by 1.2 and 2.3 dB against 1 ps, so the 1 ps figures lean to the safe side. The rebuilt pair made the RF runs about 17% slower (spurs at tt took 178 s of CPU against 152 s), and the whole CI run took 155 core-minutes. With the step held at 1 ps, reltol 5e-4 in place of 1e-4 in the RF runs and the start-up decks cut spurs at tt to 138 s, whole at slow_cold from 591 to 550 s and startup at slow_cold from 193 to 182 s, with the same figures to four digits (14 GHz tone 30.941 against 30.947 dBc). At reltol 1e-3 spurs took as long as at 5e-4. The KLU solver (``.option klu``) made the same spur run slower, 173 s against 138 s, with the same figures.

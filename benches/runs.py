@@ -21,7 +21,7 @@ WORKERS = 3
 OPTIONS = ".option method=gear reltol=5e-4"
 REFERENCE_EMF = 0.6
 STEP = 1e-12
-# Transient over small-signal frequency, 1.019 to 1.024 at tt and slow_cold, as a first guess of the code
+# Transient over small-signal frequency, about 1.015 at fast_hot to 1.026 at slow_cold, as a first guess of the code
 RATIO_GUESS = 1.02
 # Largest change of the free-running frequency between the halves of its window, as a fraction
 SETTLED = 2e-4

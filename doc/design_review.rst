@@ -126,7 +126,7 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - The source line in the sign-off log of both benches.
    * - The CPU budget does not close once the drawn core, the model and the flow are added.
      - serious
-     - 1 ps steps, 14 ns locked runs (10 ns for the spur tones), 6 ns free-running runs, a 61-point tuning sweep started with gmin stepping, an extraction with about the schematic's device count, reltol 5e-4 in the RF runs and 2e-4 in the comparator deck. The clean-clone run of commit 05991da took 131 core-minutes, under the 150 of the whole project but over the 120 that leave room for the model and the flow, so the item stands on the pending list.
+     - 1 ps steps, 14 ns locked runs (10 ns for the spur tones), 6 ns free-running runs, a 61-point tuning sweep started with gmin stepping, an extraction with about the schematic's device count, reltol 5e-4 in the RF runs and 2e-4 in the comparator deck. Clean-clone runs took 131 core-minutes (commit 05991da) and 150 core-minutes when the machine ran slower (commit 6890cac, same benches), over the 120 that leave room for the model and the flow, so the item stands on the pending list.
      - The README's run-time table, from ``time bash .ci/run`` on a clean clone.
    * - The planted detector fault would not fail the calibration row.
      - serious

@@ -107,7 +107,7 @@ The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit 05991da, with an empty HOME and a copy of the shared folder beside it, took 21.8 minutes of wall time and 131.3 core-minutes of CPU (user 130.0, sys 1.3) on this machine's 8 cores with no other load. That is under the project's 150 core-minutes but over the 120 that leave room for the model and the flow, which stands on the pending list. On a machine with 2 cores it would need about 66 minutes. `signoff run signoff/core.toml` took about 2.5 minutes of it (DRC 17 s, LVS 8 s, start-up 112 s, the planted fault 9 s). The table gives, from the run folders of that run, the sum of the wall times of each bench's ngspice runs. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit 05991da, with an empty HOME and a copy of the shared folder beside it, took 21.8 minutes of wall time and 131.3 core-minutes of CPU (user 130.0, sys 1.3) on this machine's 8 cores with no other load. A second run, on a clean clone of commit 6890cac (the same benches and circuit, with only documents changed), took 29.1 minutes and 150.1 core-minutes (user 148.6, sys 1.5) and printed the same figures. Every step of it was slower by about the same factor, DRC and LVS too (28 s against 17 s for DRC), so the machine itself ran slower. Both are over the 120 core-minutes that leave room for the model and the flow, and the second reaches the project's 150, which stands on the pending list. On a machine with 2 cores the first would need about 66 minutes. `signoff run signoff/core.toml` took about 2.5 minutes of it (DRC 17 s, LVS 8 s, start-up 112 s, the planted fault 9 s). The table gives, from the run folders of that run, the sum of the wall times of each bench's ngspice runs. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | ngspice minutes, all runs |
 |---|---|---|

@@ -292,7 +292,7 @@ foreach channel {PM TU} {cut 3 0 $::track($channel,emit); reach $channel emit 0}
 # coupling capacitors beside the pair: the top plate on the near tank rail, the bottom plate
 # on the far side's bases
 set ycc [expr {$::track(PM,base_n) - 6.4}]
-foreach s {-1 1} tank {tank_p tank_n} base {base_n base_p} {
+foreach s {-1 1} base {base_n base_p} {
     set x [expr {$s * 21.0}]
     place $ccouple $x $ycc
     vbar m5 $x [expr {$ycc + 5.3}] $::track(PM,$base) 0.6

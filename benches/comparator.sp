@@ -1,4 +1,4 @@
-Comparator offset, threshold and polarity
+Comparator offset and threshold
 .include kit_tt.spice
 .include ../build/netlist/detector.spice
 .include ../build/netlist/comparator.spice
@@ -11,12 +11,48 @@ vdig vdig 0 {vdd_dig}
 ibias 0 ib_det 100u
 rbias ib_det 0 100k
 
-* Detector bases tied together and moved slowly, so det comes through the detector's own filter
+* Each trip point is found by a successive-approximation search in one transient: after each strobe the bench moves
+* the detector's bases down if the comparator decided 1 and up if it decided 0, by 8, 4, 2, 1 and 0.5 mV. The trip
+* point of a kind lies between the highest det that decided 0 and the lowest one that decided 1, both read from det at
+* the strobes, so det need not settle between them. Six strobes a kind bracket it to about 0.5 mV within 15.5 mV of
+* the start, where twenty would be needed on a ramp.
+* Kind low compares with shift low (held - T) from 8 mV under the held level, kind high with shift high (held + T)
+* from 8 mV over it.
+
+* Strobes: six of kind low from first_low and six of kind high from first_high, spacing apart. det follows the bases
+* through the detector's 31 ns filter, and falls more slowly than it rises, so each kind's first strobe waits 200 ns
+* after the bases step to its start, and the later ones spacing after the move before them.
+* Each decision is read 8 ns after its strobe rises, and the move made from 8.5 to 10.5 ns, over 1.95 ns with 50 ps
+* edges, so each move's area is its step times 2 ns.
+.param first_low=240n first_high=1100n spacing=130n
+.csparam first_low={first_low}
+.csparam first_high={first_high}
+.csparam spacing={spacing}
+vmove_low move_low 0 pwl(0 0 {first_low+8.5n} 0 {first_low+8.55n} 8m {first_low+10.5n} 8m {first_low+10.55n} 0
++ {first_low+spacing+8.5n} 0 {first_low+spacing+8.55n} 4m {first_low+spacing+10.5n} 4m {first_low+spacing+10.55n} 0
++ {first_low+2*spacing+8.5n} 0 {first_low+2*spacing+8.55n} 2m {first_low+2*spacing+10.5n} 2m {first_low+2*spacing+10.55n} 0
++ {first_low+3*spacing+8.5n} 0 {first_low+3*spacing+8.55n} 1m {first_low+3*spacing+10.5n} 1m {first_low+3*spacing+10.55n} 0
++ {first_low+4*spacing+8.5n} 0 {first_low+4*spacing+8.55n} 0.5m {first_low+4*spacing+10.5n} 0.5m {first_low+4*spacing+10.55n} 0)
+vmove_high move_high 0 pwl(0 0 {first_high+8.5n} 0 {first_high+8.55n} 8m {first_high+10.5n} 8m {first_high+10.55n} 0
++ {first_high+spacing+8.5n} 0 {first_high+spacing+8.55n} 4m {first_high+spacing+10.5n} 4m {first_high+spacing+10.55n} 0
++ {first_high+2*spacing+8.5n} 0 {first_high+2*spacing+8.55n} 2m {first_high+2*spacing+10.5n} 2m {first_high+2*spacing+10.55n} 0
++ {first_high+3*spacing+8.5n} 0 {first_high+3*spacing+8.55n} 1m {first_high+3*spacing+10.5n} 1m {first_high+3*spacing+10.55n} 0
++ {first_high+4*spacing+8.5n} 0 {first_high+4*spacing+8.55n} 0.5m {first_high+4*spacing+10.5n} 0.5m {first_high+4*spacing+10.55n} 0)
+* Each search moves its own 1 F store: down after a 1, up after a 0
+bstore_low 0 store_low i = (v(decision) > {vdd_dig/2} ? -1 : 1) * v(move_low) / 2n
+cstore_low store_low 0 1
+rstore_low store_low 0 1T
+bstore_high 0 store_high i = (v(decision) > {vdd_dig/2} ? -1 : 1) * v(move_high) / 2n
+cstore_high store_high 0 1
+rstore_high store_high 0 1T
+* kind is 0 for the low search and 1 for the high one, from 200 ns before its first strobe
+vkind kind 0 pwl(0 0 {first_high-200n} 0 {first_high-199n} 1)
+
+* Detector bases tied together, so det comes through the detector's own filter
 * lift stands for the tank swing: a DC level that far above vcc gives a det above the one of that swing
-* After the sample: a slow ramp through held - T and held + T, then 25 mV above and 32 mV below, since the swaps of the check above pull hold toward det
-* Swap stays low through the ramp, because each swap edge shares the latch input charge between hold and live.
-vbase base_source 0 pwl(0 {vdd+lift} 40n {vdd+lift} 41n {vdd+lift-22m} 881n {vdd+lift+20m}
-+ 882n {vdd+lift+25m} 1000n {vdd+lift+25m} 1001n {vdd+lift-32m} 1120n {vdd+lift-32m})
+* After the sample (to 40 ns) the bases step to the start of the low search, then follow the high one
+vstart start 0 pwl(0 0 40n 0 41n 1)
+bbase base_source 0 v = {vdd+lift} + v(start) * ((1 - v(kind)) * (v(store_low) - 8m) + v(kind) * (v(store_high) + 8m))
 rbase_p base_source tank_p 100
 rbase_n base_source tank_n 100
 xdet tank_p tank_n det ib_det vcc 0 detector
@@ -25,32 +61,15 @@ xdet tank_p tank_n det ib_det vcc 0 detector
 * sample is high from the start, so the hold capacitor starts at det
 vsample sample_source 0 pulse({vdd_dig} 0 40n 50p 50p 10u 20u)
 rsample sample_source sample 100
-
-* Strobes in 10 ns slots from 142 ns, the slots listed again in the measures below
-* Even slots compare with shift low (held - T), odd ones with shift high (held + T). Each kind strobes every 20 ns
-* where its trip point is likely, every 40 ns further out, and not at all where the other kind's trip point lies.
-vstrobe_low_start strobe_source strobe_1 pulse(0 {vdd_dig} 162n 50p 50p 5n 40n 3)
-vstrobe_low strobe_1 strobe_2 pulse(0 {vdd_dig} 282n 50p 50p 5n 20n 10)
-vstrobe_low_end strobe_2 strobe_3 pulse(0 {vdd_dig} 502n 50p 50p 5n 40n 3)
-vstrobe_high_start strobe_3 strobe_4 pulse(0 {vdd_dig} 472n 50p 50p 5n 40n 3)
-vstrobe_high strobe_4 strobe_5 pulse(0 {vdd_dig} 592n 50p 50p 5n 20n 11)
-vstrobe_high_end strobe_5 strobe_6 pulse(0 {vdd_dig} 832n 50p 50p 5n 40n 2)
-vstrobe_above strobe_6 strobe_7 pulse(0 {vdd_dig} 962n 50p 50p 5n 10n 4)
-vstrobe_below strobe_7 0 pulse(0 {vdd_dig} 1082n 50p 50p 5n 10n 4)
+vstrobe_low strobe_source strobe_1 pulse(0 {vdd_dig} {first_low} 50p 50p 5n {spacing} 6)
+vstrobe_high strobe_1 0 pulse(0 {vdd_dig} {first_high} 50p 50p 5n {spacing} 6)
 rstrobe strobe_source strobe 100
-
-* shift changes 2 ns after a strobe falls: high for the odd slots while both kinds strobe, from slot 45 to the end of the ramp,
-* and for the second and fourth strobe of each polarity check
-vshift_both shift_source shift_1 pulse(0 {vdd_dig} 469n 50p 50p 10n 40n 3)
-vshift_high shift_1 shift_2 pulse(0 {vdd_dig} 589n 50p 50p 290n 10u 1)
-vshift_above shift_2 shift_3 pulse(0 {vdd_dig} 969n 50p 50p 10n 20n 2)
-vshift_below shift_3 0 pulse(0 {vdd_dig} 1089n 50p 50p 10n 20n 2)
+* shift goes high as the bases step to the high search's start
+vshift shift_source 0 pwl(0 0 {first_high-198n} 0 {first_high-197.95n} {vdd_dig})
 rshift shift_source shift 100
-
-* swap high for the last two strobes of each polarity check
-vswap swap_source 0 pwl(0 0 979n 0 979.05n {vdd_dig} 999n {vdd_dig} 999.05n 0
-+ 1099n 0 1099.05n {vdd_dig} 1119n {vdd_dig} 1119.05n 0)
-rswap swap_source swap 100
+* swap stays low: each swap edge shares the latch input charge between hold and live. The decisions under both values
+* of swap are the bench comparator_polarity.
+rswap 0 swap 100
 
 xcmp det sample strobe swap shift decision vdig 0 comparator
 
@@ -61,7 +80,7 @@ xload_n load decision 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * reltol 2e-4 takes a fifth of the time points off each strobe and leaves every decision as at 1e-4.
 * At 3e-4 the detector's follower stops one mismatch sample on a time step too small.
 .option method=gear reltol=2e-4
-.tran 10p 1125n 0 2n
+.tran 10p {first_high+5*spacing+10n} 0 2n
 
 .control
 save det decision vdig
@@ -72,24 +91,16 @@ let half = mean(v(vdig))/2
 let held = -1
 meas tran held avg v(det) from=30n to=40n
 
-* Trip point of each kind: det halfway between the first strobe that decided 1 and the strobe of that kind before it
-compose slots_low values 2 6 10 14 16 18 20 22 24 26 28 30 32 36 40 44
-compose slots_high values 33 37 41 45 47 49 51 53 55 57 59 61 63 65 69 73
+* Trip point of each kind: halfway between the highest det that decided 0 and the lowest det that decided 1
 let trip = vector(2)
 let failed = 0
 let kind = 0
 while kind < 2
-  if kind = 0
-    let slots = slots_low
-  else
-    let slots = slots_high
-  end
-  let trip[kind] = -1
-  let det_before = -1
-  let dec_before = -1
+  let zero_max = -1
+  let one_min = 10
   let j = 0
-  while j < length(slots)
-    let t_strobe = 142e-9 + 10e-9*slots[j]
+  while j < 6
+    let t_strobe = first_low + (first_high - first_low)*kind + spacing*j
     let t_read = t_strobe + 8e-9
     let det_k = -1
     let dec_k = -1
@@ -98,63 +109,33 @@ while kind < 2
     if det_k < -0.5 or dec_k < -0.5
       let failed = 1
     end
-    if trip[kind] < 0 and j > 0 and dec_k > half and dec_before < half
-      let trip[kind] = (det_k + det_before)/2
+    if dec_k > half
+      if det_k < one_min
+        let one_min = det_k
+      end
+    else
+      if det_k > zero_max
+        let zero_max = det_k
+      end
     end
-    let det_before = det_k
-    let dec_before = dec_k
     let j = j + 1
   end
+  * A search that never saw both decisions, or saw a 1 under a 0, gives no trip point
+  if zero_max < 0 or one_min > 5 or one_min < zero_max
+    let failed = 1
+    echo "comparator: no trip point for kind $&kind, highest 0 at $&zero_max, lowest 1 at $&one_min"
+  end
+  let trip[kind] = (zero_max + one_min)/2
   let kind = kind + 1
 end
 
-if failed > 0 or held < 0 or trip[0] < 0 or trip[1] < 0
+if failed > 0 or held < 0
   echo "comparator: the trip measure failed"
 else
   let offset = 1e3*((trip[0] + trip[1])/2 - held)
   let threshold = 1e3*(trip[1] - trip[0])/2
   echo "offset_mv = $&offset"
   echo "threshold_mv = $&threshold"
-end
-
-* Decisions above (962 to 992 ns) and then below (1082 to 1112 ns) the held level, each with both shift and both swap values
-let below = vector(4)
-let above = vector(4)
-let det_below = -1
-let det_above = -1
-meas tran det_below avg v(det) from=1080n to=1120n
-meas tran det_above avg v(det) from=960n to=1000n
-let k = 0
-while k < 4
-  let t_below = 1090e-9 + 10e-9*k
-  let t_above = 970e-9 + 10e-9*k
-  let dec_k = -1
-  meas tran dec_k find v(decision) at=$&t_below
-  let below[k] = dec_k
-  let dec_k = -1
-  meas tran dec_k find v(decision) at=$&t_above
-  let above[k] = dec_k
-  let k = k + 1
-end
-if vecmin(below) < -0.5 or vecmin(above) < -0.5 or det_below < 0 or det_above < 0
-  echo "comparator: a decision measure failed"
-else
-  let below_mv = 1e3*(det_below - held)
-  let above_mv = 1e3*(det_above - held)
-  echo "below_mv = $&below_mv"
-  echo "above_mv = $&above_mv"
-  let polarity_errors = 0
-  let k = 0
-  while k < 4
-    if below[k] > half
-      let polarity_errors = polarity_errors + 1
-    end
-    if above[k] < half
-      let polarity_errors = polarity_errors + 1
-    end
-    let k = k + 1
-  end
-  echo "polarity_errors = $&polarity_errors"
 end
 .endc
 .end

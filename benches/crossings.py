@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
-BENCHES = ("whole", "tuning", "startup", "comparator", "hold")
+BENCHES = ("whole", "tuning", "startup", "comparator", "comparator_polarity", "hold")
 # ngspice processes that each bench runs at once
 PROCESSES = {"whole": 3, "tuning": 2}
 EXTRA = {"whole.headroom_min_v": "HBT headroom over the 0.25 V rule, no row"}

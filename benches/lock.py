@@ -4,7 +4,7 @@ import runs
 
 REFERENCE = 7.25e9
 
-here = runs.corner()
+here = runs.corner("quadrupler")
 runs.progress(f"lock at {here.name}: code for 7.25 GHz and device list")
 curve, devices = runs.side_by_side(lambda function: function(here), [(runs.tuning_curve,), (runs.device_list,)])
 code, second_harmonic = runs.code_for(here, curve, REFERENCE)

@@ -1,4 +1,4 @@
-"""Lock at both edges of the 250 MHz output window at the 7.0 GHz code"""
+"""Lock at both edges of the 250 MHz output window at the 7.0 GHz code, on the RF path"""
 
 import runs
 

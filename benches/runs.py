@@ -25,6 +25,9 @@ STEP = 1e-12
 RATIO_GUESS = 1.02
 # Largest change of the free-running frequency between the halves of its window, as a fraction
 SETTLED = 2e-4
+# The comparator's input at det while its controls are low, from a small-signal run of the comparator at tt: about
+# 10 fF at det and 1.09 pF behind 880 ohm (the live switch and the latch side). Benches of the RF path load det with it.
+COMPARATOR_INPUT = ["* the idle comparator's input", "ccmp_det det 0 10f", "rcmp det cmp_live 880", "ccmp_live cmp_live 0 1.09p"]
 
 
 @dataclass
@@ -35,13 +38,27 @@ class Corner:
     folder: Path
     header: Path
     netlist: Path
+    top: str
+
+    @property
+    def tank(self):
+        """The tank nodes of the device under test."""
+        inside = "xdut." if self.top == "rf_path" else "xdut.xrf."
+        return f"{inside}tank_p", f"{inside}tank_n"
 
 
-def corner():
-    """The corner that signoff set for this run of the command."""
+def corner(top="rf_path"):
+    """The corner that signoff set for this run of the command, with the circuit that the bench simulates.
+
+    top is quadrupler (the whole circuit, comparator included, with its controls held low) or rf_path (the whole
+    circuit but the comparator, whose idle input then loads det). The comparator's 84 MOS cost about half the time of
+    an RF run while they do nothing in it, so only the benches of the whole circuit carry them."""
+    if top not in ("quadrupler", "rf_path"):
+        raise ValueError(f"no circuit {top}")
     try:
         return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_DIG"]),
-                      Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+                      Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                      top)
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
 
@@ -66,13 +83,14 @@ def progress(text):
 # deck text
 
 def deck(here, title, body, control):
+    levels = ["rf_path"] if here.top == "rf_path" else ["rf_path", "quadrupler"]
     return "\n".join([f"* {title}", f'.include "{here.header}"', f'.include "{here.netlist}"',
-                      f'.include "{ROOT / "spice" / "quadrupler.spice"}"', OPTIONS, *body,
+                      *(f'.include "{ROOT / "spice" / level}.spice"' for level in levels), OPTIONS, *body,
                       ".control", *control, ".endc", ".end", ""])
 
 
 def sources(here, code, reference_hz=None, emf=REFERENCE_EMF):
-    """Supplies, bias currents, code bits, idle comparator controls, reference and the 50 ohm load."""
+    """Supplies, bias currents, code bits, the idle comparator or its input, reference and the 50 ohm load."""
     lines = ["* supplies", f"vcc vcc 0 {here.vdd}", f"vdd vdd 0 {here.vdd_dig}", "* bias currents through 100 kohm"]
     for pin in ("ib_vco", "ib_dbl", "ib_buf", "ib_det"):
         lines += [f"i{pin} vcc {pin} 100u", f"r{pin} vcc {pin} 100k"]
@@ -80,18 +98,24 @@ def sources(here, code, reference_hz=None, emf=REFERENCE_EMF):
     for bit in range(BITS):
         level = here.vdd_dig if code >> bit & 1 else 0
         lines += [f"vcode{bit} code{bit}_source 0 {level}", f"rcode{bit} code{bit}_source code{bit} 100"]
-    lines.append("* comparator controls held low")
-    for pin in ("sample", "strobe", "swap", "shift"):
-        lines += [f"v{pin} {pin}_source 0 0", f"r{pin} {pin}_source {pin} 100"]
+    if here.top == "quadrupler":
+        lines.append("* comparator controls held low")
+        for pin in ("sample", "strobe", "swap", "shift"):
+            lines += [f"v{pin} {pin}_source 0 0", f"r{pin} {pin}_source {pin} 100"]
+    else:
+        lines += COMPARATOR_INPUT
     lines.append("* reference from 100 ohm differential")
     if reference_hz:
         lines += [f"vref_p ref_source_p 0 sin(0 {emf / 2} {reference_hz})", f"vref_n ref_source_n 0 sin(0 {-emf / 2} {reference_hz})"]
     else:
         lines += ["vref_p ref_source_p 0 0", "vref_n ref_source_n 0 0"]
-    lines += ["rref_p ref_source_p ref_p 50", "rref_n ref_source_n ref_n 50",
-              "xdut ref_p ref_n out code0 code1 code2 code3 code4 code5 sample strobe swap shift decision",
-              "+ ib_vco ib_dbl ib_buf ib_det vcc vdd 0 quadrupler",
-              "rload out 0 50"]
+    lines += ["rref_p ref_source_p ref_p 50", "rref_n ref_source_n ref_n 50"]
+    if here.top == "quadrupler":
+        lines += ["xdut ref_p ref_n out code0 code1 code2 code3 code4 code5 sample strobe swap shift decision",
+                  "+ ib_vco ib_dbl ib_buf ib_det vcc vdd 0 quadrupler"]
+    else:
+        lines.append("xdut ref_p ref_n out det code0 code1 code2 code3 code4 code5 ib_vco ib_dbl ib_buf ib_det vcc vdd 0 rf_path")
+    lines.append("rload out 0 50")
     return lines
 
 
@@ -114,12 +138,12 @@ def tuning_curve(here, start=11.5e9, stop=17.5e9, points=61):
     """Tank resonance for every code from a small-signal sweep: the frequency of the peak differential impedance."""
     # Start each operating point with gmin stepping. The plain Newton start fails here at every code and costs
     # 100 iterations, half the work of the sweep.
-    body = sources(here, 0) + ["* differential test current into the tank", "itest xdut.tank_p xdut.tank_n dc 0 ac 1",
+    body = sources(here, 0) + ["* differential test current into the tank", f"itest {' '.join(here.tank)} dc 0 ac 1",
                                ".option noopiter"]
     control = []
     for code in range(CODES):
         control += [f"alter vcode{bit} dc = {here.vdd_dig if code >> bit & 1 else 0}" for bit in range(BITS)]
-        control += [f"ac lin {points} {start} {stop}", "let impedance = mag(v(xdut.tank_p) - v(xdut.tank_n))",
+        control += [f"ac lin {points} {start} {stop}", "let impedance = mag(v({}) - v({}))".format(*here.tank),
                     f"wrdata ac_{code}.txt impedance"]
     folder, _ = run(here, "tuning_curve", deck(here, "tank resonance over the codes", body, ["set wr_singlescale", "set wr_vecnames", *control]))
     peaks = []
@@ -134,7 +158,7 @@ def free_running(here, code, stop=6e-9, span=3e-9):
 
     The oscillator settles within 2 ns. A run whose window still drifts between its halves is run again twice as long."""
     for length in (stop, 2 * stop):
-        body = sources(here, code) + ["* start-up kick", "ikick xdut.tank_p xdut.tank_n pulse(0 10u 20p 1p 1p 10p 1)",
+        body = sources(here, code) + ["* start-up kick", f"ikick {' '.join(here.tank)} pulse(0 10u 20p 1p 1p 10p 1)",
                                       f".tran {STEP} {length} 0 {STEP}", ".save v(out)"]
         control = ["set wr_singlescale", "set wr_vecnames", "run", "wrdata out.txt v(out)"]
         folder, _ = run(here, f"free_{code}", deck(here, f"free-running at code {code}", body, control))

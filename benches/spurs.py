@@ -1,4 +1,4 @@
-"""Reference and second-harmonic tones at the output, locked at 7.0 GHz"""
+"""Reference and second-harmonic tones at the output, locked at 7.0 GHz, on the RF path"""
 
 import runs
 from measure import spectrum

@@ -6,9 +6,8 @@
 .include ../build/netlist/doubler.spice
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/detector.spice
-.include ../build/netlist/comparator.spice
 .include ../spice/core.spice
-.include ../spice/quadrupler.spice
+.include ../spice/rf_path.spice
 .param vdd=1.5 vdd_dig=1.2
 .option method=gear reltol=5e-4
 
@@ -33,17 +32,16 @@ rcode2 vdd code2 100
 rcode3 vdd code3 100
 rcode4 vdd code4 100
 rcode5 vdd code5 100
-rsample 0 sample 100
-rstrobe 0 strobe 100
-rswap 0 swap 100
-rshift 0 shift 100
+* The idle comparator's input at det (see benches/runs.py)
+ccmp_det det 0 10f
+rcmp det cmp_live 880
+ccmp_live cmp_live 0 1.09p
 
 * reference sources at rest, 100 ohm differential
 rref_p 0 ref_p 50
 rref_n 0 ref_n 50
 
-xdut ref_p ref_n out code0 code1 code2 code3 code4 code5 sample strobe swap shift decision
-+ ib_vco ib_dbl ib_buf ib_det vcc vdd 0 quadrupler
+xdut ref_p ref_n out det code0 code1 code2 code3 code4 code5 ib_vco ib_dbl ib_buf ib_det vcc vdd 0 rf_path
 rload out 0 50
 
 * one 10 uA 10 ps differential kick after the ramp

@@ -1,4 +1,4 @@
-"""Free-running tuning curve of the whole circuit"""
+"""Free-running tuning curve of the RF path (the whole circuit but the idle comparator)"""
 
 import numpy as np
 

@@ -4,13 +4,15 @@ import runs
 
 REFERENCES = (7.0e9, 7.25e9, 7.5e9)
 
-here = runs.corner()
-runs.progress(f"whole at {here.name}: tuning curve and device list")
-curve, devices = runs.side_by_side(lambda function: function(here), [(runs.tuning_curve,), (runs.device_list,)])
+here = runs.corner("quadrupler")
+# The free-running curve comes from the RF path, the same circuit but the idle comparator, which loads only det
+rf_path = runs.corner("rf_path")
+runs.progress(f"whole at {here.name}: tuning curve of the RF path and device list of the whole circuit")
+curve, devices = runs.side_by_side(lambda function, where: function(where), [(runs.tuning_curve, rf_path), (runs.device_list, here)])
 
-runs.progress("one free-running transient at the 7.25 GHz code")
+runs.progress("one free-running transient of the RF path at the 7.25 GHz code")
 middle = runs.resonance.nearest_code(2 * curve, 4 * REFERENCES[1])
-codes, ratio = runs.codes_for(curve, middle, runs.free_running(here, middle), REFERENCES)
+codes, ratio = runs.codes_for(curve, middle, runs.free_running(rf_path, middle), REFERENCES)
 
 runs.progress(f"locked runs at codes {codes}")
 results = runs.side_by_side(runs.locked_run, [(here, f"locked_{k}", code, reference, devices)

@@ -123,6 +123,9 @@ Comparator bench too slow for 30 samples
 Comparator bench too slow once det came from the detector
    With the detector in the bench and 74 strobes, a run took 90 to 120 s, and the 30 samples with the planted fault's rerun cost over 100 core-minutes. The ramp now strobes each kind every 20 ns only within about 4 mV of its trip point and every 40 ns further out, sampling lasts 40 ns, and the polarity checks read eight strobes: 32 strobes and 44 to 53 s a run. Looser tolerances were tried and dropped, because at reltol 1e-3 a third of the samples moved by one ramp step, and at 3e-4 one sample stopped on a time step too small.
 
+Comparator ramp too slow for the CPU budget
+   The ramp deck took 32 strobes and about 33 s of CPU a run, and with its 30 mismatch samples and the planted fault's rerun of them it cost about a third of the CI's simulation time. Each strobe costs about a second (the latch's regeneration and reset take some 60 time points each at steps of 5 to 10 ps), while the time between strobes costs little. The deck now finds each trip point by a successive-approximation search: after each strobe the bench moves the detector's bases down after a 1 and up after a 0, by 8, 4, 2, 1 and 0.5 mV, and the trip point lies between the highest det that decided 0 and the lowest that decided 1, both read at the strobes. det falls more slowly than it rises through the detector's filter, so the strobes are 130 ns apart and each search's first strobe waits 200 ns. Six strobes a kind take 16 s a run. Over the same 30 mismatch samples the offsets moved by 0.22 mV rms and at most 0.59 mV (where the ramp's outer strobes stood 2 mV apart), and the sigma went from 2.73 to 2.64 mV (``signoff sim signoff/quadrupler.toml comparator --samples 30`` at tt). The decisions either side of the held sample under both swap values moved to their own deck, ``comparator_polarity``, which runs at the three corners its row names.
+
 Layout
 ------
 
@@ -176,3 +179,6 @@ Measures with a window read as missing
 
 Sign-off over CPU budget
    The first sign-off took 157 core-minutes on the schematic, over the 120 that leave room for the model and the flow. Transients moved from a 0.5 ps to a 1 ps step and locked runs from 30 to 20 ns. In one comparison at typical (7.25 GHz, code 27) the output power moved by 0.19 dB and the 14 GHz tone by 0.8 dB, and the lock's frequency error stayed under 0.2 MHz. The tuning sweep takes 61 points in place of 301, which moves a tank peak by under 0.5 MHz. A second round, measured on the circuit of commit 49b0012: every operating point of the tuning sweep failed its plain Newton start and spent 100 iterations before gmin stepping, so the sweep now starts with gmin stepping (``.option noopiter``), with the same 64 peaks. Free-running runs settle within 2 ns, so they last 6 ns and are read over 3 ns, and a run whose halves differ by more than 200 ppm runs again for 12 ns. The first code guess scales the small-signal peaks by 1.02, the usual ratio of transient to small-signal frequency, so the second free-running run is seldom needed. The spur bench's locked run lasts 10 ns and reads its tones over the last 5 ns, and the comparator deck runs at reltol 2e-4 (3e-4 stopped one mismatch sample on a time step too small). Every row's figure moved by at most 0.05 dB, 0.1% or 0 mV at tt and slow_cold. At 1.5 and 2 ps steps the typical output power fell by 0.18 and 0.52 dB and the 14 GHz tone by 1.2 and 2.3 dB against 1 ps, so the 1 ps figures lean to the safe side. The rebuilt pair made the RF runs about 17% slower (spurs at tt took 178 s of CPU against 152 s), and the whole CI run took 155 core-minutes. With the step held at 1 ps, reltol 5e-4 in place of 1e-4 in the RF runs and the start-up decks cut spurs at tt to 138 s, whole at slow_cold from 591 to 550 s and startup at slow_cold from 193 to 182 s, with the same figures to four digits (14 GHz tone 30.941 against 30.947 dBc). At reltol 1e-3 spurs took as long as at 5e-4. The KLU solver (``.option klu``) made the same spur run slower, 173 s against 138 s, with the same figures.
+
+Idle comparator halving every RF run
+   The clean-clone runs of commits 05991da and 6890cac took 131 and 150 core-minutes. Alone at tt, a 3 ns locked run of the whole circuit took 29.8 s of CPU, and 13.9 s with the comparator taken out: its 84 MOS are PSP models, evaluated at every Newton iteration although its controls stay low. The benches whose rows are the RF path's (``tuning``, ``lock_window``, ``spurs``, ``startup``, and the tuning curve and free-running run of ``whole``) now simulate ``spice/rf_path.spice``, the whole circuit but the comparator, with det loaded by the comparator's idle input (10 fF, and 1.09 pF behind 880 ohm, from a small-signal run of the comparator at tt). The locked runs of ``whole`` keep the comparator. At tt on the extracted core the figures stayed as they were to the printed digits: 14 GHz tone 30.940 dBc, 7 GHz tone 76.47 dBc, both lock-window edges locked, f_top 31.305 GHz, f_bottom 26.449 GHz, start-up 8.25 ns, and every figure of ``whole`` the same.

@@ -1,13 +1,8 @@
 * Injection-locked frequency quadrupler
 
-* Whole circuit: core, tank coil, detector, comparator, buffer and its match coil.
-* The core comes from the bench's cells, drawn and extracted or as spice/core.spice.
+* Whole circuit: the RF path (spice/rf_path.spice) and the comparator on its detector output.
 .subckt quadrupler ref_p ref_n out code0 code1 code2 code3 code4 code5 sample strobe swap shift decision
 + ib_vco ib_dbl ib_buf ib_det vcc vdd vss
-xcore ref_p ref_n tank_p tank_n emit code0 code1 code2 code3 code4 code5 ib_vco ib_dbl vcc vdd vss core
-xtank tank_p tank_n vcc tank_coil
-xdetector tank_p tank_n det ib_det vcc vss detector
+xrf ref_p ref_n out det code0 code1 code2 code3 code4 code5 ib_vco ib_dbl ib_buf ib_det vcc vdd vss rf_path
 xcomparator det sample strobe swap shift decision vdd vss comparator
-xbuffer emit out_int out ib_buf vcc vss buffer
-xmatch out_int vcc match_coil l=380p
 .ends quadrupler

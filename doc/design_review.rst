@@ -126,7 +126,7 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - The source line in the sign-off log of both benches.
    * - The CPU budget does not close once the drawn core, the model and the flow are added.
      - serious
-     - 1 ps steps, 14 ns locked runs (10 ns for the spur tones), 6 ns free-running runs, a 61-point tuning sweep started with gmin stepping, an extraction with about the schematic's device count, reltol 5e-4 in the RF runs and 2e-4 in the comparator deck. Clean-clone runs took 131 core-minutes (commit 05991da) and 150 core-minutes when the machine ran slower (commit 6890cac, same benches), over the 120 that leave room for the model and the flow, so the item stands on the pending list.
+     - 1 ps steps, 14 ns locked runs (10 ns for the spur tones), 6 ns free-running runs, a 61-point tuning sweep started with gmin stepping, an extraction with about the schematic's device count, reltol 5e-4 in the RF runs and 2e-4 in the comparator deck. Clean-clone runs took 131 core-minutes (commit 05991da) and 150 core-minutes when the machine ran slower (commit 6890cac, same benches). The benches of the RF path then left out the idle comparator, whose 84 MOS had doubled the time of every RF run, and the comparator bench found its trip points by a successive-approximation search of six strobes in place of a ramp of 32: the clean-clone run of commit 2bb6c4b took 82 core-minutes and 13 minutes on eight cores, under the 120 that leave room for the model and the flow.
      - The README's run-time table, from ``time bash .ci/run`` on a clean clone.
    * - The planted detector fault would not fail the calibration row.
      - serious
@@ -134,7 +134,7 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - Not built yet: the model stands on the pending list with the fault.
    * - The 14 GHz tone reaches 23.1 dBc in the worst of eight samples against 20 dBc, before layout.
      - serious
-     - Each pair device is four instances on a common centroid, with MIM-coupled bases so that the tail can give the larger swing, and the core is drawn mirror-symmetric with matched neighbours for the pair's tracks. Two instances a side had given 16.8 dBc in the worst of eight samples on the extracted core; four give 30.1 dBc.
+     - Each pair device is four instances on a common centroid, with MIM-coupled bases so that the tail can give the larger swing, and the core is drawn mirror-symmetric with matched neighbours for the pair's tracks. Two instances a side had given 16.8 dBc in the worst of eight samples on the extracted core; four give 29.4 dBc (commit 2bb6c4b; 30.1 dBc before the RF-path benches left out the comparator, whose devices also drew from the mismatch samples).
      - Rows ``spur_second_mismatch`` and ``spur_second_typ`` on the extracted core.
    * - With the bank groups on shared switch nodes, a fixed 4 fF a group makes the steps at codes 15 and 31 about 190 MHz against the 125 MHz row.
      - serious (found in the drawn core)

@@ -16,7 +16,7 @@ The oscillator core (pair, bank and doubler) is drawn in Magic and simulated ext
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of commit 05991da with an empty HOME (`signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/quadrupler.toml`, SIGNOFF OPEN), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. No figure comes from the model yet.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of commit 2bb6c4b with an empty HOME (`signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/quadrupler.toml`, SIGNOFF OPEN), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). No figure comes from the model yet.
 
 | row | limit | tt | slow_cold | fast_hot | view | bench |
 |---|---|---|---|---|---|---|
@@ -24,8 +24,8 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | lock at both edges of the 250 MHz window, 7.0 GHz code | 2 edges | 2 | 2 | 2 | extracted core | `lock_window` |
 | output power at 28 GHz | at least -3 dBm | +0.44 dBm | -0.97 dBm | +1.00 dBm | extracted core | `whole` |
 | output power at 30 GHz | at least -3 dBm | +1.01 dBm | -0.39 dBm | +1.69 dBm | extracted core | `whole` |
-| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 76.5 dBc, worst of 8 samples 62.3 dBc | | | extracted core | `spurs` |
-| 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 30.9 dBc, worst of 8 samples 30.1 dBc (sample 2; the others up to 35.1 dBc) | | | extracted core | `spurs` |
+| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 76.5 dBc, worst of 8 samples 62.6 dBc | | | extracted core | `spurs` |
+| 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 30.9 dBc, worst of 8 samples 29.4 dBc (sample 2; the others up to 34.9 dBc) | | | extracted core | `spurs` |
 | power, both supplies, locked at 7.25 GHz | at most 50 mW at tt | 30.3 mW | | | extracted core | `whole` |
 | ratings exceeded in the locked runs | 0 | 0 | 0 | 0 | extracted core | `whole` |
 | smallest HBT margin beyond the saturation rule | at least 0 V (own row), 75 mV by design | 0.142 V | 0.119 V | 0.105 V | extracted core | `whole` |
@@ -33,16 +33,16 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | free-running output at code 0 | at least 30.0 GHz (own row) | 31.30 GHz | 30.35 GHz | 32.35 GHz | extracted core | `tuning` |
 | free-running output at code 63 | at most 28.0 GHz (own row) | 26.45 GHz | 25.40 GHz | 27.62 GHz | extracted core | `tuning` |
 | largest step between adjacent codes | at most 125 MHz | 103.0 MHz | 106.3 MHz | 98.0 MHz | extracted core | `tuning` |
-| start-up of the whole circuit to 90% of the final swing, code 63 | at most 20 ns | 8.25 ns | 10.50 ns | 6.25 ns | extracted core | `startup` |
+| start-up of the RF path to 90% of the final swing, code 63 | at most 20 ns | 8.25 ns | 10.50 ns | 6.25 ns | extracted core | `startup` |
 | start-up of the drawn core alone, code 63 | at most 20 ns | 8.25 ns | 11.00 ns | 6.25 ns | extracted core | `core_startup` |
-| comparator offset sigma, 30 mismatch samples | at most 3 mV | 2.73 mV | | | schematic | `comparator` |
-| comparator threshold T | 5 to 10 mV (own row) | 7.22 mV | 6.73 mV | 7.21 mV | schematic | `comparator` |
-| comparator decisions wrong at plus and minus 20 mV, both swap and shift values | 0 (own row) | 0 | 0 | 0 | schematic | `comparator` |
+| comparator offset sigma, 30 mismatch samples | at most 3 mV | 2.64 mV | | | schematic | `comparator` |
+| comparator threshold T | 5 to 10 mV (own row) | 6.92 mV | 6.67 mV | 7.45 mV | schematic | `comparator` |
+| comparator decisions wrong at plus and minus 20 mV, both swap and shift values | 0 (own row) | 0 | 0 | 0 | schematic | `comparator_polarity` |
 | comparator decisions wrong at the top of det's range, vdd 1.14 V | 0 (own row) | 0 | 0 | 0 | schematic | `comparator_range` |
 | hold droop at the highest det, vdd 1.14 V, 400 ns | at most 1 mV (own row) | -0.002 mV | -0.0005 mV | -0.197 mV | schematic | `hold` |
 | core DRC errors and LVS | 0 and a match | 0, match | | | layout | `signoff/core.toml` |
 
-Every transistor row is met at every corner it names, and at the five corner crossings of `doc/crossings.rst` as well (`make crossings`, run on the extracted core of commit ba5429d). The calibration, model agreement, logic and flow rows have no bench yet and stand on the pending list, as do the stretch rows (phase noise and the 500 MHz window). The planted faults are caught: the open cross-coupling wire of the drawn core by LVS, and the comparator pair at minimum size by `comparator_offset`, whose trip points then lie outside the bench's ramp in 27 of 30 samples, so the row has no value and fails.
+Every transistor row is met at every corner it names, and at the five corner crossings of `doc/crossings.rst` as well (`make crossings`, run on the extracted core of commit ba5429d). The calibration, model agreement, logic and flow rows have no bench yet and stand on the pending list, as do the stretch rows (phase noise and the 500 MHz window). The planted faults are caught: the open cross-coupling wire of the drawn core by LVS, and the comparator pair at minimum size by `comparator_offset`: in 21 of 30 samples the search finds no trip point with shift high, so the row has no value and fails, and the other 9 samples spread from -9.8 to +12.2 mV.
 
 ## Sign-off
 
@@ -73,7 +73,8 @@ You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Py
 | `detector` | `xschem/detector.sch` | tank_p tank_n det ib_det vcc vss |
 | `comparator` | `xschem/comparator.sch` | det sample strobe swap shift decision vdd vss |
 | `core` | `spice/core.spice`, drawn by `layout/core.tcl` | vco_core, cap_bank and doubler on one tank |
-| `quadrupler` | `spice/quadrupler.spice` | the whole circuit with both coils; the core comes from the bench's cells |
+| `rf_path` | `spice/rf_path.spice` | core, tank coil, detector, buffer and match coil: the whole circuit but the comparator, with det as a port; the core comes from the bench's cells |
+| `quadrupler` | `spice/quadrupler.spice` | the whole circuit: `rf_path` and the comparator on det |
 | coils | `spice/coils.spice` | tank coil (450 pH differential, halves coupled with k = 0.5) and match coil, Q of 10 |
 
 The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank drivers from `vdd` (1.14 to 1.26 V). Each `ib_*` pin takes 100 uA from the bench. The reference comes from a 100 ohm differential source with a 0.6 V peak EMF, so 0.3 V peak differential stands at `ref_p`/`ref_n`.
@@ -88,12 +89,15 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `lock_window` | command | edges_locked at (f2 - 125 MHz) / 4 and (f2 + 125 MHz) / 4 for the 7.0 GHz code, and the source of the core netlist |
 | `whole` | command | locked_count at 7.0, 7.25 and 7.5 GHz, pout_28_dbm, pout_30_dbm, power_mw, soa_violations, headroom_min_v and ref_pin_v |
 | `spurs` | command | ref_dbc and second_dbc: the 7 and 14 GHz tones below the 28 GHz carrier at 7.0 GHz, and the source of the core netlist |
-| `comparator` | deck | offset_mv and threshold_mv from one ramp of det through the detector with strobes at shift low and high, and the decisions at plus and minus 20 mV under both values of swap and shift |
+| `comparator` | deck | offset_mv and threshold_mv: det moved through the detector by a successive-approximation search of six strobes for each trip point, at shift low and at shift high |
+| `comparator_polarity` | deck | polarity_errors: decisions at det 20 mV above and below the held sample, under both values of swap and shift |
 | `comparator_range` | deck | range_errors: decisions 20 mV either side of the highest det, with vdd at 1.14 V |
 | `hold` | deck | droop_mv: the held sample at the highest det with vdd at 1.14 V over a 400 ns dwell |
 | `lock` | command | the whole circuit at 7.25 GHz alone, for `make lock` |
 
 A code is the one whose free-running second harmonic lies nearest four times the reference. Lock is declared when the output's mean frequency over the last 10 ns equals four times the reference within 2 MHz and its phase against the reference moves by less than 10 degrees between the halves of that window. Locked runs last 14 ns, except in `spurs`, whose tones come from the last 5 ns of a 10 ns run. A free-running run lasts 6 ns and is read over its last 3 ns, and runs again for 12 ns if the halves of that window differ by more than 200 ppm. Every transient steps at 1 ps. The measurements live in `measure/` and are tested in `tests/` against signals with known answers.
+
+`tuning`, `lock_window`, `spurs` and `startup` simulate the RF path, and `whole` takes its tuning curve and free-running run from it. The comparator does nothing in those runs while its 84 MOS halve the simulator's speed, so det is loaded there by the comparator's idle input instead (10 fF, and 1.09 pF behind 880 ohm, from a small-signal run of the comparator at tt). The locked runs of `whole` hold the whole circuit, comparator included, with its controls low.
 
 The command benches list `core` among their cells, so they simulate Magic's extraction of the drawn core (capacitance only). `lock_window` and `spurs` hold rows on the extracted core: they read the core's definition in their netlist, print where it came from, and stop if it is not the extraction.
 
@@ -107,17 +111,17 @@ The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit 05991da, with an empty HOME and a copy of the shared folder beside it, took 21.8 minutes of wall time and 131.3 core-minutes of CPU (user 130.0, sys 1.3) on this machine's 8 cores with no other load. A second run, on a clean clone of commit 6890cac (the same benches and circuit, with only documents changed), took 29.1 minutes and 150.1 core-minutes (user 148.6, sys 1.5) and printed the same figures. Every step of it was slower by about the same factor, DRC and LVS too (28 s against 17 s for DRC), so the machine itself ran slower. Both are over the 120 core-minutes that leave room for the model and the flow, and the second reaches the project's 150, which stands on the pending list. On a machine with 2 cores the first would need about 66 minutes. `signoff run signoff/core.toml` took about 2.5 minutes of it (DRC 17 s, LVS 8 s, start-up 112 s, the planted fault 9 s). The table gives, from the run folders of that run, the sum of the wall times of each bench's ngspice runs. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit 2bb6c4b, with an empty HOME and a copy of the shared folder beside it, took 13.2 minutes of wall time and 82.1 core-minutes of CPU (user 81.2, sys 0.9) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about 45 minutes. Earlier runs of the same rows took 131 and 150 core-minutes (commits 05991da and 6890cac), before the RF-path benches left out the idle comparator and the comparator bench moved from a ramp to a successive-approximation search. `signoff run signoff/core.toml` took about 2.7 minutes of it (DRC 19 s, LVS 7 s, start-up 120 s, the planted fault 10 s). The table gives, from the run folders of that run, the sum of the wall times of each bench's ngspice runs. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | ngspice minutes, all runs |
 |---|---|---|
-| `whole` | 3 corners, each a sweep, a listing, 1 free-running and 3 locked transients with ratings | 61 |
-| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 45 |
-| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 44 |
-| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 21, and 16 for the fault |
-| `startup` | 3 corners | 8 |
-| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 7 |
-| `comparator_range`, `hold` | 3 corners each | 2.6 |
+| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing and 3 locked transients of the whole circuit with ratings | 51 |
+| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 25 |
+| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 23 |
+| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 8.2, and 5.0 for the fault |
+| `startup` | 3 corners | 5.4 |
+| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 5.1 |
+| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 3.6 |
 
 ## Layout of the repository
 

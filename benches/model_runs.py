@@ -1,0 +1,152 @@
+"""Runs of the calibration logic around the real-number model in Icarus Verilog"""
+
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CODES = 64
+SCALARS = ("reference_hz", "injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s",
+           "offset_v", "threshold_v")
+CALIBRATION_NAMES = ("finished", "end_code", "done", "no_peak", "locked", "last_rise", "first_fall", "rises", "falls",
+                     "comparisons", "calibration_us", "timing_errors", "end_errors", "restart_errors", "unknown_outputs",
+                     "det_end_v")
+RESET_NAMES = ("finished", "runs", "unknown_outputs")
+LINE = re.compile(r"^(\w+) = (\S+)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class RunError(RuntimeError):
+    """A simulation that did not finish or printed no usable result."""
+
+
+@dataclass
+class Calibration:
+    end_code: int
+    done: bool
+    no_peak: bool
+    locked: bool
+    last_rise: int
+    first_fall: int
+    rises: int
+    falls: int
+    comparisons: int
+    calibration_us: float
+    timing_errors: int
+    end_errors: int
+    restart_errors: int
+    unknown_outputs: int
+    det_end_v: float
+
+
+def sources(testbench):
+    """The logic, the model and one testbench, in a fixed order."""
+    files = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    bench = ROOT / "tb" / f"{testbench}.sv"
+    if not bench.is_file():
+        raise RunError(f"no testbench {bench}")
+    return files + [bench]
+
+
+def compile_bench(folder, testbench):
+    """Compile a testbench into its run folder, once for that folder."""
+    folder = Path(folder).resolve()
+    image = folder / f"{testbench}.vvp"
+    files = sources(testbench)
+    if image.is_file() and image.stat().st_mtime >= max(f.stat().st_mtime for f in files):
+        return image
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", testbench] + [str(f) for f in files]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not image.is_file():
+        raise RunError(f"iverilog failed on {testbench}:\n{done.stdout}{done.stderr}")
+    return image
+
+
+def model_text(parameters):
+    """The model's parameter file for a dict of scalars and 64 (tank_hz, amplitude_v) codes."""
+    missing = [name for name in SCALARS if name not in parameters]
+    unknown = sorted(set(parameters) - set(SCALARS) - {"codes"})
+    if missing or unknown:
+        raise ValueError(f"model parameters missing {missing}, unknown {unknown}")
+    codes = list(parameters.get("codes", ()))
+    if len(codes) != CODES:
+        raise ValueError(f"{len(codes)} codes given, {CODES} needed")
+
+    lines = ["# quadrupler_model parameters (SI units)"]
+    lines += [f"{name} {float(parameters[name]):.9g}" for name in SCALARS]
+    lines.append("# code K TANK_HZ AMPLITUDE_V")
+    lines += [f"code {k} {float(tank):.9g} {float(amplitude):.9g}" for k, (tank, amplitude) in enumerate(codes)]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, names):
+    """The name = value lines that a testbench printed, as numbers; every name in names must be there once."""
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#") or line.startswith("VCD info"):
+            continue
+        if re.search(r"\b(error|fatal)\b", line, re.IGNORECASE):
+            raise RunError(f"the testbench reported: {line}")
+        match = LINE.match(line)
+        if not match:
+            if "$finish called" in line:
+                continue
+            raise RunError(f"unparsed line: {line}")
+        name, value = match.groups()
+        if re.search(r"[xXzZ]", value) and not NUMBER.match(value):
+            raise RunError(f"{name} is unknown: {value}")
+        if not NUMBER.match(value):
+            raise RunError(f"{name} is not a number: {value}")
+        if name in values:
+            raise RunError(f"{name} printed twice")
+        values[name] = float(value) if re.search(r"[.eE]", value) else int(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"the testbench printed no {', '.join(missing)}")
+    if values.get("finished") != 1:
+        raise RunError("the run did not finish within its clock limit")
+    return values
+
+
+def simulate(folder, testbench, plusargs=(), name="run"):
+    """Run a compiled testbench in its folder and return what it printed."""
+    folder = Path(folder).resolve()
+    image = compile_bench(folder, testbench)
+    command = ["vvp", "-n", str(image)] + list(plusargs)
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RunError(f"vvp stopped with {done.returncode} in {name}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return done.stdout
+
+
+def calibrate(folder, name, parameters, plusargs=(), trace=False):
+    """Calibrate the model of one parameter set with the logic; folder is the worker's own run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    model = folder / f"{name}.model"
+    model.write_text(model_text(parameters))
+    arguments = [f"+model={model.name}"] + list(plusargs)
+    if trace:
+        arguments.append(f"+trace={name}.trace")
+    values = parse(simulate(folder, "cal_tb", arguments, name), CALIBRATION_NAMES)
+    return Calibration(
+        end_code=values["end_code"], done=values["done"] == 1, no_peak=values["no_peak"] == 1,
+        locked=values["locked"] == 1, last_rise=values["last_rise"], first_fall=values["first_fall"],
+        rises=values["rises"], falls=values["falls"], comparisons=values["comparisons"],
+        calibration_us=values["calibration_us"], timing_errors=values["timing_errors"],
+        end_errors=values["end_errors"], restart_errors=values["restart_errors"], unknown_outputs=values["unknown_outputs"], det_end_v=values["det_end_v"])
+
+
+def reset_test(folder, seed=1):
+    """Unknown output bits of the logic through reset with unknown inputs and the calibrations after it."""
+    values = parse(simulate(folder, "reset_tb", [f"+seed={seed}"], "reset"), RESET_NAMES)
+    return values["unknown_outputs"]
+
+
+def progress(text):
+    print(f"# {text}", file=sys.stderr, flush=True)

@@ -1,0 +1,167 @@
+// Real-number model of the quadrupler
+`timescale 1ns/1ps
+
+module quadrupler_model (
+    input  logic [5:0] code,
+    input  logic       sample,
+    input  logic       strobe,
+    input  logic       swap,
+    input  logic       shift,
+    output logic       decision
+);
+
+    // A 20 ps step gives 33 steps a beat at 1.5 GHz of tank detuning, and 0.23 rad a step at 1.8 GHz.
+    localparam real STEP_NS = 0.02;
+    localparam real STEP_S = STEP_NS * 1e-9;
+    localparam real SETTLE_NS = 2.0;
+    localparam real PI = 3.14159265358979;
+    localparam int CODES = 64;
+
+    // Parameters from the +model file
+    real reference_hz, injection_ratio, tank_q;
+    real detector_gain, detector_level_v, detector_tau_s;
+    real offset_v, threshold_v;
+    real tank_hz[CODES];
+    real amplitude_v[CODES];
+
+    // State that a bench can read
+    logic injecting;
+    real  free_amplitude;
+    real  filter_step;
+    real  detuning;
+    real  omega_lock;
+    real  phase;
+    real  amplitude;
+    real  det;
+    real  held;
+    logic locked;
+    logic held_valid;
+    logic ready;
+
+    // Read the parameter file
+    initial begin : read_parameters
+        string path, line, name;
+        int file, k, found, index, code_count;
+        real value, frequency, level;
+        bit [7:0] seen;
+        bit code_seen[CODES];
+
+        ready = 1'b0;
+        if (!$value$plusargs("model=%s", path))
+            $fatal(1, "quadrupler_model: no +model=FILE");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "quadrupler_model: cannot read %s", path);
+
+        seen = '0;
+        code_count = 0;
+        while ($fgets(line, file)) begin
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] == "#") begin
+                    line = line.substr(0, i - 1);
+                    break;
+                end
+            if ($sscanf(line, "%s", name) != 1)
+                continue;
+
+            if (name == "code") begin
+                found = $sscanf(line, "%s %d %f %f", name, k, frequency, level);
+                if (found != 4 || k < 0 || k >= CODES || code_seen[k])
+                    $fatal(1, "quadrupler_model: bad code line '%s'", line);
+                tank_hz[k] = frequency;
+                amplitude_v[k] = level;
+                code_seen[k] = 1'b1;
+                code_count++;
+                continue;
+            end
+
+            if ($sscanf(line, "%s %f", name, value) != 2)
+                $fatal(1, "quadrupler_model: bad line '%s'", line);
+            index = 0;
+            if (name == "reference_hz") reference_hz = value;
+            else if (name == "injection_ratio") begin index = 1; injection_ratio = value; end
+            else if (name == "tank_q") begin index = 2; tank_q = value; end
+            else if (name == "detector_gain") begin index = 3; detector_gain = value; end
+            else if (name == "detector_level_v") begin index = 4; detector_level_v = value; end
+            else if (name == "detector_tau_s") begin index = 5; detector_tau_s = value; end
+            else if (name == "offset_v") begin index = 6; offset_v = value; end
+            else if (name == "threshold_v") begin index = 7; threshold_v = value; end
+            else $fatal(1, "quadrupler_model: unknown parameter %s", name);
+            if (seen[index])
+                $fatal(1, "quadrupler_model: %s given twice", name);
+            seen[index] = 1'b1;
+        end
+        $fclose(file);
+
+        if (!(&seen) || code_count != CODES)
+            $fatal(1, "quadrupler_model: %0d of 8 parameters and %0d of %0d codes in %s",
+                   $countones(seen), code_count, CODES, path);
+        if (tank_q <= 0 || detector_tau_s <= 0)
+            $fatal(1, "quadrupler_model: tank_q and detector_tau_s must be positive");
+
+        phase = 0.0;
+        filter_step = STEP_S / detector_tau_s;
+        det = detector_level_v + detector_gain * amplitude_v[0];
+        held = det;
+        held_valid = 1'b1;
+        ready = 1'b1;
+    end
+
+    // Detuning, lock range and free-running amplitude of the code
+    always @(code or ready) if (ready) begin : tank
+        real tank;
+        tank = tank_hz[code];
+        injecting = reference_hz > 0;
+        detuning = injecting ? 2.0 * PI * (2.0 * reference_hz - tank) : 0.0;
+        omega_lock = injecting ? 2.0 * PI * tank * injection_ratio / (2.0 * tank_q) : 0.0;
+        free_amplitude = amplitude_v[code];
+    end
+
+    // Locked while the detuning lies inside the lock range
+    assign locked = injecting && (detuning < omega_lock) && (-detuning < omega_lock);
+
+    // Step the analog state
+    always #(STEP_NS) if (ready) begin
+
+        // Adler's equation
+        if (injecting) begin
+            phase = phase + STEP_S * (detuning - omega_lock * $sin(phase));
+            if (phase > PI) phase = phase - 2.0 * PI;
+            if (phase < -PI) phase = phase + 2.0 * PI;
+        end
+
+        // Tank amplitude, which beats at the slip rate out of lock
+        amplitude = injecting ? free_amplitude * (1.0 + injection_ratio * $cos(phase)) : free_amplitude;
+
+        // Detector and its first-order filter
+        det = det + (detector_level_v + detector_gain * amplitude - det) * filter_step;
+
+        // Hold capacitor, which follows det while sample is high
+        if (sample)
+            held = det;
+    end
+
+    // Hold the sample on sample's fall; a raised shift spoils it
+    always @(negedge sample) begin
+        held = det;
+        held_valid = (shift === 1'b0);
+    end
+
+    always @(posedge sample)
+        held_valid = 1'b1;
+
+    // Comparator, which decides on strobe's rise after a settling time
+    always @(posedge strobe) begin : comparator
+        real margin;
+        decision <= 1'bx;
+        margin = det - held - (shift ? threshold_v : -threshold_v);
+        if (!sample && held_valid && !$isunknown({swap, shift}))
+            decision <= #(SETTLE_NS) (margin > (swap ? -offset_v : offset_v));
+    end
+
+    // Shift or swap changing while the latch decides spoils the decision
+    always @(swap or shift)
+        if (strobe)
+            decision <= 1'bx;
+
+endmodule

@@ -110,9 +110,13 @@ def judge(case, result):
 
 
 def run_case(folder, case):
+    """The calibration of one case, or the reason why its run gave no result."""
     model_runs.progress(f"case {case.name}")
-    return model_runs.calibrate(folder, case.name, parameters(case.reference_hz, case.offset_v, case.scale),
-                                plusargs=case.plusargs)
+    try:
+        return model_runs.calibrate(folder, case.name, parameters(case.reference_hz, case.offset_v, case.scale),
+                                    plusargs=case.plusargs)
+    except model_runs.RunError as error:
+        return str(error).splitlines()[0]
 
 
 def main():
@@ -130,6 +134,10 @@ def main():
     # Report each case, then the figures
     failures = 0
     for case, result in zip(CASES, results):
+        if isinstance(result, str):
+            failures += 1
+            print(f"# {case.name}: expected {case.lowest} to {case.highest}, MISS: no result, {result}")
+            continue
         misses = judge(case, result)
         failures += bool(misses)
         print(f"# {case.name}: expected {case.lowest} to {case.highest}, end {result.end_code}, "
@@ -144,5 +152,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (model_runs.RunError, ValueError) as error:
+    except (model_runs.RunError, model_runs.ToolError, ValueError) as error:
         raise SystemExit(f"logic bench: {error}") from None

@@ -22,6 +22,10 @@ class RunError(RuntimeError):
     """A simulation that did not finish or printed no usable result."""
 
 
+class ToolError(RuntimeError):
+    """No Icarus Verilog, or sources that it does not accept."""
+
+
 @dataclass
 class Calibration:
     end_code: int
@@ -46,7 +50,7 @@ def sources(testbench):
     files = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
     bench = ROOT / "tb" / f"{testbench}.sv"
     if not bench.is_file():
-        raise RunError(f"no testbench {bench}")
+        raise ToolError(f"no testbench {bench}")
     return files + [bench]
 
 
@@ -59,9 +63,12 @@ def compile_bench(folder, testbench):
         return image
     folder.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-o", str(image), "-s", testbench] + [str(f) for f in files]
-    done = subprocess.run(command, capture_output=True, text=True)
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise ToolError(f"cannot run iverilog: {error}") from None
     if done.returncode != 0 or not image.is_file():
-        raise RunError(f"iverilog failed on {testbench}:\n{done.stdout}{done.stderr}")
+        raise ToolError(f"iverilog failed on {testbench}:\n{done.stdout}{done.stderr}")
     return image
 
 
@@ -97,10 +104,9 @@ def parse(text, names):
                 continue
             raise RunError(f"unparsed line: {line}")
         name, value = match.groups()
-        if re.search(r"[xXzZ]", value) and not NUMBER.match(value):
-            raise RunError(f"{name} is unknown: {value}")
         if not NUMBER.match(value):
-            raise RunError(f"{name} is not a number: {value}")
+            kind = "unknown" if re.search(r"[xXzZ]", value) else "not a number"
+            raise RunError(f"{name} is {kind}: {value}")
         if name in values:
             raise RunError(f"{name} printed twice")
         values[name] = float(value) if re.search(r"[.eE]", value) else int(value)
@@ -117,7 +123,10 @@ def simulate(folder, testbench, plusargs=(), name="run"):
     folder = Path(folder).resolve()
     image = compile_bench(folder, testbench)
     command = ["vvp", "-n", str(image)] + list(plusargs)
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    except OSError as error:
+        raise ToolError(f"cannot run vvp: {error}") from None
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RunError(f"vvp stopped with {done.returncode} in {name}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")

@@ -151,17 +151,22 @@ module quadrupler_model (
         held_valid = 1'b1;
 
     // Comparator, which decides on strobe's rise after a settling time
+    logic spoiled;
     always @(posedge strobe) begin : comparator
-        real margin;
-        decision <= 1'bx;
+        real  margin;
+        logic result;
         margin = det - held - (shift ? threshold_v : -threshold_v);
-        if (!sample && held_valid && !$isunknown({swap, shift}))
-            decision <= #(SETTLE_NS) (margin > (swap ? -offset_v : offset_v));
+        result = margin > (swap ? -offset_v : offset_v);
+        spoiled = sample !== 1'b0 || !held_valid || (^{swap, shift}) === 1'bx;
+        decision = 1'bx;
+        #(SETTLE_NS) decision = spoiled ? 1'bx : result;
     end
 
     // Shift or swap changing while the latch decides spoils the decision
     always @(swap or shift)
-        if (strobe)
-            decision <= 1'bx;
+        if (strobe) begin
+            spoiled = 1'b1;
+            decision = 1'bx;
+        end
 
 endmodule

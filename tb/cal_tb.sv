@@ -33,9 +33,7 @@ module cal_tb;
     // Timing rules of the logic
     int  timing_errors = 0;
     int  unknown_outputs = 0;
-    real sample_fall_ns = -1e9;
     real strobe_rise_ns = -1e9;
-    real control_change_ns = -1e9;
     logic [10:0] unknown_bits = '0;
 
     task automatic timing_error(input string what);
@@ -44,44 +42,43 @@ module cal_tb;
             $display("# timing error at %0.3f ns: %s", $realtime, what);
     endtask
 
-    always @(negedge sample) sample_fall_ns = $realtime;
+    // Compare the controls between falling clock edges, since the logic moves them on rising ones
+    logic [3:0] controls, last_controls = '0;
+    assign controls = {sample, strobe, swap, shift};
 
-    always @(posedge strobe) begin
-        if (sample)
-            timing_error("strobe rose while sample was high");
-        if ($realtime - sample_fall_ns < PERIOD_NS - EPSILON_NS)
-            timing_error("strobe rose within a clock of sample's fall");
-        if ($realtime - control_change_ns < PERIOD_NS - EPSILON_NS)
-            timing_error("strobe rose within a clock of a change of shift or swap");
-        strobe_rise_ns = $realtime;
-    end
-
-    always @(swap or shift) begin
-        if (rst_n && (strobe || sample))
+    always @(negedge clk) if (rst_n) begin
+        if (controls[1:0] != last_controls[1:0] && (controls[3:2] != 2'b00 || last_controls[3:2] != 2'b00))
             timing_error("shift or swap changed while strobe or sample was high");
-        control_change_ns = $realtime;
-    end
-
-    always @(sample or shift)
+        if (strobe && !last_controls[2] && controls[1:0] != last_controls[1:0])
+            timing_error("strobe rose on the edge that changed shift or swap");
+        if (strobe && sample)
+            timing_error("strobe was high while sample was high");
+        if (strobe && !last_controls[2] && last_controls[3])
+            timing_error("strobe rose within a clock of sample's fall");
         if (sample && shift)
             timing_error("shift was high while sample was high");
+        last_controls = controls;
+    end
+
+    always @(posedge strobe) strobe_rise_ns = $realtime;
 
     always @(posedge clk) if (dut.reading) begin
         if ($realtime - strobe_rise_ns < READ_NS - EPSILON_NS)
             timing_error("decision read within 8 ns of the strobe");
         if (!strobe)
             timing_error("decision read with no strobe before it");
-        if ($isunknown(decision))
+        if (decision !== 1'b0 && decision !== 1'b1)
             timing_error("decision read while unknown");
     end
 
     // Count output bits that are ever unknown once reset is asserted
-    always @(negedge clk) if ($realtime > PERIOD_NS) begin
-        unknown_bits = unknown_bits | {$isunknown(code[5]), $isunknown(code[4]), $isunknown(code[3]),
-                                       $isunknown(code[2]), $isunknown(code[1]), $isunknown(code[0]),
-                                       $isunknown(sample), $isunknown(strobe), $isunknown(swap),
-                                       $isunknown(shift), $isunknown({done, no_peak})};
-    end
+    logic [10:0] outputs;
+    assign outputs = {code, sample, strobe, swap, shift, done, no_peak};
+
+    always @(negedge clk) if ($realtime > PERIOD_NS)
+        for (int i = 0; i < 11; i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                unknown_bits[i] = 1'b1;
 
     // The bench's own reading of each comparison
     int   comparisons = 0;

@@ -32,7 +32,7 @@ module reset_tb;
 
     always @(negedge clk or posedge clk) if (checking)
         for (int i = 0; i < 11; i++)
-            if ($isunknown(outputs[i]))
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown_bits[i] = 1'b1;
 
     // Reset with the inputs of the given kind, then calibrate until done

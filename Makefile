@@ -62,3 +62,8 @@ clean:
 crossings: CORES ?= 3
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py --cores $(CORES)
+
+# Run the calibration logic around the model into build/logic, with a trace of the 7.25 GHz case for plots
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py

@@ -42,10 +42,12 @@ def lock_half_range(tank):
     return tank * BASE["injection_ratio"] / (2 * BASE["tank_q"])
 
 
-def edge_scale(reference_hz, fraction):
-    """Scale of the tuning curve that puts the last locked code at a fraction of the half-range below 2 f_ref."""
+def edge_scale(reference_hz, fraction, code=None):
+    """Scale of the tuning curve that puts the last locked code, or the given one, at a fraction of the half-range
+    below twice the reference."""
     target = 2 * reference_hz / (1 + fraction * BASE["injection_ratio"] / (2 * BASE["tank_q"]))
-    code = min(range(model_runs.CODES), key=lambda k: abs(tank_hz(k) - target))
+    if code is None:
+        code = min(range(model_runs.CODES), key=lambda k: abs(tank_hz(k) - target))
     return target / tank_hz(code)
 
 
@@ -60,12 +62,13 @@ class Case:
     no_peak: bool
     scale: float = 1.0
     plusargs: tuple = ()
+    trace: bool = False
 
 
 # Expected end codes, from the rules applied to the settled det of each code before any run. Lock spans codes 20
 # to 30 at 7.25 GHz; the rules end at 24 (zero offset) or 26 (9 mV either side, or -T), so 23 to 27 is asked.
 CASES = [
-    Case("middle", 7.25e9, 0.0, 23, 27, True, False),
+    Case("middle", 7.25e9, 0.0, 23, 27, True, False, trace=True),
     Case("middle_plus_9mv", 7.25e9, 9e-3, 23, 27, True, False),
     Case("middle_minus_9mv", 7.25e9, -9e-3, 23, 27, True, False),
     Case("offset_minus_threshold", 7.25e9, -BASE["threshold_v"], 23, 27, True, False),
@@ -74,7 +77,8 @@ CASES = [
     Case("bump_above_code_0", (TOP_HZ + 75e6) / 2, 0.0, 0, 1, True, False, plusargs=("+restart",)),
 
     # Lock centre on code 3, codes 0 to 7 locked: flat at (0, 4), a fall at (4, 8) ends at the midpoint of 0 and 4.
-    Case("bump_from_code_0", tank_hz(3) / 2, 9e-3, 1, 3, True, False),
+    # Start is high through reset here, which must begin a calibration.
+    Case("bump_from_code_0", tank_hz(3) / 2, 9e-3, 1, 3, True, False, plusargs=("+start_in_reset",)),
 
     # Lock centre on code 63, codes 57 to 63 locked: a rise at (56, 60) and the search reaches 63, so 61.
     Case("bump_at_code_63", tank_hz(63) / 2, 0.0, 60, 63, True, False),
@@ -82,8 +86,10 @@ CASES = [
     # No reference: every step is the background slope under the threshold.
     Case("no_reference", 0.0, 0.0, 63, 63, False, True),
 
-    # Last locked code (30) at 0.99 of the half-range with +9 mV: rise at 24, fall at (28, 32), so 26.
-    Case("last_code_at_lock_edge", 7.25e9, 9e-3, 23, 27, True, False, scale=edge_scale(7.25e9, 0.99)),
+    # Last locked code at 0.99 of the half-range with +9 mV. On a compared code (28, lock from 18): rise at 20,
+    # fall at (24, 28), so 22. Between compared codes (30, lock from 20): rise at 24, fall at (28, 32), so 26.
+    Case("last_code_at_lock_edge", 7.25e9, 9e-3, 21, 25, True, False, scale=edge_scale(7.25e9, 0.99, 28)),
+    Case("last_code_at_lock_edge_between", 7.25e9, 9e-3, 23, 27, True, False, scale=edge_scale(7.25e9, 0.99)),
 ]
 
 
@@ -114,7 +120,7 @@ def run_case(folder, case):
     model_runs.progress(f"case {case.name}")
     try:
         return model_runs.calibrate(folder, case.name, parameters(case.reference_hz, case.offset_v, case.scale),
-                                    plusargs=case.plusargs)
+                                    plusargs=case.plusargs, trace=case.trace)
     except model_runs.RunError as error:
         return str(error).splitlines()[0]
 
@@ -145,6 +151,9 @@ def main():
               f"last rise {result.last_rise}, first fall {result.first_fall}, {result.calibration_us:.2f} us"
               + (f", MISS: {'; '.join(misses)}" if misses else ""))
     print(f"cases = {len(CASES)}")
+    done = [result.calibration_us for result in results if not isinstance(result, str)]
+    if done:
+        print(f"calibration_us_longest = {max(done):.4g}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
 

@@ -117,7 +117,7 @@ module quadrupler_model (
         free_amplitude = amplitude_v[code];
     end
 
-    // Locked while the detuning lies inside the lock range
+    // Locked by Adler's condition |detuning| < omega_lock, under which the phase stops slipping
     assign locked = injecting && (detuning < omega_lock) && (-detuning < omega_lock);
 
     // Step the analog state

@@ -10,7 +10,7 @@ module cal_tb;
     localparam int HOLD_CLOCKS = 16;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic       start = 1'b0;
     logic       decision;
     logic [5:0] code;
@@ -131,11 +131,20 @@ module cal_tb;
 
     initial begin
         void'($value$plusargs("clocks=%d", max_clocks));
+        // Assert reset after power-up, so that its falling edge resets the logic at once
+        #1 rst_n = 1'b0;
+
+        // Raise start during reset, or after it
+        if ($test$plusargs("start_in_reset"))
+            #(PERIOD_NS / 4) start = 1'b1;
         repeat (RESET_CLOCKS) @(posedge clk);
         #(PERIOD_NS / 4) rst_n = 1'b1;
-        repeat (2) @(posedge clk);
-        #(PERIOD_NS / 4) start = 1'b1;
         start_ns = $realtime;
+        if (!start) begin
+            repeat (2) @(posedge clk);
+            #(PERIOD_NS / 4) start = 1'b1;
+            start_ns = $realtime;
+        end
 
         while (done !== 1'b1 && clocks < max_clocks) begin
             @(posedge clk);

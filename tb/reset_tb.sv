@@ -23,7 +23,7 @@ module reset_tb;
     logic random_inputs = 1'b0;
     always @(posedge strobe)
         if (random_inputs)
-            decision <= #2 $urandom(seed) % 2;
+            decision <= #2 $random(seed) & 1;
 
     // Count output bits that are ever unknown while checking
     logic checking = 1'b0;
@@ -50,8 +50,8 @@ module reset_tb;
         repeat (RESET_CLOCKS) begin
             @(posedge clk);
             if (!unknown) begin
-                start = $urandom(seed) % 2;
-                decision = $urandom(seed) % 2;
+                start = $random(seed) & 1;
+                decision = $random(seed) & 1;
             end
         end
         #(PERIOD_NS / 4) rst_n = 1'b1;

@@ -234,14 +234,15 @@ def test_judge_no_reference_case_wants_no_peak_and_no_lock():
     assert logic.judge(case, result(end_code=63, no_peak=True, locked=True)) == ["locked"]
 
 
-@pytest.mark.parametrize("reference", [7.25e9, 7.1e9])
-def test_edge_scale_puts_the_last_locked_code_at_the_fraction(reference):
-    scale = logic.edge_scale(reference, 0.99)
+@pytest.mark.parametrize("reference, code, last", [(7.25e9, None, 30), (7.1e9, None, 38), (7.25e9, 28, 28),
+                                                   (7.25e9, 31, 31)])
+def test_edge_scale_puts_the_last_locked_code_at_the_fraction(reference, code, last):
+    scale = logic.edge_scale(reference, 0.99, code)
     x = [(2 * reference - logic.tank_hz(k, scale)) / logic.lock_half_range(logic.tank_hz(k, scale))
          for k in range(model_runs.CODES)]
-    last = max(k for k in range(model_runs.CODES) if abs(x[k]) < 1)
+    assert max(k for k in range(model_runs.CODES) if abs(x[k]) < 1) == last
     assert x[last] == pytest.approx(0.99, abs=1e-9)
-    assert x[last + 1] > 1 and abs(scale - 1) < 0.01
+    assert abs(scale - 1) < 0.01
 
 
 def test_calibration_of_a_short_case(tmp_path):
@@ -251,3 +252,15 @@ def test_calibration_of_a_short_case(tmp_path):
     assert (outcome.end_code, outcome.first_fall, outcome.last_rise) == (0, 0, -1)
     assert outcome.done and outcome.locked and not outcome.no_peak
     assert logic.judge(case, outcome) == []
+
+
+def test_trace_follows_the_code(tmp_path):
+    case = next(c for c in logic.CASES if c.name == "bump_from_code_0")
+    model_runs.calibrate(tmp_path, "traced", logic.parameters(case.reference_hz, case.offset_v), trace=True)
+    rows = [line.split() for line in (tmp_path / "traced.trace").read_text().splitlines() if not line.startswith("#")]
+    assert all(len(row) == 6 for row in rows)
+    codes = [int(row[1]) for row in rows]
+    times = [float(row[0]) for row in rows]
+    assert times == sorted(times) and times[1] - times[0] == pytest.approx(10.0)
+    assert set(codes) == {0, 4, 8, 2}
+    assert codes.index(4) < codes.index(8) < codes.index(2)

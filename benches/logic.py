@@ -130,9 +130,12 @@ def main():
     folders = [top / f"worker{i}" for i in range(WORKERS)]
 
     # Calibrate every case, each worker in its own folder
+    def worker(index):
+        return [run_case(folders[index], case) for case in CASES[index::WORKERS]]
+
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_case, folders[i % WORKERS], case) for i, case in enumerate(CASES)]
-        results = [job.result() for job in jobs]
+        shares = list(pool.map(worker, range(WORKERS)))
+    results = [shares[i % WORKERS][i // WORKERS] for i in range(len(CASES))]
 
     model_runs.progress("reset test")
     unknown_outputs = model_runs.reset_test(folders[0], RESET_SEED)
@@ -151,9 +154,9 @@ def main():
               f"last rise {result.last_rise}, first fall {result.first_fall}, {result.calibration_us:.2f} us"
               + (f", MISS: {'; '.join(misses)}" if misses else ""))
     print(f"cases = {len(CASES)}")
-    done = [result.calibration_us for result in results if not isinstance(result, str)]
-    if done:
-        print(f"calibration_us_longest = {max(done):.4g}")
+    times = [result.calibration_us for result in results if not isinstance(result, str)]
+    if times:
+        print(f"calibration_us_longest = {max(times):.4g}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
 

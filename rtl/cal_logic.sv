@@ -57,6 +57,10 @@ module cal_logic (
     assign fall_sum = (have_rise ? {1'b0, rise_code} : 7'd0) + {1'b0, lower_code};
     assign top_sum = {1'b0, latest_rise} + {1'b0, TOP};
 
+    logic [5:0] fall_midpoint, top_midpoint;
+    assign fall_midpoint = 6'(fall_sum >> 1);
+    assign top_midpoint = 6'(top_sum >> 1);
+
     // Sequence the comparisons
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -165,11 +169,11 @@ module cal_logic (
                                     // End on a fall, at code 63, or go on to the next pair
                                     if (fall) begin
                                         state <= FINISHED;
-                                        code <= fall_sum[6:1];
+                                        code <= fall_midpoint;
                                         done <= 1'b1;
                                     end else if (code == TOP) begin
                                         state <= FINISHED;
-                                        code <= (have_rise | rise) ? top_sum[6:1] : TOP;
+                                        code <= (have_rise | rise) ? top_midpoint : TOP;
                                         no_peak <= ~(have_rise | rise);
                                         done <= 1'b1;
                                     end else if (code == LAST_LOWER + 6'd1) begin

@@ -62,3 +62,8 @@ clean:
 crossings: CORES ?= 3
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py --cores $(CORES)
+
+# Take the calibration logic through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py

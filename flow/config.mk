@@ -11,6 +11,9 @@ export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/cal_logic.sdc
 
+# Map for area, since the 10 ns period leaves ample slack
+export ABC_AREA = 1
+
 # The SDC again after the tree, under a name that survives the stage's clean-up
 export CAL_LOGIC_SDC = $(SDC_FILE)
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -20,12 +23,12 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# Repair hold with 0.1 ns to spare, for the routed wires and the extraction that follow
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floorplan
+# Keep the core sparse, since the detailed router's time follows the violations of its first pass
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.50
-export ABC_AREA = 1
 
 # Clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
@@ -35,7 +38,8 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Keep the global route's pin access for the detailed router, and leave the placement as the tree's repair left it
+# Reuse the global route's pin access in the detailed router rather than repeat it, which costs about 30 s on this
+# kit. Incremental repair after the global route would move cells under that access, so it is skipped.
 export SKIP_INCREMENTAL_REPAIR = 1
 export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
 

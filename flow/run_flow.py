@@ -137,15 +137,13 @@ def run_flow(work):
     platform = home / "platforms" / PLATFORM
     reports = {}
     for corner, library in CORNERS.items():
+        report = work / f"timing_{corner}.rpt"
         env = dict(os.environ, TIMING_CORNER=corner, TIMING_LIB=str(platform / "lib" / library),
                    TIMING_ODB=str(results / "5_route.odb"), TIMING_SDC=str(FLOW / f"{DESIGN}.sdc"),
                    RCX_RULES=str(platform / "rcx_patterns.rules"), TIMING_SPEF=str(work / f"timing_{corner}.spef"),
-                   TIMING_REPORT=str(work / f"timing_{corner}.rpt"))
-        report = work / f"timing_{corner}.rpt"
-        report.unlink(missing_ok=True)
-        times[f"timing {corner}"] = timed(f"timing {corner}", ["openroad", "-exit", "-no_init", "-threads", str(THREADS),
-                                                              str(FLOW / "timing.tcl")],
-                                          work / f"timing_{corner}.log", work, env)
+                   TIMING_REPORT=str(report))
+        command = ["openroad", "-exit", "-no_init", "-threads", str(THREADS), str(FLOW / "timing.tcl")]
+        times[f"timing {corner}"] = timed(f"timing {corner}", command, work / f"timing_{corner}.log", work, env)
         if not report.is_file():
             raise FlowError(f"the timing session wrote no {report}")
         reports[corner] = report.read_text()

@@ -10,14 +10,10 @@ extract_parasitics -ext_model_file $::env(RCX_RULES)
 write_spef $::env(TIMING_SPEF)
 read_spef $::env(TIMING_SPEF)
 
-# Read the SDC after the tree, then the parasitics again, since OpenSTA times a later set_load wrongly until then
+# Read the SDC as after the tree, then the parasitics again, since OpenSTA times a later set_load wrongly until then
 set ::clock_tree_built 1
 read_sdc $::env(TIMING_SDC)
 read_spef $::env(TIMING_SPEF)
-
-# Report
-set report [open $::env(TIMING_REPORT) w]
-puts $report "corner $::env(TIMING_CORNER)"
 
 # Count the cells without fill, and measure the core
 set block [ord::get_db_block]
@@ -27,7 +23,12 @@ foreach instance [$block getInsts] {
 }
 set core [$block getCoreArea]
 set units [$block getDefUnits]
-puts $report [format "design cells %d core_area_um2 %.1f" $cells [expr {double([$core dx]) * [$core dy] / $units / $units}]]
+set area [expr {double([$core dx]) * [$core dy] / $units / $units}]
+
+# Write the report
+set report [open $::env(TIMING_REPORT) w]
+puts $report "corner $::env(TIMING_CORNER)"
+puts $report [format "design cells %d core_area_um2 %.1f" $cells $area]
 close $report
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 4 >> $::env(TIMING_REPORT)
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 4 >> $::env(TIMING_REPORT)

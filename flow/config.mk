@@ -41,7 +41,7 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # Reuse the global route's pin access in the detailed router rather than repeat it, which costs about 30 s on this
 # kit. Incremental repair after the global route would move cells under that access, so it is skipped.
 export SKIP_INCREMENTAL_REPAIR = 1
-export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 
 # Fill without decaps, whose Metal1 can meet routed wires
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

@@ -67,3 +67,8 @@ crossings: netlists layout
 .PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py
+
+# Take the calibration logic through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py

@@ -75,6 +75,9 @@ Stage current following the HBT corner
 Output power spread over the crossings
    At a fixed current, fast HBTs in the cold give the most gain and slow HBTs in the heat the least, about 7 dB apart between the two MOS crossings. The cascode saturated at ``cross_slow_mos`` (13 mV of margin) and the output missed -3 dBm at ``cross_fast_mos``. An rsil shunt now takes part of the bias mirror's current, and its resistance rises with heat and the slow corner while Vbe falls, so the stage runs about 9 mA in the cold with fast HBTs and 18 mA in the heat with slow ones. A 13 um series MIM trims the remaining swing. Scaling the bias current alone moved the output by under 1 dB, because at 28 GHz the gain is limited by the HBTs' speed.
 
+Output not matched to 50 ohm
+   The output network was set for power into 50 ohm and for the cascode's swing, and nothing measured its match until the ``return_loss`` bench: 1.85 to 1.90 dB over 28 to 30 GHz at the three corners (``signoff sim signoff/quadrupler.toml return_loss``, extracted core, small-signal with the oscillator quiet), the output impedance running from 47.5 + j123 ohm at 28 GHz to 77 + j167 ohm at 30 GHz at tt. The reference input gives 18.0 to 18.9 dB. A conjugate match of the cascode collector, whose own resistance is several hundred ohms, would let it swing past the saturation rule at the present output power, so a matched output needs a lower collector resistance (an rppd shunt near 150 ohm, with a 210 pH coil and a series MIM near 120 fF) and about 3 dB more stage gain to keep -3 dBm at slow_cold, where the output now stands at -0.97 dBm. That has not been built yet, and the item stands on the pending list.
+
 Detector
 --------
 

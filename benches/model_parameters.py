@@ -1,0 +1,366 @@
+"""Parameters of the real-number model from block runs"""
+
+import math
+import re
+
+import numpy as np
+
+import runs
+from measure import lock, ngspice, resonance, spectrum, waveform
+
+NAMES = ("injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s", "threshold_v")
+CASE_NAMES = ("reference_hz", "offset_v")
+MIDDLE_REFERENCE = 7.25e9
+
+# A 10 mA 10 ps kick starts the tank within 10% of its final swing, which then settles to 0.1% within 2 ns
+FREE_STOP = 3e-9
+FREE_SPAN = 1e-9
+KICK = "10m"
+AMPLITUDE_SETTLED = 2e-3
+
+CLAMP_STOP = 2e-9
+CLAMP_SPAN = 1e-9
+
+DETECTOR_HZ = 14.5e9
+# Differential peak amplitudes at the detector's bases, high then low
+DETECTOR_AMPLITUDES = (0.5, 0.3)
+DETECTOR_SEGMENT = 45e-9
+DETECTOR_SKIP = 5e-9
+# det starts above its level at the high amplitude, so both segments settle downwards. Falling steps follow one
+# exponential closely, while the rise from zero amplitude does not.
+DETECTOR_START_V = 0.42
+# A 2 ps step moved the gain by 0.1% and the levels by under 1 mV against 1 ps, at half the CPU
+DETECTOR_STEP = 2e-12
+
+COMPARATOR_DECK = runs.ROOT / "benches" / "comparator.sp"
+
+# Match coil as spice/rf_path.spice places it
+BUFFER_LOAD = ["xbuffer emit out_int out ib_buf vcc 0 buffer", "xmatch out_int vcc match_coil l=380p", "rload out 0 50"]
+
+
+# measurements
+
+def peak_amplitude(time, value, start, stop):
+    """Mean half peak-to-peak swing over the whole cycles inside the window."""
+    t, v = waveform.window(time, value, start, stop)
+    crossings = lock.window_crossings(time, value, start, stop)
+    if len(crossings) < 2:
+        raise ValueError(f"no whole cycle between {start:g} and {stop:g} s")
+    swings = []
+    for first, last in zip(crossings[:-1], crossings[1:]):
+        inside = v[(t >= first) & (t <= last)]
+        if len(inside) < 4:
+            raise ValueError(f"a cycle at {first:g} s holds only {len(inside)} samples")
+        swings.append((inside.max() - inside.min()) / 2)
+    return float(np.mean(swings))
+
+
+def admittance(time, current, voltage, frequency, start, stop):
+    """Current over voltage at one frequency, as a complex number."""
+    across = spectrum.tone(time, voltage, frequency, start, stop)
+    if abs(across) == 0:
+        raise ValueError(f"no voltage at {frequency:g} Hz")
+    return complex(spectrum.tone(time, current, frequency, start, stop) / across)
+
+
+def settled_exponential(averages, spacing):
+    """(final value, time constant) of one exponential from its averages over three consecutive equal windows.
+
+    Window averages of an exponential are themselves samples of it, so the fit is exact for a single time constant."""
+    first, second, third = (float(value) for value in averages)
+    if not all(map(math.isfinite, (first, second, third, spacing))) or spacing <= 0:
+        raise ValueError("the settling fit needs three finite averages and a positive spacing")
+    step, next_step = second - first, third - second
+    if step == 0 or next_step / step <= 0 or next_step / step >= 1:
+        raise ValueError(f"averages {first:g}, {second:g}, {third:g} do not settle exponentially")
+    ratio = next_step / step
+    return first - step ** 2 / (next_step - step), -spacing / math.log(ratio)
+
+
+def detector_line(first, second):
+    """(gain, level) of det = level + gain * amplitude through two (amplitude, det) points, in either order."""
+    (amplitude_a, det_a), (amplitude_b, det_b) = first, second
+    if amplitude_a == amplitude_b:
+        raise ValueError("the detector line needs two different amplitudes")
+    gain = (det_a - det_b) / (amplitude_a - amplitude_b)
+    return gain, det_a - gain * amplitude_a
+
+
+def adler_edges(values, code):
+    """(low, high) lock edges in reference frequency at a code, from Adler's equation with the model's parameters."""
+    tank_hz, _ = values["codes"][code]
+    half = tank_hz * values["injection_ratio"] / (2 * values["tank_q"])
+    if not math.isfinite(half) or half <= 0:
+        raise ValueError(f"the model parameters give no lock range at code {code}")
+    return (tank_hz - half) / 2, (tank_hz + half) / 2
+
+
+def tank_figures(injected_a, frequency_hz, amplitude_v, coil, loads):
+    """Injection ratio, loaded Q and what they come from, at one code.
+
+    coil and loads are the differential admittances, at the free-running frequency and amplitude, of the tank coil and
+    of everything else on the tank but the pair (bank, doubler, detector and the pair's base network, with the tail
+    off). The pair is the oscillator: its in-phase fundamental current balances every loss, so it is the amplitude
+    times the sum of both conductances, and rho is the injected current over it. The tank capacitance is the one that
+    resonates the coil at the running frequency. The loaded Q counts every load at its large-signal operating point,
+    so omega0 * rho / (2 * Q) reduces to I_inj / (2 C A), the rate at which a quadrature injection turns the tank's
+    phase. The coil's Q alone with this rho gives the coil-only prediction printed beside it."""
+    if min(injected_a, frequency_hz, amplitude_v) <= 0:
+        raise ValueError("the tank figures need a positive current, frequency and amplitude")
+    omega = 2 * math.pi * frequency_hz
+    capacitance = -coil.imag / omega
+    conductance = coil.real + loads.real
+    if capacitance <= 0 or coil.real <= 0 or conductance <= 0:
+        raise ValueError(f"coil {coil} and loads {loads} are no lossy inductive tank")
+    oscillator = amplitude_v * conductance
+    ratio = injected_a / oscillator
+    q = omega * capacitance / conductance
+    return {"injection_ratio": ratio, "tank_q": q, "oscillator_current_a": oscillator, "tank_capacitance_f": capacitance,
+            "coil_q": omega * capacitance / coil.real, "load_conductance_s": loads.real,
+            "lock_half_range_hz": frequency_hz * ratio / (2 * q)}
+
+
+def frequencies_over_codes(curve, measured):
+    """Tank frequency of every code: the small-signal peaks scaled by the ratio of the transients at the measured
+    codes, taken linearly over the code between them. measured maps code to transient frequency."""
+    curve = np.asarray(curve, float)
+    codes = sorted(measured)
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != len(curve) - 1:
+        raise ValueError(f"the ratio needs transients at both ends of the code range, not at {codes}")
+    ratios = [measured[code] / curve[code] for code in codes]
+    return curve * np.interp(np.arange(len(curve)), codes, ratios)
+
+
+def amplitudes_over_codes(frequencies, measured):
+    """Amplitude of every code: log amplitude quadratic in the tank frequency through three measured codes."""
+    frequencies = np.asarray(frequencies, float)
+    codes = sorted(measured)
+    if len(codes) != 3 or any(measured[code] <= 0 for code in codes):
+        raise ValueError(f"the amplitude curve needs three positive amplitudes, not {measured}")
+    fit = np.polyfit(frequencies[codes] / 1e9, np.log([measured[code] for code in codes]), 2)
+    return np.exp(np.polyval(fit, frequencies / 1e9))
+
+
+def comparator_deck(text, header, netlist):
+    """The comparator bench with the corner's header and cells in place of its own includes and supplies."""
+    lines = text.split("\n")
+    if not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise ValueError("the comparator deck has no title line")
+    kept, dropped = [], 0
+    for line in lines[1:]:
+        if line.lower().startswith(".include"):
+            dropped += 1
+            continue
+        if re.match(r"\.param\s", line, re.I):
+            names = {name.lower() for name in re.findall(r"(\w+)\s*=", line)}
+            if names and names <= {"vdd", "vdd_dig"}:
+                continue
+            if names & {"vdd", "vdd_dig"}:
+                raise ValueError(f"a supply shares its .param line with other names: {line}")
+        kept.append(line)
+    if not dropped:
+        raise ValueError("the comparator deck includes no cells")
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *kept])
+
+
+def model_text(parameters, reference_hz=None, offset_v=None):
+    """The model's parameter file. Without a reference and an offset it holds the corner's part alone."""
+    missing = [name for name in NAMES if name not in parameters]
+    codes = parameters.get("codes", [])
+    if missing or len(codes) != runs.CODES:
+        raise ValueError(f"the parameters lack {missing or ''} {'' if len(codes) == runs.CODES else 'the code table'}")
+    lines = ["# quadrupler_model parameters, SI units; each code line is code K TANK_HZ AMPLITUDE_V"]
+    if reference_hz is not None:
+        lines.append(f"reference_hz {reference_hz:.9g}")
+    if offset_v is not None:
+        lines.append(f"offset_v {offset_v:.9g}")
+    lines += [f"{name} {parameters[name]:.9g}" for name in NAMES]
+    for code, (tank_hz, amplitude) in enumerate(codes):
+        if not (math.isfinite(tank_hz) and math.isfinite(amplitude) and tank_hz > 0 and amplitude > 0):
+            raise ValueError(f"code {code} has no positive frequency and amplitude")
+        lines.append(f"code {code} {tank_hz:.9g} {amplitude:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+# runs
+
+def core_block(here, code, reference_hz=None, tail=True):
+    """The core on its loads without the tank coil, with the supplies, bias and code of runs.sources.
+
+    Without tail the pair's bias pin is pulled to ground, so the pair carries no current."""
+    lines = runs.sources(here, code, reference_hz)
+    replaced = [line for line in lines if line.startswith(("xdut ", "rload ", "iib_vco ", "rib_vco "))]
+    if len(replaced) != 4 or here.top != "rf_path":
+        raise ValueError("runs.sources no longer gives the RF path's instance, load and pair bias as expected")
+    lines = [line for line in lines if line not in replaced]
+    lines += ["* pair bias", "iib_vco vcc ib_vco 100u", "rib_vco vcc ib_vco 100k"] if tail else ["* pair off", "rib_vco 0 ib_vco 100k"]
+    return lines + ["* core with the detector and the buffer as loads",
+                    "xcore ref_p ref_n tank_p tank_n emit code0 code1 code2 code3 code4 code5 ib_vco ib_dbl vcc vdd 0 core",
+                    "xdetector tank_p tank_n det ib_det vcc 0 detector", *BUFFER_LOAD]
+
+
+def free_running(here, code):
+    """(tank frequency, differential peak amplitude) of the RF path at a code with no reference."""
+    tank_p, tank_n = (f"v({node})" for node in here.tank)
+    for length in (FREE_STOP, 2 * FREE_STOP):
+        span = FREE_SPAN * length / FREE_STOP
+        body = runs.sources(here, code) + ["* start-up kick", f"ikick {' '.join(here.tank)} pulse(0 {KICK} 20p 1p 1p 10p 1)",
+                                           f".tran {runs.STEP} {length} 0 {runs.STEP}", f".save {tank_p} {tank_n}"]
+        control = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata tank.txt {tank_p} {tank_n}"]
+        folder, _ = runs.run(here, f"tank_free_{code}", runs.deck(here, f"free-running tank at code {code}", body, control))
+        data = waveform.read(folder / "tank.txt", [tank_p, tank_n])
+        time, tank = data["time"], data[tank_p] - data[tank_n]
+        start, end = time[-1] - span, time[-1]
+        halves = [(lock.mean_frequency(time, tank, start + k * span / 2, start + (k + 1) * span / 2),
+                   peak_amplitude(time, tank, start + k * span / 2, start + (k + 1) * span / 2)) for k in (0, 1)]
+        frequency, amplitude = lock.mean_frequency(time, tank, start, end), peak_amplitude(time, tank, start, end)
+        if abs(halves[1][0] - halves[0][0]) <= runs.SETTLED * frequency and abs(halves[1][1] - halves[0][1]) <= AMPLITUDE_SETTLED * amplitude:
+            return frequency, amplitude
+        runs.progress(f"tank at code {code} still moves at {length * 1e9:g} ns: {halves}")
+    raise ngspice.SimulationError(f"the free-running tank at code {code} has not settled by {length * 1e9:g} ns")
+
+
+def clamp_run(here, name, code, lines, control_nodes):
+    """One transient of clamped sources, returning its waveforms."""
+    body = lines + [f".tran {runs.STEP} {CLAMP_STOP} 0 {runs.STEP}", ".save " + " ".join(control_nodes)]
+    control = ["set wr_singlescale", "set wr_vecnames", "run", "wrdata clamp.txt " + " ".join(control_nodes)]
+    text = "\n".join([f"* {name} at code {code}", f'.include "{here.header}"', f'.include "{here.netlist}"', runs.OPTIONS,
+                      *body, ".control", *control, ".endc", ".end", ""])
+    folder, _ = runs.run(here, name, text)
+    return waveform.read(folder / "clamp.txt", control_nodes)
+
+
+def circulating(data, positive, negative):
+    """Differential current into the circuit from two clamp sources, half the difference of the two."""
+    return -(data[f"i({positive})"] - data[f"i({negative})"]) / 2
+
+
+def injected_current(here, code, reference_hz):
+    """(doubler's differential current at twice the reference into the tank, reference amplitude at the pins).
+
+    The tank is held at its DC level, so the pair carries no differential current. With the tank swinging, the
+    current depends on its phase against the swing by about 6% either way, and this is its mean."""
+    lines = core_block(here, code, reference_hz) + ["* tank held at its DC level", f"vclamp_p tank_p 0 {here.vdd}",
+                                                    f"vclamp_n tank_n 0 {here.vdd}"]
+    data = clamp_run(here, "injection", code, lines, ["i(vclamp_p)", "i(vclamp_n)", "v(ref_p)", "v(ref_n)"])
+    time = data["time"]
+    start = spectrum.whole_periods(reference_hz, time[-1], CLAMP_SPAN)
+    current = spectrum.tone(time, circulating(data, "vclamp_p", "vclamp_n"), 2 * reference_hz, start, time[-1])
+    pins = spectrum.tone(time, data["v(ref_p)"] - data["v(ref_n)"], reference_hz, start, time[-1])
+    return abs(current), abs(pins)
+
+
+def tank_admittances(here, code, frequency_hz, amplitude_v):
+    """(coil, loads): differential admittances at the running frequency and amplitude, the pair's tail off."""
+    drive = [f"dc {here.vdd} sin({here.vdd} {amplitude_v / 2} {frequency_hz})", f"dc {here.vdd} sin({here.vdd} {-amplitude_v / 2} {frequency_hz})"]
+    lines = core_block(here, code, tail=False) + ["* tank driven at its free-running swing", f"vclamp_p tank_p 0 {drive[0]}",
+                                                  f"vclamp_n tank_n 0 {drive[1]}", "* tank coil alone at the same swing",
+                                                  "xcoil coil_p coil_n vcc tank_coil", f"vcoil_p coil_p 0 {drive[0]}",
+                                                  f"vcoil_n coil_n 0 {drive[1]}"]
+    data = clamp_run(here, "loads", code, lines, ["i(vclamp_p)", "i(vclamp_n)", "i(vcoil_p)", "i(vcoil_n)", "v(tank_p)", "v(tank_n)",
+                                                  "v(coil_p)", "v(coil_n)"])
+    time = data["time"]
+    start = spectrum.whole_periods(frequency_hz, time[-1], CLAMP_SPAN)
+    coil = admittance(time, circulating(data, "vcoil_p", "vcoil_n"), data["v(coil_p)"] - data["v(coil_n)"], frequency_hz, start, time[-1])
+    loads = admittance(time, circulating(data, "vclamp_p", "vclamp_n"), data["v(tank_p)"] - data["v(tank_n)"], frequency_hz, start, time[-1])
+    return coil, loads
+
+
+def detector(here):
+    """Gain, level and filter time constant of the detector loaded by the comparator's idle input."""
+    high, low = DETECTOR_AMPLITUDES
+    step_at = DETECTOR_SEGMENT
+    stop = 2 * DETECTOR_SEGMENT
+    lines = [f"* detector gain, level and filter", f'.include "{here.header}"', f'.include "{here.netlist}"', runs.OPTIONS,
+             "* supply and bias", f"vcc vcc 0 {here.vdd}", "iib_det vcc ib_det 100u", "rib_det vcc ib_det 100k",
+             "* tank swing through 100 ohm a side, stepped down once",
+             f"venvelope envelope 0 pwl(0 {high / 2} {step_at} {high / 2} {step_at + 1e-12} {low / 2})",
+             f"bdrive_p drive_p 0 v = {here.vdd} + v(envelope) * sin({2 * math.pi} * {DETECTOR_HZ} * time)",
+             f"bdrive_n drive_n 0 v = {here.vdd} - v(envelope) * sin({2 * math.pi} * {DETECTOR_HZ} * time)",
+             "rdrive_p drive_p tank_p 100", "rdrive_n drive_n tank_n 100",
+             "xdetector tank_p tank_n det ib_det vcc 0 detector", *runs.COMPARATOR_INPUT,
+             f".ic v(det)={DETECTOR_START_V}", f".tran {DETECTOR_STEP} {stop} 0 {DETECTOR_STEP}", ".save v(det) v(tank_p) v(tank_n)",
+             ".control", "run", "let swing = v(tank_p) - v(tank_n)",
+             f"let swing_sin = swing * sin({2 * math.pi} * {DETECTOR_HZ} * time)",
+             f"let swing_cos = swing * cos({2 * math.pi} * {DETECTOR_HZ} * time)"]
+    windows = {}
+    for label, begin, end in (("high", DETECTOR_SKIP, step_at), ("low", step_at + DETECTOR_SKIP, stop)):
+        spacing = (end - begin) / 3
+        windows[label] = spacing
+        lines += [f"meas tran {label}_{k} avg v(det) from={begin + k * spacing:.6g} to={begin + (k + 1) * spacing:.6g}" for k in range(3)]
+        periods = math.floor(2e-9 * DETECTOR_HZ) / DETECTOR_HZ
+        lines += [f"meas tran {label}_{part} avg swing_{part} from={end - periods:.9g} to={end:.9g}" for part in ("sin", "cos")]
+    lines += [".endc", ".end", ""]
+    _, log = runs.run(here, "detector", "\n".join(lines))
+    found = ngspice.values(log)
+    figures = {}
+    for label in ("high", "low"):
+        averages = ngspice.need(found, *(f"{label}_{k}" for k in range(3)))
+        level, tau = settled_exponential(averages, windows[label])
+        sine, cosine = ngspice.need(found, f"{label}_sin", f"{label}_cos")
+        figures[f"det_{label}_v"] = level
+        figures[f"det_{label}_tau_s"] = tau
+        figures[f"detector_{label}_amplitude_v"] = 2 * math.hypot(sine, cosine)
+    gain, level = detector_line(*((figures[f"detector_{label}_amplitude_v"], figures[f"det_{label}_v"]) for label in ("high", "low")))
+    figures.update(detector_gain=gain, detector_level_v=level, detector_tau_s=figures["det_low_tau_s"])
+    return figures
+
+
+def comparator(here):
+    """(offset, threshold T) in volts from the comparator bench at this corner, with no mismatch."""
+    text = comparator_deck(COMPARATOR_DECK.read_text(), here.header, here.netlist)
+    _, log = runs.run(here, "comparator", text)
+    offset, threshold = ngspice.need(ngspice.values(log), "offset_mv", "threshold_mv")
+    return offset * 1e-3, threshold * 1e-3
+
+
+def middle_code(frequencies):
+    return resonance.nearest_code(2 * np.asarray(frequencies), 4 * MIDDLE_REFERENCE)
+
+
+def parameters(here):
+    """(the model's parameters at this corner, the figures measured on the way).
+
+    The parameters hold every name of the model file but the reference and the offset, and 'codes', a list of
+    (tank frequency, amplitude) for each code."""
+    if here.top != "rf_path":
+        raise ValueError("the block runs use the RF path without the comparator")
+    last = runs.CODES - 1
+
+    runs.progress(f"block runs at {here.name}: tuning curve, codes 0 and {last}, detector and comparator")
+    curve, top, bottom, sensed, (offset, threshold) = runs.side_by_side(
+        lambda function, *arguments: function(*arguments),
+        [(runs.tuning_curve, here), (free_running, here, 0), (free_running, here, last), (detector, here), (comparator, here)])
+    ends = {0: top, last: bottom}
+    guess = middle_code(frequencies_over_codes(curve, {code: run[0] for code, run in ends.items()}))
+    middle = guess if guess not in ends else runs.CODES // 2
+
+    # Check both curves at a code of the wider gap, which the fits leave out
+    check = (middle + last) // 2 if last - middle > middle else middle // 2
+    runs.progress(f"free-running tank at codes {middle} and {check}, injected current at code {middle}")
+    (frequency, amplitude), (injected, pins), (check_frequency, check_amplitude) = runs.side_by_side(
+        lambda function, *arguments: function(*arguments),
+        [(free_running, here, middle), (injected_current, here, middle, MIDDLE_REFERENCE), (free_running, here, check)])
+    measured = {**ends, middle: (frequency, amplitude)}
+
+    runs.progress(f"tank loads at code {middle}, {frequency / 1e9:.4f} GHz, {amplitude:.4f} V")
+    coil, loads = tank_admittances(here, middle, frequency, amplitude)
+    tank = tank_figures(injected, frequency, amplitude, coil, loads)
+
+    frequencies = frequencies_over_codes(curve, {code: run[0] for code, run in measured.items()})
+    amplitudes = amplitudes_over_codes(frequencies, {code: run[1] for code, run in measured.items()})
+    values = {"injection_ratio": tank["injection_ratio"], "tank_q": tank["tank_q"], "detector_gain": sensed["detector_gain"],
+              "detector_level_v": sensed["detector_level_v"], "detector_tau_s": sensed["detector_tau_s"], "threshold_v": threshold,
+              "codes": list(zip(frequencies, amplitudes))}
+
+    figures = {"middle_code": middle, "check_code": check,
+               "frequency_fit_error_ppm": (frequencies[check] / check_frequency - 1) * 1e6,
+               "amplitude_fit_error_pct": (amplitudes[check] / check_amplitude - 1) * 100,
+               "injected_current_a": injected, "ref_pin_v": pins, **tank,
+               "coil_only_half_range_hz": frequency * tank["injection_ratio"] / (2 * tank["coil_q"]),
+               "comparator_offset_v": offset, **sensed}
+    for code, (run_frequency, run_amplitude) in sorted({**measured, check: (check_frequency, check_amplitude)}.items()):
+        figures[f"free_tank_ghz_{code}"] = run_frequency / 1e9
+        figures[f"free_amplitude_v_{code}"] = run_amplitude
+        figures[f"ratio_{code}"] = run_frequency / curve[code]
+    return values, figures

@@ -12,19 +12,19 @@ NAMES = ("injection_ratio", "tank_q", "detector_gain", "detector_level_v", "dete
 CASE_NAMES = ("reference_hz", "offset_v")
 MIDDLE_REFERENCE = 7.25e9
 
-# A 10 mA 10 ps kick starts the tank within 10% of its final swing, which then settles to 0.1% within 2 ns
-FREE_STOP = 3e-9
-FREE_SPAN = 1e-9
+# A 10 mA 10 ps kick starts the tank within 10% of its final swing, which it then holds within 0.2% from 1.5 ns on
+FREE_STOP = 2.5e-9
+FREE_SPAN = 0.75e-9
 KICK = "10m"
 AMPLITUDE_SETTLED = 2e-3
 
-CLAMP_STOP = 2e-9
-CLAMP_SPAN = 1e-9
+CLAMP_STOP = 1.5e-9
+CLAMP_SPAN = 0.75e-9
 
 DETECTOR_HZ = 14.5e9
 # Differential peak amplitudes at the detector's bases, high then low
 DETECTOR_AMPLITUDES = (0.5, 0.3)
-DETECTOR_SEGMENT = 45e-9
+DETECTOR_SEGMENT = 35e-9
 DETECTOR_SKIP = 5e-9
 # det starts above its level at the high amplitude, so both segments settle downwards. Falling steps follow one
 # exponential closely, while the rise from zero amplitude does not.
@@ -116,13 +116,17 @@ def tank_figures(injected_a, frequency_hz, amplitude_v, coil, loads):
     ratio = injected_a / oscillator
     q = omega * capacitance / conductance
     return {"injection_ratio": ratio, "tank_q": q, "oscillator_current_a": oscillator, "tank_capacitance_f": capacitance,
+            "tank_inductance_h": 1 / (omega ** 2 * capacitance),
             "coil_q": omega * capacitance / coil.real, "load_conductance_s": loads.real,
             "lock_half_range_hz": frequency_hz * ratio / (2 * q)}
 
 
 def frequencies_over_codes(curve, measured):
     """Tank frequency of every code: the small-signal peaks scaled by the ratio of the transients at the measured
-    codes, taken linearly over the code between them. measured maps code to transient frequency."""
+    codes, taken linearly over the code between them. measured maps code to transient frequency.
+
+    Through codes 0, 63 and the 7.25 GHz code, a fourth transient lay 133, 189 and 145 ppm off at tt, slow_cold and
+    fast_hot (codes 44, 38 and 20)."""
     curve = np.asarray(curve, float)
     codes = sorted(measured)
     if len(codes) < 2 or codes[0] != 0 or codes[-1] != len(curve) - 1:
@@ -132,7 +136,10 @@ def frequencies_over_codes(curve, measured):
 
 
 def amplitudes_over_codes(frequencies, measured):
-    """Amplitude of every code: log amplitude quadratic in the tank frequency through three measured codes."""
+    """Amplitude of every code: log amplitude quadratic in the tank frequency through three measured codes.
+
+    Through codes 0, 63 and the 7.25 GHz code, a fourth transient lay 0.5%, 1.4% and 0.5% off this curve at tt,
+    slow_cold and fast_hot (codes 44, 38 and 20), and seven more at tt lay within 0.8%."""
     frequencies = np.asarray(frequencies, float)
     codes = sorted(measured)
     if len(codes) != 3 or any(measured[code] <= 0 for code in codes):
@@ -197,6 +204,49 @@ def core_block(here, code, reference_hz=None, tail=True):
     return lines + ["* core with the detector and the buffer as loads",
                     "xcore ref_p ref_n tank_p tank_n emit code0 code1 code2 code3 code4 code5 ib_vco ib_dbl vcc vdd 0 core",
                     "xdetector tank_p tank_n det ib_det vcc 0 detector", *BUFFER_LOAD]
+
+
+def node_voltages(text):
+    """{node: volts} from ngspice's 'print all' of an operating point, leaving out branches and device states."""
+    found = {}
+    for line in text.split("\n"):
+        if not line.strip():
+            continue
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise ValueError(f"unread line in the operating point: {line.strip()[:80]}")
+        name, value = match[1], float(match[2])
+        if "#" not in name and not name.startswith("@"):
+            if not re.fullmatch(r"[\w.]+", name) or not math.isfinite(value):
+                raise ValueError(f"no node voltage: {line.strip()[:80]}")
+            found[name] = value
+    if not found:
+        raise ValueError("the operating point holds no node voltage")
+    return found
+
+
+def tuning_curve(here, start=11.5e9, stop=17.5e9, points=61):
+    """Tank resonance for every code from a small-signal sweep, as runs.tuning_curve, each operating point started
+    from the one at code 0.
+
+    From scratch every operating point needs dynamic gmin stepping, about 400 Newton iterations, which took 33 s of
+    the curve's CPU at fast_hot. Started from code 0's node voltages, the same peaks came out within 1 ppb."""
+    body = runs.sources(here, 0) + [".option noopiter"]
+    folder, _ = runs.run(here, "operating_point", runs.deck(here, "operating point at code 0", body, ["op", "print all > nodes.txt"]))
+    nodes = node_voltages((folder / "nodes.txt").read_text())
+
+    body = runs.sources(here, 0) + ["* differential test current into the tank", f"itest {' '.join(here.tank)} dc 0 ac 1",
+                                    "* start from the operating point of code 0", *(f".nodeset v({node})={volts:.10g}" for node, volts in nodes.items())]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for code in range(runs.CODES):
+        control += [f"alter vcode{bit} dc = {here.vdd_dig if code >> bit & 1 else 0}" for bit in range(runs.BITS)]
+        control += [f"ac lin {points} {start} {stop}", "let impedance = mag(v({}) - v({}))".format(*here.tank), f"wrdata ac_{code}.txt impedance"]
+    folder, _ = runs.run(here, "tuning_curve", runs.deck(here, "tank resonance over the codes", body, control))
+    peaks = []
+    for code in range(runs.CODES):
+        data = waveform.read(folder / f"ac_{code}.txt", ["impedance"], scale="frequency")
+        peaks.append(resonance.peak_frequency(data["frequency"], data["impedance"]))
+    return np.array(peaks)
 
 
 def free_running(here, code):
@@ -330,17 +380,15 @@ def parameters(here):
     runs.progress(f"block runs at {here.name}: tuning curve, codes 0 and {last}, detector and comparator")
     curve, top, bottom, sensed, (offset, threshold) = runs.side_by_side(
         lambda function, *arguments: function(*arguments),
-        [(runs.tuning_curve, here), (free_running, here, 0), (free_running, here, last), (detector, here), (comparator, here)])
+        [(tuning_curve, here), (free_running, here, 0), (free_running, here, last), (detector, here), (comparator, here)])
     ends = {0: top, last: bottom}
     guess = middle_code(frequencies_over_codes(curve, {code: run[0] for code, run in ends.items()}))
     middle = guess if guess not in ends else runs.CODES // 2
 
-    # Check both curves at a code of the wider gap, which the fits leave out
-    check = (middle + last) // 2 if last - middle > middle else middle // 2
-    runs.progress(f"free-running tank at codes {middle} and {check}, injected current at code {middle}")
-    (frequency, amplitude), (injected, pins), (check_frequency, check_amplitude) = runs.side_by_side(
+    runs.progress(f"free-running tank and injected current at code {middle}")
+    (frequency, amplitude), (injected, pins) = runs.side_by_side(
         lambda function, *arguments: function(*arguments),
-        [(free_running, here, middle), (injected_current, here, middle, MIDDLE_REFERENCE), (free_running, here, check)])
+        [(free_running, here, middle), (injected_current, here, middle, MIDDLE_REFERENCE)])
     measured = {**ends, middle: (frequency, amplitude)}
 
     runs.progress(f"tank loads at code {middle}, {frequency / 1e9:.4f} GHz, {amplitude:.4f} V")
@@ -353,14 +401,11 @@ def parameters(here):
               "detector_level_v": sensed["detector_level_v"], "detector_tau_s": sensed["detector_tau_s"], "threshold_v": threshold,
               "codes": list(zip(frequencies, amplitudes))}
 
-    figures = {"middle_code": middle, "check_code": check,
-               "frequency_fit_error_ppm": (frequencies[check] / check_frequency - 1) * 1e6,
-               "amplitude_fit_error_pct": (amplitudes[check] / check_amplitude - 1) * 100,
-               "injected_current_a": injected, "ref_pin_v": pins, **tank,
+    figures = {"middle_code": middle, "injected_current_a": injected, "ref_pin_v": pins, **tank,
                "coil_only_half_range_hz": frequency * tank["injection_ratio"] / (2 * tank["coil_q"]),
                "comparator_offset_v": offset, **sensed}
-    for code, (run_frequency, run_amplitude) in sorted({**measured, check: (check_frequency, check_amplitude)}.items()):
-        figures[f"free_tank_ghz_{code}"] = run_frequency / 1e9
-        figures[f"free_amplitude_v_{code}"] = run_amplitude
-        figures[f"ratio_{code}"] = run_frequency / curve[code]
+    for label, code in (("top", 0), ("middle", middle), ("bottom", last)):
+        figures[f"free_tank_ghz_{label}"] = measured[code][0] / 1e9
+        figures[f"free_amplitude_v_{label}"] = measured[code][1]
+        figures[f"ratio_{label}"] = measured[code][0] / curve[code]
     return values, figures

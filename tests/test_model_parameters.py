@@ -146,6 +146,7 @@ def test_tank_figures_of_a_known_tank():
     assert figures["injection_ratio"] == pytest.approx(injected / (amplitude * conductance), rel=1e-9)
     assert figures["tank_q"] == pytest.approx(omega * capacitance / conductance, rel=1e-9)
     assert figures["coil_q"] == pytest.approx(10.0, rel=2e-3)
+    assert figures["tank_inductance_h"] == pytest.approx(450e-12 * 1.01, rel=1e-3)
     # Adler's half-range is the injected current over 2 C A, whatever the loads
     assert figures["lock_half_range_hz"] == pytest.approx(injected / (2 * capacitance * amplitude) / (2 * math.pi), rel=1e-9)
     assert figures["lock_half_range_hz"] == pytest.approx(231.0e6, rel=0.01)
@@ -344,3 +345,17 @@ def test_edge_is_the_middle_of_its_bracket():
     edge = lock_search.Edge("high", 7.36285e9, 7.37435e9)
     assert edge.hz == pytest.approx(7.3686e9)
     assert edge.error_hz == pytest.approx(5.75e6)
+
+
+# operating point
+
+def test_node_voltages_leave_out_branches_and_device_states():
+    text = "cmp_live = 2.19e-01\nxdut.tank_p = 1.4968e+00\nl.xdut.xtank.l_p#branch = 1.6e-03\n" \
+           "n.xdut.xm1.nsg13_lv_nmos#gp = 3.58e-01\n\n"
+    assert parameters.node_voltages(text) == {"cmp_live": 0.219, "xdut.tank_p": 1.4968}
+
+
+def test_node_voltages_refuse_a_garbled_or_empty_listing():
+    for text in ("xdut.tank_p = 1.4968e+00\nwarning: something\n", "xdut.tank_p = nan\n", "v#branch = 1\n", ""):
+        with pytest.raises(ValueError):
+            parameters.node_voltages(text)

@@ -2,6 +2,7 @@
 
 import resource
 
+import calibration_cases
 import model_parameters
 import runs
 
@@ -25,5 +26,6 @@ path = here.folder / "model_parameters.txt"
 path.write_text(model_parameters.model_text(values))
 runs.progress(f"model parameters written to {path}")
 
-# Model runs of the calibration cases
-raise SystemExit("the model runs of the calibration cases are not built yet, so locked_cases has no value")
+# Calibrate the model at this corner: the specification's six cases and the reviews' cases
+for name, value in calibration_cases.report(here.folder / "cases", values).items():
+    runs.report(name, value)

@@ -2,6 +2,7 @@
 
 import lock_search
 import model_parameters
+import model_runs
 import runs
 
 here = runs.corner()
@@ -11,8 +12,9 @@ values, figures = model_parameters.parameters(here)
 # Take the code as whole does, from the small-signal peaks scaled by the transients
 frequencies = [tank_hz for tank_hz, _ in values["codes"]]
 code = model_parameters.middle_code(frequencies)
-# The model's own run takes this place once the model is built
-model_low, model_high = model_parameters.adler_edges(values, code)
+# Bisect the model's own lock edges at the code, by runs of the model
+runs.progress(f"model lock edges at code {code}")
+model_low, model_high = model_runs.lock_edges(here.folder / "model", values, code)
 
 runs.progress(f"transistor lock search at code {code}, from the model's edges {model_low / 1e9:.5f} and {model_high / 1e9:.5f} GHz")
 low, high, probes = lock_search.search(here, code, model_low, model_high)

@@ -159,3 +159,36 @@ def reset_test(folder, seed=1):
 
 def progress(text):
     print(f"# {text}", file=sys.stderr, flush=True)
+
+
+MODEL_NAMES = ("finished", "locked", "det_mean_v")
+
+
+def locked_at(folder, name, parameters, code, reference_hz):
+    """Whether the model at one code locks to a reference, from a run of the model alone."""
+    model = Path(folder) / f"{name}.model"
+    model.parent.mkdir(parents=True, exist_ok=True)
+    model.write_text(model_text(dict(parameters, reference_hz=reference_hz, offset_v=0.0)))
+    text = simulate(folder, "model_tb", [f"+model={model.name}", f"+first={code}", f"+second={code}", "+dwell_ns=250"], name)
+    return parse(text, MODEL_NAMES)["locked"] == 1
+
+
+def lock_edges(folder, parameters, code, steps=24):
+    """(low, high) reference frequencies of the model's lock edges at one code, each bisected by runs of the model
+    between the centre, twice the reference at the code's tank frequency, and 10% away from it."""
+    centre = parameters["codes"][code][0] / 2
+    if not locked_at(folder, "edge_centre", parameters, code, centre):
+        raise RunError(f"the model does not lock at the centre of code {code}")
+    edges = []
+    for side, bound in (("low", 0.9 * centre), ("high", 1.1 * centre)):
+        inside, outside = centre, bound
+        if locked_at(folder, f"edge_{side}_bound", parameters, code, outside):
+            raise RunError(f"the model still locks 10% from the centre of code {code}")
+        for step in range(steps):
+            middle = (inside + outside) / 2
+            if locked_at(folder, f"edge_{side}_{step}", parameters, code, middle):
+                inside = middle
+            else:
+                outside = middle
+        edges.append((inside + outside) / 2)
+    return tuple(edges)

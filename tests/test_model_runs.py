@@ -264,3 +264,24 @@ def test_trace_follows_the_code(tmp_path):
     assert times == sorted(times) and times[1] - times[0] == pytest.approx(10.0)
     assert set(codes) == {0, 4, 8, 2}
     assert codes.index(4) < codes.index(8) < codes.index(2)
+
+
+# lock edges bisected by runs of the model
+
+@pytest.mark.parametrize("rho", [RHO, 2 * RHO])
+def test_lock_edges_of_the_model_follow_adler(tmp_path, rho):
+    parameters = flat_parameters(injection_ratio=rho)
+    parameters.pop("reference_hz")
+    parameters.pop("offset_v")
+    low, high = model_runs.lock_edges(tmp_path, parameters, 5, steps=16)
+    half = 2 * REFERENCE * rho / (2 * Q) / 2
+    assert low == pytest.approx(REFERENCE - half, rel=1e-5)
+    assert high == pytest.approx(REFERENCE + half, rel=1e-5)
+
+
+def test_lock_edges_refuse_a_model_without_lock(tmp_path):
+    parameters = flat_parameters(injection_ratio=0.0)
+    parameters.pop("reference_hz")
+    parameters.pop("offset_v")
+    with pytest.raises(model_runs.RunError):
+        model_runs.lock_edges(tmp_path, parameters, 5, steps=4)

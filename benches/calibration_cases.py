@@ -27,12 +27,13 @@ def main_cases():
 
 
 def review_cases(parameters):
-    """Cases of the plan reviews: zero and small offsets, an offset of -T, 7.40 to 7.50 GHz, and the reference stepped
-    across one code spacing at the 7.25 GHz code."""
-    threshold = parameters["threshold_v"]
+    """Cases of the plan reviews: zero and small offsets, an offset of minus each threshold, 7.40 to 7.50 GHz, and the
+    reference stepped across one code spacing at the 7.25 GHz code."""
     cases = [Case(f"f{reference / 1e9:g}_zero".replace(".", "p"), reference, 0.0) for reference in REFERENCES]
     cases += [Case(f"f7p25_small_{offset * 1e3:+g}mv", 7.25e9, offset) for offset in (1e-3, -1e-3, 3e-3, -3e-3)]
-    cases += [Case(f"f{reference / 1e9:g}_minus_threshold".replace(".", "p"), reference, -threshold) for reference in REFERENCES]
+    for kind in ("rise", "fall"):
+        cases += [Case(f"f{reference / 1e9:g}_minus_threshold_{kind}".replace(".", "p"), reference, -parameters[f"threshold_{kind}_v"])
+                  for reference in REFERENCES]
     for step in range(6):
         reference = 7.40e9 + 0.02e9 * step
         cases += [Case(f"f{reference / 1e9:.2f}_{sign}9mv".replace(".", "p"), reference, factor * OFFSET_V)

@@ -25,7 +25,8 @@ BASE = {
     "detector_level_v": 0.3,
     "detector_tau_s": 50e-9,
     "offset_v": 0.0,
-    "threshold_v": 7e-3,
+    "threshold_rise_v": 3.5e-3,
+    "threshold_fall_v": 17e-3,
 }
 
 
@@ -66,12 +67,13 @@ class Case:
 
 
 # Expected end codes, from the rules applied to the settled det of each code before any run. Lock spans codes 20
-# to 30 at 7.25 GHz; the rules end at 24 (zero offset) or 26 (9 mV either side, or -T), so 23 to 27 is asked.
+# to 30 at 7.25 GHz; the rules end at 24 or 26, as the rise (20, 24) or (24, 28) clears its threshold, so 23 to 27
+# is asked.
 CASES = [
     Case("middle", 7.25e9, 0.0, 23, 27, True, False, trace=True),
     Case("middle_plus_9mv", 7.25e9, 9e-3, 23, 27, True, False),
     Case("middle_minus_9mv", 7.25e9, -9e-3, 23, 27, True, False),
-    Case("offset_minus_threshold", 7.25e9, -BASE["threshold_v"], 23, 27, True, False),
+    Case("offset_minus_threshold", 7.25e9, -BASE["threshold_rise_v"], 23, 27, True, False),
 
     # Lock centre 1.5 codes above code 0, codes 0 to 3 locked: a fall at (0, 4) with no rise ends at 0.
     Case("bump_above_code_0", (TOP_HZ + 75e6) / 2, 0.0, 0, 1, True, False, plusargs=("+restart",)),
@@ -80,7 +82,8 @@ CASES = [
     # Start is high through reset here, which must begin a calibration.
     Case("bump_from_code_0", tank_hz(3) / 2, 9e-3, 1, 3, True, False, plusargs=("+start_in_reset",)),
 
-    # Lock centre on code 63, codes 57 to 63 locked: a rise at (56, 60) and the search reaches 63, so 61.
+    # Lock centre on code 63, codes 57 to 63 locked: a rise at (56, 60) or (59, 63) and the search reaches 63, so 61
+    # or 63.
     Case("bump_at_code_63", tank_hz(63) / 2, 0.0, 60, 63, True, False),
 
     # No reference: every step is the background slope under the threshold.

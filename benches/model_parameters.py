@@ -8,7 +8,8 @@ import numpy as np
 import runs
 from measure import lock, ngspice, resonance, spectrum, waveform
 
-NAMES = ("injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s", "threshold_v")
+NAMES = ("injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s", "threshold_rise_v",
+         "threshold_fall_v")
 CASE_NAMES = ("reference_hz", "offset_v")
 MIDDLE_REFERENCE = 7.25e9
 
@@ -357,11 +358,11 @@ def detector(here):
 
 
 def comparator(here):
-    """(offset, threshold T) in volts from the comparator bench at this corner, with no mismatch."""
+    """(offset, (rise threshold, fall threshold)) in volts from the comparator bench at this corner, with no mismatch."""
     text = comparator_deck(COMPARATOR_DECK.read_text(), here.header, here.netlist)
     _, log = runs.run(here, "comparator", text)
-    offset, threshold = ngspice.need(ngspice.values(log), "offset_mv", "threshold_mv")
-    return offset * 1e-3, threshold * 1e-3
+    offset, rise, fall = ngspice.need(ngspice.values(log), "offset_mv", "threshold_rise_mv", "threshold_fall_mv")
+    return offset * 1e-3, (rise * 1e-3, fall * 1e-3)
 
 
 def middle_code(frequencies):
@@ -398,7 +399,8 @@ def parameters(here):
     frequencies = frequencies_over_codes(curve, {code: run[0] for code, run in measured.items()})
     amplitudes = amplitudes_over_codes(frequencies, {code: run[1] for code, run in measured.items()})
     values = {"injection_ratio": tank["injection_ratio"], "tank_q": tank["tank_q"], "detector_gain": sensed["detector_gain"],
-              "detector_level_v": sensed["detector_level_v"], "detector_tau_s": sensed["detector_tau_s"], "threshold_v": threshold,
+              "detector_level_v": sensed["detector_level_v"], "detector_tau_s": sensed["detector_tau_s"],
+              "threshold_rise_v": threshold[0], "threshold_fall_v": threshold[1],
               "codes": list(zip(frequencies, amplitudes))}
 
     figures = {"middle_code": middle, "injected_current_a": injected, "ref_pin_v": pins, **tank,

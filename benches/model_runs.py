@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CODES = 64
 SCALARS = ("reference_hz", "injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s",
-           "offset_v", "threshold_v")
+           "offset_v", "threshold_rise_v", "threshold_fall_v")
 CALIBRATION_NAMES = ("finished", "end_code", "done", "no_peak", "locked", "last_rise", "first_fall", "rises", "falls",
                      "comparisons", "calibration_us", "timing_errors", "end_errors", "restart_errors", "unknown_outputs",
                      "det_end_v")

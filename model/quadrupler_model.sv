@@ -20,7 +20,7 @@ module quadrupler_model (
     // Parameters from the +model file
     real reference_hz, injection_ratio, tank_q;
     real detector_gain, detector_level_v, detector_tau_s;
-    real offset_v, threshold_v;
+    real offset_v, threshold_rise_v, threshold_fall_v;
     real tank_hz[CODES];
     real amplitude_v[CODES];
 
@@ -43,7 +43,7 @@ module quadrupler_model (
         string path, line, name;
         int file, k, found, index, code_count;
         real value, frequency, level;
-        bit [7:0] seen;
+        bit [8:0] seen;
         bit code_seen[CODES];
 
         ready = 1'b0;
@@ -85,7 +85,8 @@ module quadrupler_model (
             else if (name == "detector_level_v") begin index = 4; detector_level_v = value; end
             else if (name == "detector_tau_s") begin index = 5; detector_tau_s = value; end
             else if (name == "offset_v") begin index = 6; offset_v = value; end
-            else if (name == "threshold_v") begin index = 7; threshold_v = value; end
+            else if (name == "threshold_rise_v") begin index = 7; threshold_rise_v = value; end
+            else if (name == "threshold_fall_v") begin index = 8; threshold_fall_v = value; end
             else $fatal(1, "quadrupler_model: unknown parameter %s", name);
             if (seen[index])
                 $fatal(1, "quadrupler_model: %s given twice", name);
@@ -94,7 +95,7 @@ module quadrupler_model (
         $fclose(file);
 
         if (!(&seen) || code_count != CODES)
-            $fatal(1, "quadrupler_model: %0d of 8 parameters and %0d of %0d codes in %s",
+            $fatal(1, "quadrupler_model: %0d of 9 parameters and %0d of %0d codes in %s",
                    $countones(seen), code_count, CODES, path);
         if (tank_q <= 0 || detector_tau_s <= 0)
             $fatal(1, "quadrupler_model: tank_q and detector_tau_s must be positive");
@@ -155,7 +156,7 @@ module quadrupler_model (
     always @(posedge strobe) begin : comparator
         real  margin;
         logic result;
-        margin = det - held - (shift ? threshold_v : -threshold_v);
+        margin = det - held - (shift ? threshold_rise_v : -threshold_fall_v);
         result = margin > (swap ? -offset_v : offset_v);
         spoiled = sample !== 1'b0 || !held_valid || (^{swap, shift}) === 1'bx;
         decision = 1'bx;

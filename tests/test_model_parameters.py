@@ -237,7 +237,7 @@ def test_comparator_deck_takes_the_corner():
 def test_comparator_deck_of_the_bench():
     text = parameters.comparator_deck(parameters.COMPARATOR_DECK.read_text(), "h.spice", "c.spice")
     assert sum(line.startswith(".include") for line in text.split("\n")) == 2
-    assert "threshold_mv" in text
+    assert "threshold_rise_mv" in text and "threshold_fall_mv" in text
 
 
 def test_comparator_deck_refuses_what_it_cannot_place():
@@ -252,7 +252,8 @@ def test_comparator_deck_refuses_what_it_cannot_place():
 def values():
     table = [(15.65e9 - 38e6 * code, 0.61 - 0.0043 * code) for code in range(64)]
     return {"injection_ratio": 0.27, "tank_q": 8.45, "detector_gain": 0.42, "detector_level_v": 0.126,
-            "detector_tau_s": 44e-9, "threshold_v": 6.9e-3, "codes": table}
+            "detector_tau_s": 44e-9, "threshold_rise_v": 3.3e-3,
+            "threshold_fall_v": 17.4e-3, "codes": table}
 
 
 def read_back(text):

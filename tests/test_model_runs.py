@@ -94,7 +94,8 @@ def test_model_text_lists_every_scalar_and_code():
     text = model_runs.model_text(flat_parameters(reference_hz=REFERENCE))
     lines = [line.split() for line in text.splitlines() if not line.startswith("#")]
     assert ["reference_hz", "7.25e+09"] in lines
-    assert ["threshold_v", "0.007"] in lines
+    assert ["threshold_rise_v", "0.0035"] in lines
+    assert ["threshold_fall_v", "0.017"] in lines
     codes = [line for line in lines if line[0] == "code"]
     assert [int(line[1]) for line in codes] == list(range(model_runs.CODES))
     assert float(codes[63][2]) == 2 * REFERENCE and float(codes[63][3]) == AMPLITUDE
@@ -179,14 +180,15 @@ def test_detector_filter_settles_with_its_time_constant(folder):
     assert values["det_mean_v"] == pytest.approx(mean, abs=0.3e-3)
 
 
-# comparator: det 10 mV above or below the held sample, T = 7 mV, offset 5 mV of either sign
+# comparator: rise threshold 3.5 mV, fall threshold 17 mV, det 6 mV above or 15 mV below the held sample, offset 5 mV
+# of either sign; votes are (shift high, swap low), (shift high, swap high), (shift low, swap low), (shift low, swap high)
 @pytest.mark.parametrize("step_mv, offset_mv, votes", [
-    (10, 5, (0, 1, 1, 1)),
-    (10, -5, (1, 0, 1, 1)),
-    (-10, 5, (0, 0, 0, 1)),
-    (-10, -5, (0, 0, 1, 0)),
+    (6, 5, (0, 1, 1, 1)),
+    (6, -5, (1, 0, 1, 1)),
+    (-15, 5, (0, 0, 0, 1)),
+    (-15, -5, (0, 0, 1, 0)),
     (20, 5, (1, 1, 1, 1)),
-    (-20, -5, (0, 0, 0, 0)),
+    (-30, -5, (0, 0, 0, 0)),
 ])
 def test_comparator_threshold_offset_and_swap(folder, step_mv, offset_mv, votes):
     codes = [(2 * REFERENCE, AMPLITUDE)] * 32 + [(2 * REFERENCE, AMPLITUDE + step_mv * 1e-3 / GAIN)] * 32

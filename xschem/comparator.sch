@@ -560,19 +560,19 @@ C {lab_pin.sym} 2500 3300 0 0 {name=l437 lab=shift_b}
 C {lab_pin.sym} 2540 3330 0 1 {name=l438 lab=vss}
 C {lab_pin.sym} 2540 3300 0 1 {name=l439 lab=vss}
 T {half the width of MP48} 2580 3350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2940 3600 0 0 {name=C12 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2940 3600 0 0 {name=C12 model=cap_cmim w=2e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2940 3570 0 1 {name=l440 lab=hold}
 C {lab_pin.sym} 2940 3630 0 1 {name=l441 lab=tsample}
 T {about 7 mV of threshold T at vdd 1.2 V on the 1 pF hold} 3000 3650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=C13 model=cap_cmim w=2e-6 l=2e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=C13 model=cap_cmim w=2e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3870 0 1 {name=l442 lab=hold}
 C {lab_pin.sym} 0 3930 0 1 {name=l443 lab=tshift}
-T {two units of C12, so shift moves hold by 2 T} 60 3950 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 3900 0 0 {name=C14 model=cap_cmim w=2e-6 l=2e-6 m=3 spiceprefix=X}
+T {a fifth more than C12, so shift moves hold by T_fall + T_rise} 60 3950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3900 0 0 {name=C14 model=cap_cmim w=2e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 3870 0 1 {name=l444 lab=live}
 C {lab_pin.sym} 420 3930 0 1 {name=l445 lab=vss}
 T {three units on live, to match the hold side's load} 480 3950 0 0 0.15 0.15 {}
 T {C3 to C11 are wire estimates until the block is drawn.} 0 4400 0 0 0.2 0.2 {}
 T {decision is high when det is above the held sample, for both states of swap.} 0 4440 0 0 0.2 0.2 {}
-T {When sample falls, C12 lowers hold by T; shift high then raises it by 2 T. So held - T is compared with shift low and held + T with shift high.} 0 4480 0 0 0.2 0.2 {}
+T {When sample falls, C12 lowers hold by T_fall; shift high then raises it by T_fall + T_rise. So held - T_fall is compared with shift low and held + T_rise with shift high. The free-running amplitude falls with the code, so a fall needs the larger threshold.} 0 4480 0 0 0.2 0.2 {}
 T {shift must be low while sample is high, and change only while strobe is low.} 0 4520 0 0 0.2 0.2 {}

@@ -72,3 +72,16 @@ logic:
 .PHONY: flow
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# Plot the datasheet's curves into doc/ from fresh runs of the benches (needs matplotlib)
+PLOT_RUNS := build/plots
+.PHONY: plots
+plots: netlists layout
+	$(PYTHON) -c "import matplotlib" || { echo "make plots needs matplotlib: python3 -m pip install matplotlib"; exit 1; }
+	signoff sim $(CONFIG) tuning calibration return_loss --samples 0 -j 3 --out $(PLOT_RUNS)/corners
+	signoff sim $(CONFIG) spurs --corner tt --samples 0 -j 3 --out $(PLOT_RUNS)/spurs
+	$(PYTHON) benches/plots.py tuning $(PLOT_RUNS)/corners doc/tuning.png
+	$(PYTHON) benches/plots.py window $(PLOT_RUNS)/corners doc/window.png
+	$(PYTHON) benches/plots.py calibration $(PLOT_RUNS)/corners doc/calibration.png
+	$(PYTHON) benches/plots.py return_loss $(PLOT_RUNS)/corners doc/return_loss.png
+	$(PYTHON) benches/plots.py spectrum $(PLOT_RUNS)/spurs doc/spectrum.png

@@ -94,7 +94,91 @@ def plot_spectrum(runs, out, reference_hz=7.0e9, span=5e-9):
     save(figure, out)
 
 
-PLOTS = {"tuning": plot_tuning, "spectrum": plot_spectrum}
+# lock window of the model over the codes
+
+def model_file(folder):
+    """(scalars, [(tank_hz, amplitude_v)] by code) of a model parameter file."""
+    scalars, codes = {}, {}
+    for line in (folder / "model_parameters.txt").read_text().splitlines():
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if words[0] == "code":
+            codes[int(words[1])] = (float(words[2]), float(words[3]))
+        else:
+            scalars[words[0]] = float(words[1])
+    if sorted(codes) != list(range(CODES)):
+        raise SystemExit(f"{folder / 'model_parameters.txt'} does not hold every code")
+    return scalars, [codes[k] for k in range(CODES)]
+
+
+def plot_window(runs, out):
+    figure, axes = plt.subplots(**FIGURE)
+    for corner in CORNERS:
+        scalars, codes = model_file(bench_folder(runs, "calibration", corner))
+        # Adler's half-range at the tank, doubled for the window and again for the output
+        window = [2 * 2 * tank * scalars["injection_ratio"] / (2 * scalars["tank_q"]) for tank, _ in codes]
+        axes.plot(range(CODES), np.array(window) / 1e6, label=corner)
+    axes.axhline(250, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_ylim(0, None)
+    axes.set_xlabel("bank code")
+    axes.set_ylabel("lock window at the output (MHz)")
+    axes.set_title("Lock window over the codes, model with block-run parameters")
+    axes.legend()
+    axes.grid(alpha=0.3)
+    save(figure, out)
+
+
+# calibration trace of the model at 7.25 GHz with +9 mV of offset
+
+def plot_calibration(runs, out, case="f7p25_plus9mv"):
+    folder = bench_folder(runs, "calibration", "tt")
+    traces = sorted(folder.glob(f"cases/worker*/{case}.trace"))
+    if len(traces) != 1:
+        raise SystemExit(f"{len(traces)} traces of {case} under {folder}")
+    rows = [line.split() for line in traces[0].read_text().splitlines() if line and not line.startswith("#")]
+    time = np.array([float(row[0]) for row in rows]) / 1e3
+    code = np.array([int(row[1]) for row in rows])
+    det = np.array([float(row[2]) for row in rows]) * 1e3
+    held = np.array([float(row[3]) for row in rows]) * 1e3
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
+    top.plot(time, det, label="det")
+    top.plot(time, held, label="held sample")
+    top.set_ylabel("mV")
+    top.legend()
+    top.grid(alpha=0.3)
+    bottom.step(time, code, where="post")
+    bottom.set_ylabel("code")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    top.set_title("Calibration at 7.25 GHz, +9 mV offset, tt, model")
+    save(figure, out)
+
+
+# return loss of the output and the reference input
+
+def plot_return_loss(runs, out):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100)
+    for corner in CORNERS:
+        rows = [line.split() for line in (bench_folder(runs, "return_loss", corner) / "return_loss.txt").read_text().splitlines()
+                if line and not line.startswith("#")]
+        for axes, port in ((left, "out"), (right, "ref")):
+            points = [(float(row[1]), float(row[2])) for row in rows if row[0] == port]
+            if not points:
+                raise SystemExit(f"no {port} curve at {corner}")
+            axes.plot(*zip(*points), label=corner)
+    left.set_title("output")
+    right.set_title("reference input")
+    for axes in (left, right):
+        axes.set_xlabel("frequency (GHz)")
+        axes.grid(alpha=0.3)
+    left.set_ylabel("return loss (dB)")
+    right.legend()
+    save(figure, out)
+
+
+PLOTS = {"tuning": plot_tuning, "spectrum": plot_spectrum, "window": plot_window, "calibration": plot_calibration,
+         "return_loss": plot_return_loss}
 
 
 def main():

@@ -129,6 +129,12 @@ Comparator bench too slow once det came from the detector
 Comparator ramp too slow for the CPU budget
    The ramp deck took 32 strobes and about 33 s of CPU a run, and with its 30 mismatch samples and the planted fault's rerun of them it cost about a third of the CI's simulation time. Each strobe costs about a second (the latch's regeneration and reset take some 60 time points each at steps of 5 to 10 ps), while the time between strobes costs little. The deck now finds each trip point by a successive-approximation search: after each strobe the bench moves the detector's bases down after a 1 and up after a 0, by 8, 4, 2, 1 and 0.5 mV, and the trip point lies between the highest det that decided 0 and the lowest that decided 1, both read at the strobes. det falls more slowly than it rises through the detector's filter, so the strobes are 130 ns apart and each search's first strobe waits 200 ns. Six strobes a kind take 16 s a run. Over the same 30 mismatch samples the offsets moved by 0.22 mV rms and at most 0.59 mV (where the ramp's outer strobes stood 2 mV apart), and the sigma went from 2.73 to 2.64 mV (``signoff sim signoff/quadrupler.toml comparator --samples 30`` at tt). The decisions either side of the held sample under both swap values moved to their own deck, ``comparator_polarity``, which runs at the three corners its row names.
 
+Background fall read as a fall at small offsets
+   The first calibration bench with block-run parameters ended on code 0, unlocked, at every corner and reference whenever the offset was under about 6 mV, while the six cases at plus and minus 9 mV ended locked. The free-running amplitude falls with the code (0.611 V at code 0, 0.579 V at code 4, 0.552 V at code 8 at tt, from transients of the RF path), because the bank's switches load the tank more as they close, and at det that is 12.5 to 13.0 mV over the first four codes, about three times what the plan assumed. With the comparator's symmetric threshold of 6.7 to 7.5 mV and a small offset, the first comparison read a fall with no rise before it. The background only ever falls, so the comparator's two shift steps were made unequal: C12 (2 by 5.5 um) lowers the held sample by T_fall, 16.3 to 18.1 mV, when sample falls, and C13 (2 by 6.5 um) raises it by T_fall + T_rise at shift high, so the rise threshold is 3.3 to 4.4 mV. On the model, a fall threshold of 2.5 T with a rise threshold of 0.5 T had first ended all 38 cases locked at every corner. The comparator bench now finds the offset as half the difference of two trip points at shift low under both values of swap, which share T_fall, and each threshold apart from it.
+
+Decisions out of order within a search
+   With the larger shift capacitors, 17 of 30 mismatch samples gave a trip point at which a 1 lay under a 0 within one search, by up to 1.2 mV: the strobes pull the held sample by up to about 1 mV over six decisions. Each trip point now lies between the latest det that decided 0 and the latest that decided 1, which gave a value in all 30 samples with an offset sigma of 2.41 mV on the first capacitor sizes.
+
 Layout
 ------
 
@@ -185,3 +191,12 @@ Sign-off over CPU budget
 
 Idle comparator halving every RF run
    The clean-clone runs of commits 05991da and 6890cac took 131 and 150 core-minutes. Alone at tt, a 3 ns locked run of the whole circuit took 29.8 s of CPU, and 13.9 s with the comparator taken out: its 84 MOS are PSP models, evaluated at every Newton iteration although its controls stay low. The benches whose rows are the RF path's (``tuning``, ``lock_window``, ``spurs``, ``startup``, and the tuning curve and free-running run of ``whole``) now simulate ``spice/rf_path.spice``, the whole circuit but the comparator, with det loaded by the comparator's idle input (10 fF, and 1.09 pF behind 880 ohm, from a small-signal run of the comparator at tt). The locked runs of ``whole`` keep the comparator. At tt on the extracted core the figures stayed as they were to the printed digits: 14 GHz tone 30.940 dBc, 7 GHz tone 76.47 dBc, both lock-window edges locked, f_top 31.305 GHz, f_bottom 26.449 GHz, start-up 8.25 ns, and every figure of ``whole`` the same.
+
+Model and calibration
+---------------------
+
+Coil Q alone predicting 85% of the lock range
+   The plan expected the coil's Q of 10 to predict under half of the transistor lock range, from a comparison of a range at the tank with a window at the output. The block runs drive the tank at its free-running swing with the pair off and measure the coil and every other load at that point: the loaded Q is 8.2 to 8.7, and Adler's half-range from it and the injected current over the tank's current (0.25 to 0.30) gives 231.8 MHz at tt against 239.5 MHz from eight 30 ns transistor probes (3.2%). The coil's Q alone gives 195.9 MHz, 85% of the transistor range.
+
+Detector fault that the row could not see
+   Mirroring the detector's emitter sink at ten times its ratio gave about 110 uA in place of 9.4 uA, and the followers still peak-detected: the gain fell only from 0.421 to 0.408 per volt of differential amplitude. The planted fault inverts the ratio instead, so about 1.1 mA leaves the common emitter, the followers stop peak-detecting, and the gain falls to about 0.25, under the detector_gain row's 0.37. The gain is per volt of differential peak amplitude, so 0.42 here is the 0.84 that a single-ended swing sees.

@@ -21,11 +21,11 @@ First round
    * - Calibration ends unlocked when the amplitude bump sits at an end of the code range.
      - serious
      - End rules for a first fall without a rise and for a search that reaches code 63.
-     - Logic bench cases with the bump at code 0 and code 63, and the model's calibration row (pending).
+     - Logic bench cases ``bump_above_code_0``, ``bump_from_code_0`` and ``bump_at_code_63``; the calibration bench's cases from 7.40 to 7.50 GHz at every corner.
    * - A positive comparator offset carries the climb past the far edge of the bump.
      - serious
      - Two strobes per step with the inputs exchanged; a rise or fall counts only when both agree.
-     - Logic bench with plus and minus 9 mV of offset, and the calibration row (pending). The comparator's cross switch is built.
+     - Logic bench cases at plus and minus 9 mV, and ``last_code_at_lock_edge`` with +9 mV; row ``calibration`` (six cases) at every corner on the model.
    * - The pair saturates at 3 mA and the detector bump vanishes.
      - serious
      - Tail near 1.8 mA for about 0.2 V swing; headroom rule relative to each device's own Vbe.
@@ -53,7 +53,7 @@ First round
    * - Beat ripple at det near the lock edge after a 20 ns filter.
      - minor
      - The filter is about 50 ns and the model carries the beat.
-     - Detector bench beat case; the model (pending).
+     - The model carries the beat through Adler's equation and the detector's filter; row ``calibration`` at every corner.
    * - The quoted junction capacitances were those of Nx 4.
      - minor
      - Budgets use the kit's values per emitter.
@@ -73,11 +73,11 @@ Second round
    * - At typical, 7.25 GHz and a 0.3 mV offset, the 0.9 mV background fall from code 0 to code 1 reads as a clear fall, and the search ends on code 0 unlocked.
      - serious
      - Every comparison gets a fixed minimum threshold above the background slope, beat ripple and hold error.
-     - Not built yet: the rule stands with the calibration logic on the pending list (``calibration_small_offset``), with cases at zero and small offsets.
+     - Built as four strobes a comparison against held plus a rise threshold and held minus a fall threshold. The calibration bench's review cases at 0, plus and minus 1 and 3 mV at every corner end locked. With block-run parameters the background fall proved 12.5 to 13.0 mV over four codes, so the two thresholds were made unequal (see the third round).
    * - At slow_cold and 7.45 GHz, code 0 is already locked, the first clear fall comes at code 7 or 8, and the search ends with no_peak.
      - serious
      - The first clear fall without an earlier rise, at any code, ends at the midpoint of code 0 and the code before the fall.
-     - Not built yet: pending (``calibration_first_fall``), with cases from 7.40 to 7.50 GHz.
+     - The calibration bench's cases at 7.40 to 7.50 GHz in 20 MHz steps with plus and minus 9 mV, at every corner, end locked; logic bench cases ``bump_above_code_0`` and ``bump_from_code_0``.
    * - The meaning of ``decision`` under ``swap`` was undefined, so the logic could reject real rises.
      - serious
      - ``decision`` is 1 when det exceeds the held sample for both values of swap; the comparator exchanges its latch outputs under the same swap.
@@ -89,7 +89,7 @@ Second round
    * - Between adjacent codes the detector step can fall under the offset, slope and hold error, so no rise is recorded.
      - serious
      - Compare codes about four apart and budget that difference.
-     - Not built yet: pending (``calibration_code_spacing``); the model will sweep the reference across one code spacing.
+     - The logic compares (0, 4) to (56, 60) and then (59, 63), with sums and midpoints in 7 bits. The calibration bench steps the reference across one code spacing at the 7.25 GHz code in five steps with plus and minus 9 mV, at every corner, and every case ends locked; logic bench case ``bump_at_code_63``.
 
 Third round
 -----------
@@ -111,7 +111,7 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
    * - A fixed threshold at the latch cancels against the offset: T = 6 mV and Vos = -9 mV leave a 3 mV dead zone, and the first comparison ends on code 0 unlocked.
      - serious
      - The comparator's ``shift`` input moves the held sample by plus or minus T (switched MIMs on the hold node), so four strobes a comparison see a dead zone of T plus the offset's magnitude.
-     - Row ``comparator_threshold`` (T between 5 and 10 mV) at every corner; the model's and the logic's cases at Vos = -T are not built yet and stand on the pending list.
+     - Rows ``comparator_threshold_fall`` (15 to 25 mV) and ``comparator_threshold_rise`` (2 to 6 mV) at every corner; logic bench case ``offset_minus_threshold``; the calibration bench's cases at minus each threshold, of which those at minus the fall threshold (about 17 mV, six times the specification's sigma) can end unlocked and are listed as misses.
    * - The comparator bench drives det from 1 kohm, so kickback and hold error settle unlike the circuit.
      - serious
      - The comparator, range and hold benches drive det from the detector itself and read every level from det.
@@ -130,8 +130,8 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - The README's run-time table, from ``time bash .ci/run`` on a clean clone.
    * - The planted detector fault would not fail the calibration row.
      - serious
-     - The model's bench prints the detector gain from its block run and a project row holds it at typical.
-     - Not built yet: the model stands on the pending list with the fault.
+     - The model's bench prints the detector gain from its block run and a project row holds it at typical. Mirroring the sink at ten times its ratio left the gain at 0.408 against 0.421, so the planted fault inverts the ratio and gives about 0.25.
+     - Row ``detector_gain`` (at least 0.37 per volt of differential amplitude) at tt, and the planted fault ``detector_sink``.
    * - The 14 GHz tone reaches 23.1 dBc in the worst of eight samples against 20 dBc, before layout.
      - serious
      - Each pair device is four instances on a common centroid, with MIM-coupled bases so that the tail can give the larger swing, and the core is drawn mirror-symmetric with matched neighbours for the pair's tracks. Two instances a side had given 16.8 dBc in the worst of eight samples on the extracted core; four give 29.4 dBc (commit 2bb6c4b; 30.1 dBc before the RF-path benches left out the comparator, whose devices also drew from the mismatch samples).
@@ -144,6 +144,14 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - serious (found in the drawn core)
      - One switch, inverter and bias resistor pair a bank group, and DC devices in few long fingers: 51 MOS and 20 rppd, faster than the schematic.
      - The README's run-time table.
+   * - The free-running amplitude falls 12.5 to 13.0 mV at det over the first four codes, so with a symmetric threshold of about 7 mV a part with an offset under about 6 mV ends calibration on code 0, unlocked.
+     - serious (found by the calibration bench)
+     - Unequal shift steps in the comparator: a fall threshold of 16.3 to 18.1 mV and a rise threshold of 3.3 to 4.4 mV, since the background only falls.
+     - The calibration bench's review cases at 0, plus and minus 1 and 3 mV at every corner; rows ``comparator_threshold_fall`` and ``comparator_threshold_rise``.
+   * - Stepping by four from 60 wraps code[5:0] to 0, and a 6-bit midpoint wraps (37 + 42 gives 15).
+     - minor
+     - The last comparison is (59, 63), and sums and midpoints are taken in 7 bits.
+     - Logic bench case ``bump_at_code_63``; the logic's 7-bit sums in ``rtl/cal_logic.sv``.
    * - The unused ``vcc`` port of ``vco_core`` would stand unmatched in LVS.
      - minor
      - The port was removed at first. The pair's bases are now MIM-coupled and biased from a divider on vcc, so ``vco_core`` has a used ``vcc`` port again. The collectors still take vcc through the tank coil's centre tap outside the cell.

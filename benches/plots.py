@@ -10,11 +10,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import matplotlib  # noqa: E402
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 from measure import resonance, spectrum, waveform  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -41,10 +36,18 @@ def bench_folder(runs, bench, corner):
     return folder
 
 
+def pyplot():
+    """matplotlib's pyplot on a file backend, imported only when a plot is drawn."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path)
-    plt.close(figure)
+    pyplot().close(figure)
     progress(f"wrote {path}")
 
 
@@ -62,7 +65,7 @@ def tuning_curve(folder):
 
 
 def plot_tuning(runs, out):
-    figure, axes = plt.subplots(**FIGURE)
+    figure, axes = pyplot().subplots(**FIGURE)
     for corner in CORNERS:
         axes.plot(range(CODES), tuning_curve(bench_folder(runs, "tuning", corner)) / 1e9, label=corner)
     for band in (28.0, 30.0):
@@ -84,7 +87,7 @@ def plot_spectrum(runs, out, reference_hz=7.0e9, span=5e-9):
     start = spectrum.whole_periods(reference_hz, time[-1], span)
     harmonics = np.arange(1, 9)
     levels = [spectrum.dbm(spectrum.tone(time, value, k * reference_hz, start, time[-1])) for k in harmonics]
-    figure, axes = plt.subplots(**FIGURE)
+    figure, axes = pyplot().subplots(**FIGURE)
     axes.vlines(harmonics * reference_hz / 1e9, -100, levels, linewidth=3)
     axes.set_ylim(-100, 10)
     axes.set_xlabel("frequency (GHz)")
@@ -113,7 +116,7 @@ def model_file(folder):
 
 
 def plot_window(runs, out):
-    figure, axes = plt.subplots(**FIGURE)
+    figure, axes = pyplot().subplots(**FIGURE)
     for corner in CORNERS:
         scalars, codes = model_file(bench_folder(runs, "calibration", corner))
         # Adler's half-range at the tank, doubled for the window and again for the output
@@ -141,7 +144,7 @@ def plot_calibration(runs, out, case="f7p25_plus9mv"):
     code = np.array([int(row[1]) for row in rows])
     det = np.array([float(row[2]) for row in rows]) * 1e3
     held = np.array([float(row[3]) for row in rows]) * 1e3
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
+    figure, (top, bottom) = pyplot().subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
     top.plot(time, det, label="det")
     top.plot(time, held, label="held sample")
     top.set_ylabel("mV")
@@ -158,7 +161,7 @@ def plot_calibration(runs, out, case="f7p25_plus9mv"):
 # return loss of the output and the reference input
 
 def plot_return_loss(runs, out):
-    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100)
+    figure, (left, right) = pyplot().subplots(1, 2, figsize=(6.4, 3.2), dpi=100)
     for corner in CORNERS:
         rows = [line.split() for line in (bench_folder(runs, "return_loss", corner) / "return_loss.txt").read_text().splitlines()
                 if line and not line.startswith("#")]

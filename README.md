@@ -5,14 +5,14 @@ This IP turns a 7.0 to 7.5 GHz differential reference into a locked 28 to 30 GHz
 ```
 ref_p/ref_n --[100 ohm term, MIM coupling]--> doubler --(2f current)--+--> tank_p/tank_n
                                                                       |      |   |   |
-                                  tank coil (model, Q=10) ------------+      |   |   +--> detector --> det --> comparator --> decision
-                                  cap_bank <-- code0..code5 -----------------+   |
+                                  tank coil (model, Q=10) ------------+      |   |   +--> detector --> det --> comparator --> decision --> cal_logic
+                                  cap_bank <-- code0..code5 from cal_logic --+   |
                                   vco_core (cross-coupled pair, MOS tail) <------+
                                       | emit (2f, push-push)
                                   buffer (cascode) --> match coil (model, Q=10) --> out (50 ohm)
 ```
 
-The oscillator core (pair, bank and doubler) is drawn in Magic and simulated extracted. The calibration logic and the real-number model are not built yet, so the bank code and the comparator's controls come from the bench. Every open item stands in `signoff/pending`, which CI prints.
+The oscillator core (pair, bank and doubler) is drawn in Magic and simulated extracted. The calibration logic (`rtl/cal_logic.sv`) is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow, and a real-number SystemVerilog model of the analog part (`model/quadrupler_model.sv`), with its parameters from block runs at each corner, shows that calibration ends locked. The datasheet is `doc/datasheet.rst`. Every open item stands in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -50,7 +50,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 
 ## Set-up
 
-You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Python module (`$PYTHON_EXE`), the `signoff` command, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, GNU make, and Python 3 with numpy and pytest. `.ci/run` installs the Python packages and any missing Debian tools, and fails if a tool that no registry serves is missing.
+You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Python module (`$PYTHON_EXE`), Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the `signoff` command, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, GNU make, and Python 3 with numpy, pytest and PyYAML. `make plots` also needs matplotlib. `.ci/run` installs the Python packages and any missing Debian tools, and fails if a tool that no registry serves is missing.
 
 | command | what it does |
 |---|---|
@@ -58,6 +58,9 @@ You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Py
 | `make test` | runs the measurement tests, then `signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml` |
 | `make netlists` | writes `build/netlist/CELL.spice` from each schematic |
 | `make layout` | draws the core into `build/layout/core.gds` with `layout/core.tcl` |
+| `make logic` | runs the logic bench (the calibration logic around the model) into `build/logic` |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners |
+| `make plots` | runs the benches behind the datasheet's curves and plots them into `doc/` |
 | `make core-png` | renders the drawn core into `doc/core.png`, which is committed as generated |
 | `make crossings` | runs the shortest benches at the corner crossings, outside CI (`doc/crossings.rst`) |
 | `bash .ci/run` | what CI runs: installs, prints the pending list, runs `make test` |
@@ -75,6 +78,8 @@ You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Py
 | `core` | `spice/core.spice`, drawn by `layout/core.tcl` | vco_core, cap_bank and doubler on one tank |
 | `rf_path` | `spice/rf_path.spice` | core, tank coil, detector, buffer and match coil: the whole circuit but the comparator, with det as a port; the core comes from the bench's cells |
 | `quadrupler` | `spice/quadrupler.spice` | the whole circuit: `rf_path` and the comparator on det |
+| `cal_logic` | `rtl/cal_logic.sv` | clk rst_n start decision code[5:0] sample strobe swap shift done no_peak |
+| `quadrupler_model` | `model/quadrupler_model.sv` | code[5:0] sample strobe swap shift decision, with its parameters from a file named by `+model=` |
 | coils | `spice/coils.spice` | tank coil (450 pH differential, halves coupled with k = 0.5) and match coil, Q of 10 |
 
 The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank drivers from `vdd` (1.14 to 1.26 V). Each `ib_*` pin takes 100 uA from the bench. The reference comes from a 100 ohm differential source with a 0.6 V peak EMF, so 0.3 V peak differential stands at `ref_p`/`ref_n`.
@@ -89,11 +94,16 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `lock_window` | command | edges_locked at (f2 - 125 MHz) / 4 and (f2 + 125 MHz) / 4 for the 7.0 GHz code, and the source of the core netlist |
 | `whole` | command | locked_count at 7.0, 7.25 and 7.5 GHz, pout_28_dbm, pout_30_dbm, power_mw, soa_violations, headroom_min_v and ref_pin_v |
 | `spurs` | command | ref_dbc and second_dbc: the 7 and 14 GHz tones below the 28 GHz carrier at 7.0 GHz, and the source of the core netlist |
-| `comparator` | deck | offset_mv and threshold_mv: det moved through the detector by a successive-approximation search of six strobes for each trip point, at shift low and at shift high |
+| `comparator` | deck | offset_mv, threshold_fall_mv and threshold_rise_mv: det moved through the detector by a successive-approximation search of six strobes for each of three trip points (shift low under both values of swap, and shift high), each after its own sample |
 | `comparator_polarity` | deck | polarity_errors: decisions at det 20 mV above and below the held sample, under both values of swap and shift |
 | `comparator_range` | deck | range_errors: decisions 20 mV either side of the highest det, with vdd at 1.14 V |
 | `hold` | deck | droop_mv: the held sample at the highest det with vdd at 1.14 V over a 400 ns dwell |
 | `lock` | command | the whole circuit at 7.25 GHz alone, for `make lock` |
+| `calibration` | command | the model's parameters from block runs of the RF path, the detector and the comparator at the corner, then the model calibrated with the logic in Icarus: locked_cases (7.0, 7.25 and 7.5 GHz at plus and minus 9 mV of offset), each case's bump and end codes, and the review cases (zero and small offsets, minus each threshold, 7.40 to 7.50 GHz, the reference stepped across one code spacing) with review_locked |
+| `model_agreement` | command, tt | the model's lock edges at the 7.25 GHz code, bisected by runs of the model, against a transistor search of the RF path with 30 ns probes run side by side: lock_range_error_pct and window_mhz |
+| `logic` | command, no corners | failures of the self-checking bench of the logic around the model over ten cases, and unknown_outputs of the reset test |
+| `flow` | command, no corners | route_violations, setup_slack_ns and hold_slack_ns of the logic through the stock OpenROAD flow, timed at the slow and fast corners alone with a 5% derate |
+| `return_loss` | command, no row | out_return_loss_db over 28 to 30 GHz and ref_return_loss_db over 7.0 to 7.5 GHz, small-signal with the oscillator quiet, for the datasheet |
 
 A code is the one whose free-running second harmonic lies nearest four times the reference. Lock is declared when the output's mean frequency over the last 10 ns equals four times the reference within 2 MHz and its phase against the reference moves by less than 10 degrees between the halves of that window. Locked runs last 14 ns, except in `spurs`, whose tones come from the last 5 ns of a 10 ns run. A free-running run lasts 6 ns and is read over its last 3 ns, and runs again for 12 ns if the halves of that window differ by more than 200 ppm. Every transient steps at 1 ps. The measurements live in `measure/` and are tested in `tests/` against signals with known answers.
 
@@ -130,8 +140,12 @@ The run of `bash .ci/run` on a clean clone of commit 2bb6c4b, with an empty HOME
 | `xschem/` | leaf schematics and the project's xschemrc |
 | `spice/` | the SPICE levels above the leaves and the coil models |
 | `layout/` | the core's Magic script, the rppd marker fix and the PNG renderer |
-| `benches/` | sign-off benches (decks and command benches), the crossings' configuration and runner, and `blocks/`, the block benches used while designing |
+| `rtl/` | the calibration logic |
+| `model/` | the real-number model of the analog part |
+| `tb/` | the SystemVerilog testbenches of the logic and the model |
+| `flow/` | the OpenROAD flow's configuration, constraints and timing script |
+| `benches/` | sign-off benches (decks and command benches), the model's block runs and Icarus driver, the plots, the crossings' configuration and runner, and `blocks/`, the block benches used while designing |
 | `measure/` | lock, tone, resonance, rating and netlist-source measurements |
 | `tests/` | tests of the measurements, their cases and the planted faults |
 | `signoff/` | both configurations, the locked rows and the pending list |
-| `doc/` | design review, design notes, the crossing runs and the core's picture |
+| `doc/` | datasheet, design review, design notes, the crossing runs and the plots |

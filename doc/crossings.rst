@@ -77,7 +77,7 @@ Results
 
 Every row holds at every crossing, and every HBT keeps at least 101 mV beyond the 0.25 V saturation rule (``whole.headroom_min_v``), so the 75 mV that the design aims at holds as well.
 
-The table comes from one ``make crossings`` on 2026-12-21, view: the extracted core with the buffer, detector and comparator as schematics. The circuit is that of commit ba5429d (four pair devices a side with MIM-coupled bases, 1.3 mA tail). ``whole`` and ``tuning`` ran the benches of that commit. ``startup``, ``comparator`` and ``hold`` ran after the bench changes of commit b50a7ae were merged (free-running runs of 6 ns, the comparator deck at reltol 2e-4), which move no figure by more than 0.05 dB, 0.1% or 0.001 mV. The start-up at ``cross_fast_mos`` ran on the drawing of commit b91394b, which differs from ba5429d only by a 0.05 um longer Metal2 stub on one doubler resistor. The runs took about 64 minutes on three cores, with another sign-off job running beside them for most of that time. The table predates commit 2bb6c4b, after which ``tuning`` and ``startup`` simulate the RF path without the idle comparator (the same figures to the printed digits at tt), the comparator's trip points come from a successive-approximation search, and its polarity check is the deck ``comparator_polarity``. At the time of the table the polarity check was part of ``comparator``, so its row below comes from that deck. The crossings were not run again with the new benches.
+The table comes from one ``make crossings`` on 2026-12-21, view: the extracted core with the buffer, detector and comparator as schematics. The circuit is that of commit ba5429d (four pair devices a side with MIM-coupled bases, 1.3 mA tail). ``whole`` and ``tuning`` ran the benches of that commit. ``startup``, ``comparator`` and ``hold`` ran after the bench changes of commit b50a7ae were merged (free-running runs of 6 ns, the comparator deck at reltol 2e-4), which move no figure by more than 0.05 dB, 0.1% or 0.001 mV. The start-up at ``cross_fast_mos`` ran on the drawing of commit b91394b, which differs from ba5429d only by a 0.05 um longer Metal2 stub on one doubler resistor. The runs took about 64 minutes on three cores, with another sign-off job running beside them for most of that time. The table predates commit 2bb6c4b, after which ``tuning`` and ``startup`` simulate the RF path without the idle comparator (the same figures to the printed digits at tt), the comparator's trip points come from a successive-approximation search, and its polarity check is the deck ``comparator_polarity``. At the time of the table the polarity check was part of ``comparator``, so its row below comes from that deck. The crossings were not run again with the new benches. The comparator itself changed after the table too: its two shift steps were made unequal (a fall threshold of 16.3 to 18.1 mV and a rise threshold of 3.3 to 4.4 mV at the corners), so the table's comparator rows describe the earlier symmetric threshold and were not rerun at the crossings.
 
 Values are as the benches print them. The power and lock_typ rows hold tt alone in sign-off and are shown for reference. With ``--samples 0`` the comparator runs once without mismatch, so its offset is the nominal one.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit existed, in two rounds, and the first circuit was read in a third. The reviewers had the specification and the plan, worked concrete cases by hand, and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix taken into the plan or the design, and the test or run that covers it. A covering item named as *pending* is a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed by reading, before any circuit existed, in two rounds, and the first circuit was read in a third. The reviewers had the specification and the plan, worked concrete cases by hand, and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix taken into the plan or the design, and the test or run that covers it. A covering item named as *pending* is a part that is not built yet and stands in ``signoff/pending``. A bench or row named as covering a case ran in the clean-clone sign-off of commit c982f22 (``bash .ci/run``, both configurations SIGNOFF PASS), unless the row names another run.
 
 First round
 -----------
@@ -152,6 +152,10 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - minor
      - The last comparison is (59, 63), and sums and midpoints are taken in 7 bits.
      - Logic bench case ``bump_at_code_63``; the logic's 7-bit sums in ``rtl/cal_logic.sv``.
+   * - The output network sets power into 50 ohm but not the match: the output's return loss over 28 to 30 GHz is about 1.9 dB at every corner.
+     - serious (found by the return-loss bench)
+     - None yet. A matched output needs a lower collector resistance at the cascode and about 3 dB more stage gain to keep -3 dBm at slow_cold.
+     - ``return_loss`` (``make plots``), and the item ``output_match`` on the pending list.
    * - The unused ``vcc`` port of ``vco_core`` would stand unmatched in LVS.
      - minor
      - The port was removed at first. The pair's bases are now MIM-coupled and biased from a divider on vcc, so ``vco_core`` has a used ``vcc`` port again. The collectors still take vcc through the tank coil's centre tap outside the cell.

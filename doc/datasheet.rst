@@ -1,0 +1,325 @@
+Injection-locked frequency quadrupler, 28 to 30 GHz
+===================================================
+
+The quadrupler turns a 7.0 to 7.5 GHz differential reference into a locked 28 to 30 GHz clock that drives 50 ohm. It is built on IHP SG13G2 and is meant as the transmit clock of an optical-link chip. A Gilbert-cell squarer doubles the reference and injects its differential 14 to 15 GHz current across the tank of a cross-coupled npn13G2 LC oscillator, which locks to it. The push-push second harmonic at the pair's common emitter drives a cascode buffer into the 50 ohm load. A 6-bit switched MIM bank places the oscillator's free-running frequency inside its lock range, and at power-up the calibration logic finds the bank code nearest the lock centre from the amplitude of the tank, which peaks where the oscillator locks.
+
+.. code-block:: text
+
+   ref_p/ref_n --[100 ohm, MIM coupling]--> doubler --(14 to 15 GHz current)--+--> tank_p/tank_n
+                                                                                |     |    |    |
+                                      tank coil (450 pH, outside the core) -----+     |    |    +--> detector --> det --> comparator --> decision
+                                      cap_bank <-- code[5:0] -------------------------+    |                                               |
+                                      vco_core (cross-coupled pair, MOS tail) <------------+                                               |
+                                          | emit (28 to 30 GHz, push-push)                                         cal_logic <-------------+
+                                      buffer (cascode) --> match coil (380 pH, outside the core) --> out (50 ohm)     |
+                                                                                  code[5:0], sample, strobe, swap, shift
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Port
+     - Direction
+     - Description and range
+   * - ``ref_p``, ``ref_n``
+     - input
+     - Reference, 7.0 to 7.5 GHz, 0.3 V peak differential at the pins, AC-coupled inside and terminated in 100 ohm differential.
+   * - ``out``
+     - output
+     - 28 to 30 GHz, at least -3 dBm into 50 ohm at every corner. The output is AC-coupled through a MIM.
+   * - ``clk``
+     - input
+     - 100 MHz calibration clock, logic levels of ``vdd``.
+   * - ``rst_n``
+     - input
+     - Asynchronous reset of the calibration logic, active low.
+   * - ``start``
+     - input
+     - A rising edge (or a high level at the end of reset) starts a calibration from code 0.
+   * - ``done``
+     - output
+     - High when calibration has ended; the code then holds.
+   * - ``no_peak``
+     - output
+     - High with ``done`` when the search saw neither a rise nor a fall of the amplitude (no reference, or the reference outside the tuning range). The code is then 63.
+   * - ``code[5:0]``
+     - output
+     - Bank code chosen by calibration; code 0 is the highest frequency. The bank's inputs ``code0`` to ``code5`` of the analog part take it.
+   * - ``ib_vco``, ``ib_dbl``, ``ib_buf``, ``ib_det``
+     - input
+     - Bias currents, 100 uA each, sunk into the pins from ``vcc``.
+   * - ``vcc``
+     - supply
+     - RF supply, 1.43 to 1.58 V: doubler, oscillator, buffer, detector, and the tank and match coils' centre taps.
+   * - ``vdd``
+     - supply
+     - Digital supply, 1.14 to 1.26 V: comparator, bank switches and calibration logic.
+   * - ``vss``
+     - ground
+     - Common ground.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Range
+     - Corner used in sign-off
+   * - ``vcc``
+     - 1.43 to 1.58 V
+     - 1.50 V at tt, 1.43 V at slow_cold, 1.58 V at fast_hot
+   * - ``vdd``
+     - 1.14 to 1.26 V
+     - 1.20 V at tt, 1.14 V at slow_cold, 1.26 V at fast_hot
+   * - Junction temperature
+     - -20 to 100 C
+     - 27 C at tt, -20 C at slow_cold, 100 C at fast_hot
+   * - Process
+     - tt, ss, ff with typical, worst and best passives and HBTs
+     - slow_cold is ss with wcs passives and HBTs, fast_hot is ff with bcs
+   * - Reference amplitude
+     - 0.3 V peak differential at the pins
+     - from a 100 ohm differential source of 0.6 V peak EMF
+   * - Bias currents
+     - 100 uA into each ``ib_*`` pin
+     - through 100 kohm in the benches
+   * - Load
+     - 50 ohm
+     -
+
+The five crossings of these ranges (slow and cold; fast and hot at the lowest supplies; fast and hot with ``vcc`` high and ``vdd`` low; slow MOS with fast passives and HBTs, and the reverse) were run outside sign-off. Every row held there too (``doc/crossings.rst``).
+
+Performance
+-----------
+
+Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit c982f22 (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS), except the return loss, which comes from ``make plots`` on the same commit. The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 12 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - View
+   * - Locks at 7.0, 7.25 and 7.5 GHz with the code of the corner's tuning curve
+     - 3 of 3
+     - 3
+     - 3
+     - 3
+     - extracted core
+   * - Locks at both edges of a 250 MHz output window, 7.0 GHz code
+     - 2 of 2
+     - 2
+     - 2
+     - 2
+     - extracted core
+   * - Output power at 28 GHz into 50 ohm
+     - at least -3 dBm
+     - +0.44 dBm
+     - -0.97 dBm
+     - +1.00 dBm
+     - extracted core
+   * - Output power at 30 GHz into 50 ohm
+     - at least -3 dBm
+     - +1.01 dBm
+     - -0.39 dBm
+     - +1.69 dBm
+     - extracted core
+   * - 7 GHz tone below the 28 GHz carrier
+     - 25 dBc at tt, 20 dBc over mismatch
+     - 76.5 dBc, worst of 8 samples 62.6 dBc
+     -
+     -
+     - extracted core
+   * - 14 GHz tone below the 28 GHz carrier
+     - 25 dBc at tt, 20 dBc over mismatch
+     - 30.9 dBc, worst of 8 samples 29.4 dBc
+     -
+     -
+     - extracted core
+   * - Power from both supplies, locked at 7.25 GHz
+     - at most 50 mW at tt
+     - 30.3 mW
+     -
+     -
+     - extracted core
+   * - Free-running output at code 0
+     - at least 30.0 GHz
+     - 31.30 GHz
+     - 30.35 GHz
+     - 32.35 GHz
+     - extracted core
+   * - Free-running output at code 63
+     - at most 28.0 GHz
+     - 26.45 GHz
+     - 25.40 GHz
+     - 27.62 GHz
+     - extracted core
+   * - Largest step between adjacent codes
+     - at most 125 MHz
+     - 103.0 MHz
+     - 106.3 MHz
+     - 98.0 MHz
+     - extracted core
+   * - Start-up to 90% of the final swing after a 1 ns supply ramp, code 63
+     - at most 20 ns
+     - 8.25 ns
+     - 10.50 ns
+     - 6.25 ns
+     - extracted core
+   * - Ratings exceeded in the locked runs (HBT Vce, Vbe, Vbc, MOS 1.6 V)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - Smallest HBT margin beyond the saturation rule
+     - at least 0 V
+     - 0.142 V
+     - 0.119 V
+     - 0.105 V
+     - extracted core
+   * - Calibration ends locked at 7.0, 7.25 and 7.5 GHz with plus and minus 9 mV of comparator offset
+     - 6 of 6
+     - 6
+     - 6
+     - 6
+     - model
+   * - Calibration review cases ending locked
+     - none set
+     - 34 of 35
+     - 35 of 35
+     - 34 of 35
+     - model
+   * - Model lock range against the transistors at the 7.25 GHz code
+     - within 20%
+     - 3.2%
+     -
+     -
+     - model, extracted core
+   * - Transistor lock window at the output, 7.25 GHz code
+     - at least 500 MHz (stretch)
+     - 958 MHz
+     -
+     -
+     - extracted core
+   * - Comparator offset sigma, 30 mismatch samples
+     - at most 3 mV
+     - 2.45 mV
+     -
+     -
+     - schematic
+   * - Comparator fall threshold
+     - 15 to 25 mV
+     - 17.45 mV
+     - 16.30 mV
+     - 18.08 mV
+     - schematic
+   * - Comparator rise threshold
+     - 2 to 6 mV
+     - 3.33 mV
+     - 3.43 mV
+     - 4.41 mV
+     - schematic
+   * - Detector gain, per volt of differential tank amplitude
+     - at least 0.37 at tt
+     - 0.422
+     - 0.428
+     - 0.384
+     - schematic
+   * - Output return loss, 28 to 30 GHz
+     - none set (see Limitations)
+     - 1.86 dB
+     - 1.85 dB
+     - 1.90 dB
+     - extracted core, small-signal
+   * - Reference input return loss, 7.0 to 7.5 GHz
+     - none set
+     - 18.9 dB
+     - 18.0 dB
+     - 18.8 dB
+     - extracted core, small-signal
+   * - Logic bench failures and unknown outputs after reset
+     - 0 and 0
+     - 0 and 0
+     -
+     -
+     - logic, with the model
+   * - Calibration logic routed: violations, worst setup and hold slack at the slow and fast corners with a 5% derate
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 6.03 ns, 0.117 ns
+     -
+     -
+     - logic
+
+Calibration
+-----------
+
+The oscillator's amplitude peaks where it locks to the injection, because the injected current then adds in phase to the tank current. Calibration climbs the bank code from the top of the frequency range and stops on the middle of that amplitude bump, which is the code nearest the lock centre. The detector follows the tank amplitude through a filter of about 40 ns, the comparator samples det onto its hold capacitor, and the logic compares det at one code with the sample taken four codes earlier.
+
+Hold ``rst_n`` low while the supplies and the reference come up, then raise ``start`` (or hold it high through reset). The logic, clocked at 100 MHz, then runs these steps:
+
+#. Set code 0 and wait 64 clocks, about fifteen detector time constants.
+#. Raise ``sample`` for four clocks, so that the hold capacitor follows det, and let it fall to hold the sample.
+#. One clock later, move the code up by four and wait 64 clocks.
+#. Strobe four times, three clocks apart, and read each decision one clock after its strobe: ``shift`` high with ``swap`` low and high, then ``shift`` low with ``swap`` low and high. ``shift`` high compares det with the held sample raised by the rise threshold (3.3 to 4.4 mV), and ``shift`` low with the held sample lowered by the fall threshold (16.3 to 18.1 mV). ``swap`` exchanges the latch inputs, which reverses the sign of the comparator's offset.
+#. Count a rise when both decisions at ``shift`` high are 1, and a fall when both at ``shift`` low are 0. Any other outcome is flat. A rise therefore needs det to move up by more than the rise threshold plus the offset's magnitude, and a fall needs it to move down by more than the fall threshold plus that magnitude, whatever the offset's sign. The fall threshold is the larger because the free-running amplitude falls with the code, by 12.5 to 13.0 mV at det over the first four codes.
+#. Sample at the new code and go on with the next pair, through (56, 60) and then (59, 63).
+
+The search ends on the first fall. After a rise it ends at the midpoint of the latest rise (the upper code of its pair) and the code before the fall (the lower code of the falling pair). A fall with no rise before it means that the bump began at or above code 0, and the search ends at the midpoint of code 0 and the code before that fall. A search that reaches code 63 after a rise ends at the midpoint of that rise and 63. One that reaches code 63 with neither ends there and raises ``no_peak``. Sums and midpoints are taken in 7 bits, so no code wraps. At the end ``done`` rises, the code holds, and ``sample``, ``strobe``, ``swap`` and ``shift`` stay low until the next ``start``.
+
+``strobe`` rises only after ``sample`` has fallen, each decision is read 10 ns after its strobe, and ``shift`` and ``swap`` change only while ``strobe`` and ``sample`` are low, one clock before the next strobe. A full search of 16 comparisons takes about 14.4 us.
+
+Curves
+------
+
+Each plot is made by ``make plots``, which runs the benches behind it through ``signoff sim`` on the extracted core and plots them with ``benches/plots.py``.
+
+.. figure:: tuning.png
+
+   Free-running output frequency against the bank code at the three corners (``tuning``, extracted core). The dashed lines mark the 28 and 30 GHz band edges.
+
+.. figure:: window.png
+
+   Lock window at the output against the bank code at the three corners, from the model with its block-run parameters (``calibration``). The window at the 7.25 GHz code was checked against the transistors at tt (``model_agreement``).
+
+.. figure:: spectrum.png
+
+   Output tones with the reference at 7.0 GHz, tt, locked (``spurs``, extracted core).
+
+.. figure:: calibration.png
+
+   A calibration at 7.25 GHz with +9 mV of comparator offset at tt, from the model: det and the held sample, and the code. The amplitude falls with the code until the bump. The rise at (20, 24) and the fall at (28, 32) end the search on code 26, the midpoint of 24 and 28.
+
+.. figure:: return_loss.png
+
+   Return loss of the output and of the reference input at the three corners (``return_loss``, small-signal with the oscillator quiet).
+
+Layout
+------
+
+The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 139 um by 370 um, drawn by ``layout/core.tcl`` and mirror-symmetric about the tank axis. The tank coil and the match coil are not part of it: ``tank_p``, ``tank_n`` and ``vcc`` leave the cell at the coil edge, where you place the 450 pH tank coil with its centre tap on ``vcc``. The buffer, detector and comparator are schematics, and the calibration logic is a standard-cell block of 366 cells on 18,700 um2 of core from the stock flow. DRC is clean and LVS matches for ``core`` (``signoff/core.toml``).
+
+.. figure:: core.png
+
+   The drawn core (``make core-png``).
+
+Limitations and open items
+--------------------------
+
+The output is not matched to 50 ohm. Its network is set for power into 50 ohm and for the cascode's swing, and its return loss over 28 to 30 GHz is only about 1.9 dB at every corner (47.5 + j123 ohm at 28 GHz at tt). Place no filter or line that relies on a matched source.
+
+The model leaves out the pull of the swap edges on the held sample, about 1 mV a comparison in the comparator bench. The calibration cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) can end unlocked.
+
+The stretch row on phase noise has no estimate yet. The transistor lock window at the 7.25 GHz code, 958 MHz at tt, meets the stretch row of 500 MHz.
+
+Every figure in this datasheet comes from simulation. The buffer, detector and comparator have no layout, and their wire loads are estimates in their schematics. The drawn core is extracted with capacitance only, and the coils are lumped models with a Q of 10.

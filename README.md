@@ -16,7 +16,7 @@ The oscillator core (pair, bank and doubler) is drawn in Magic and simulated ext
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of commit 2bb6c4b with an empty HOME (`signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/quadrupler.toml`, SIGNOFF OPEN), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). No figure comes from the model yet.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of commit c982f22 with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells.
 
 | row | limit | tt | slow_cold | fast_hot | view | bench |
 |---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | lock at both edges of the 250 MHz window, 7.0 GHz code | 2 edges | 2 | 2 | 2 | extracted core | `lock_window` |
 | output power at 28 GHz | at least -3 dBm | +0.44 dBm | -0.97 dBm | +1.00 dBm | extracted core | `whole` |
 | output power at 30 GHz | at least -3 dBm | +1.01 dBm | -0.39 dBm | +1.69 dBm | extracted core | `whole` |
-| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 76.5 dBc, worst of 8 samples 62.6 dBc | | | extracted core | `spurs` |
+| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 76.5 dBc, worst of 8 samples 62.6 dBc (sample 7) | | | extracted core | `spurs` |
 | 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 30.9 dBc, worst of 8 samples 29.4 dBc (sample 2; the others up to 34.9 dBc) | | | extracted core | `spurs` |
 | power, both supplies, locked at 7.25 GHz | at most 50 mW at tt | 30.3 mW | | | extracted core | `whole` |
 | ratings exceeded in the locked runs | 0 | 0 | 0 | 0 | extracted core | `whole` |
@@ -35,14 +35,23 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | largest step between adjacent codes | at most 125 MHz | 103.0 MHz | 106.3 MHz | 98.0 MHz | extracted core | `tuning` |
 | start-up of the RF path to 90% of the final swing, code 63 | at most 20 ns | 8.25 ns | 10.50 ns | 6.25 ns | extracted core | `startup` |
 | start-up of the drawn core alone, code 63 | at most 20 ns | 8.25 ns | 11.00 ns | 6.25 ns | extracted core | `core_startup` |
-| comparator offset sigma, 30 mismatch samples | at most 3 mV | 2.64 mV | | | schematic | `comparator` |
-| comparator threshold T | 5 to 10 mV (own row) | 6.92 mV | 6.67 mV | 7.45 mV | schematic | `comparator` |
+| comparator offset sigma, 30 mismatch samples | at most 3 mV | 2.45 mV | | | schematic | `comparator` |
+| comparator fall threshold | 15 to 25 mV (own row) | 17.45 mV | 16.30 mV | 18.08 mV | schematic | `comparator` |
+| comparator rise threshold | 2 to 6 mV (own row) | 3.33 mV | 3.43 mV | 4.41 mV | schematic | `comparator` |
 | comparator decisions wrong at plus and minus 20 mV, both swap and shift values | 0 (own row) | 0 | 0 | 0 | schematic | `comparator_polarity` |
 | comparator decisions wrong at the top of det's range, vdd 1.14 V | 0 (own row) | 0 | 0 | 0 | schematic | `comparator_range` |
 | hold droop at the highest det, vdd 1.14 V, 400 ns | at most 1 mV (own row) | -0.002 mV | -0.0005 mV | -0.197 mV | schematic | `hold` |
 | core DRC errors and LVS | 0 and a match | 0, match | | | layout | `signoff/core.toml` |
+| calibration ends locked at 7.0, 7.25 and 7.5 GHz with plus and minus 9 mV of offset | 6 | 6 | 6 | 6 | model | `calibration` |
+| calibration review cases ending locked | none set | 34 of 35 | 35 of 35 | 34 of 35 | model | `calibration` |
+| detector gain, per volt of differential tank amplitude | at least 0.37 at tt (own row) | 0.422 | 0.428 | 0.384 | schematic | `calibration` |
+| model lock range against the transistors at the 7.25 GHz code | within 20% | 3.2% (model 231.8 MHz, transistors 239.5 MHz at the reference) | | | model, extracted core | `model_agreement` |
+| transistor lock window at the output, 7.25 GHz code (stretch) | at least 500 MHz | 958 MHz | | | extracted core | `model_agreement` |
+| output phase noise at 1 MHz over the reference's (stretch) | at most 13 dB | no estimate yet | | | | |
+| logic bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic and model | `logic` |
+| calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.03 ns, 0.117 ns | | | logic | `flow` |
 
-Every transistor row is met at every corner it names, and at the five corner crossings of `doc/crossings.rst` as well (`make crossings`, run on the extracted core of commit ba5429d). The calibration, model agreement, logic and flow rows have no bench yet and stand on the pending list, as do the stretch rows (phase noise and the 500 MHz window). The planted faults are caught: the open cross-coupling wire of the drawn core by LVS, and the comparator pair at minimum size by `comparator_offset`: in 21 of 30 samples the search finds no trip point with shift high, so the row has no value and fails, and the other 9 samples spread from -9.8 to +12.2 mV.
+Every row of the specification is met at every corner it names, and the transistor rows at the five corner crossings of `doc/crossings.rst` as well (`make crossings`, run on the extracted core of commit ba5429d, before the comparator's thresholds were made unequal). The stretch row on the lock window is met; the one on phase noise has no estimate yet and stands on the pending list. The calibration bench's review case with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) ends unlocked at 7.0 GHz at tt and at 7.25 GHz at fast_hot; it is a listed miss. The output's return loss over 28 to 30 GHz is only about 1.9 dB (`return_loss`, see the datasheet), which stands on the pending list. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point and the other 6 offsets spread from -9.7 to +6.6 mV; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (9 failures).
 
 ## Sign-off
 
@@ -121,17 +130,21 @@ The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit 2bb6c4b, with an empty HOME and a copy of the shared folder beside it, took 13.2 minutes of wall time and 82.1 core-minutes of CPU (user 81.2, sys 0.9) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about 45 minutes. Earlier runs of the same rows took 131 and 150 core-minutes (commits 05991da and 6890cac), before the RF-path benches left out the idle comparator and the comparator bench moved from a ramp to a successive-approximation search. `signoff run signoff/core.toml` took about 2.7 minutes of it (DRC 19 s, LVS 7 s, start-up 120 s, the planted fault 10 s). The table gives, from the run folders of that run, the sum of the wall times of each bench's ngspice runs. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit c982f22, with an empty HOME and a copy of the shared folder beside it, took 21.1 minutes of wall time and 102.9 core-minutes of CPU (user 101.7, sys 1.2) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about 55 minutes. `model_agreement` is the longest chain, 8.7 minutes at tt: its block runs and two rounds of four 30 ns probes. A run of the same rows before the comparator's change (commit 73bbd44) took 21.8 minutes and 96.0 core-minutes. `signoff run signoff/core.toml` took about 2.5 minutes (DRC, LVS, start-up 101 s, the planted fault 6 s). The table gives, from the run folders of the run of c982f22, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
-| bench | runs a sign-off | ngspice minutes, all runs |
+| bench | runs a sign-off | minutes |
 |---|---|---|
-| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing and 3 locked transients of the whole circuit with ratings | 51 |
-| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 25 |
-| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 23 |
-| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 8.2, and 5.0 for the fault |
+| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing and 3 locked transients of the whole circuit with ratings | 36.5 |
+| `model_agreement` | tt: the model's block runs, its lock edges by 51 short runs of the model, 8 transistor probes of 30 ns | 17.9 |
+| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 17.5 |
+| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 17.5 |
+| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 10.6, and 6.9 for the fault |
+| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 7.3, and 1.2 for the fault |
 | `startup` | 3 corners | 5.4 |
-| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 5.1 |
-| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 3.6 |
+| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 4.8 |
+| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 3.1 |
+| `flow` | once: the stock OpenROAD flow and two timing runs | 2.4 wall |
+| `logic` | once: ten calibrations and a reset test in Icarus, and again with the planted fault | 0.3 wall each |
 
 ## Layout of the repository
 

@@ -212,6 +212,12 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit c
      -
      -
      - extracted core
+   * - Output phase noise at 1 MHz over the reference's, for a reference of -140 dBc/Hz (estimate)
+     - at most 13 dB (stretch)
+     - @PN_TT@ dB
+     - @PN_SC@ dB
+     - @PN_FH@ dB
+     - model, .noise of the doubler
    * - Comparator offset sigma, 30 mismatch samples
      - at most 3 mV
      - 2.45 mV
@@ -320,6 +326,6 @@ The output is not matched to 50 ohm. Its network is set for power into 50 ohm an
 
 The model leaves out the pull of the swap edges on the held sample, about 1 mV a comparison in the comparator bench. The calibration cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) can end unlocked.
 
-The stretch row on phase noise has no estimate yet. The transistor lock window at the 7.25 GHz code, 958 MHz at tt, meets the stretch row of 500 MHz.
+The phase noise is an estimate, because ngspice has no periodic noise analysis: the linearised Adler equation with the model's parameters, the doubler's output noise from a .noise run at its quiescent point, and Leeson's formula for the free-running tank with the pair's noise taken equal to the tank's loss noise. The buffer's added noise is left out. The locked output follows the reference times four (12.04 dB) within the lock range of about 230 MHz at the tank, and the doubler adds the rest. The excess grows as the reference gets cleaner and would reach 13 dB for a reference below about -146 dBc/Hz at 1 MHz. The transistor lock window at the 7.25 GHz code, 958 MHz at tt, meets the stretch row of 500 MHz.
 
 Every figure in this datasheet comes from simulation. The buffer, detector and comparator have no layout, and their wire loads are estimates in their schematics. The drawn core is extracted with capacitance only, and the coils are lumped models with a Q of 10.

@@ -47,11 +47,11 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | detector gain, per volt of differential tank amplitude | at least 0.37 at tt (own row) | 0.422 | 0.428 | 0.384 | schematic | `calibration` |
 | model lock range against the transistors at the 7.25 GHz code | within 20% | 3.2% (model 231.8 MHz, transistors 239.5 MHz at the reference) | | | model, extracted core | `model_agreement` |
 | transistor lock window at the output, 7.25 GHz code (stretch) | at least 500 MHz | 958 MHz | | | extracted core | `model_agreement` |
-| output phase noise at 1 MHz over the reference's (stretch) | at most 13 dB | no estimate yet | | | | |
+| output phase noise at 1 MHz over the reference's (stretch), an estimate for a reference of -140 dBc/Hz | at most 13 dB | @PN_TT@ dB | @PN_SC@ dB | @PN_FH@ dB | model, .noise of the doubler | `phase_noise` |
 | logic bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic and model | `logic` |
 | calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.03 ns, 0.117 ns | | | logic | `flow` |
 
-Every row of the specification is met at every corner it names, and the transistor rows at the five corner crossings of `doc/crossings.rst` as well (`make crossings`, run on the extracted core of commit ba5429d, before the comparator's thresholds were made unequal). The stretch row on the lock window is met; the one on phase noise has no estimate yet and stands on the pending list. The calibration bench's review case with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) ends unlocked at 7.0 GHz at tt and at 7.25 GHz at fast_hot; it is a listed miss. The output's return loss over 28 to 30 GHz is only about 1.9 dB (`return_loss`, see the datasheet), which stands on the pending list. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point and the other 6 offsets spread from -9.7 to +6.6 mV; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (9 failures).
+Every row of the specification is met at every corner it names, and the transistor rows at the five corner crossings of `doc/crossings.rst` as well (`make crossings`, run on the extracted core of commit ba5429d, before the comparator's thresholds were made unequal). Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The calibration bench's review case with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) ends unlocked at 7.0 GHz at tt and at 7.25 GHz at fast_hot; it is a listed miss. The output's return loss over 28 to 30 GHz is only about 1.9 dB (`return_loss`, see the datasheet), which stands on the pending list. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point and the other 6 offsets spread from -9.7 to +6.6 mV; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (9 failures).
 
 ## Sign-off
 
@@ -112,6 +112,7 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `model_agreement` | command, tt | the model's lock edges at the 7.25 GHz code, bisected by runs of the model, against a transistor search of the RF path with 30 ns probes run side by side: lock_range_error_pct and window_mhz |
 | `logic` | command, no corners | failures of the self-checking bench of the logic around the model over ten cases, and unknown_outputs of the reset test |
 | `flow` | command, no corners | route_violations, setup_slack_ns and hold_slack_ns of the logic through the stock OpenROAD flow, timed at the slow and fast corners alone with a 5% derate |
+| `phase_noise` | command | excess_db: the output's phase noise at 1 MHz over the reference's, an estimate on the linearised Adler equation with the model's parameters, the doubler's noise from .noise and Leeson's free-running noise, for a reference of -140 dBc/Hz; and reference_at_limit_dbc_hz, the reference at which it would reach 13 dB |
 | `return_loss` | command, no row | out_return_loss_db over 28 to 30 GHz and ref_return_loss_db over 7.0 to 7.5 GHz, small-signal with the oscillator quiet, for the datasheet |
 
 A code is the one whose free-running second harmonic lies nearest four times the reference. Lock is declared when the output's mean frequency over the last 10 ns equals four times the reference within 2 MHz and its phase against the reference moves by less than 10 degrees between the halves of that window. Locked runs last 14 ns, except in `spurs`, whose tones come from the last 5 ns of a 10 ns run. A free-running run lasts 6 ns and is read over its last 3 ns, and runs again for 12 ns if the halves of that window differ by more than 200 ppm. Every transient steps at 1 ps. The measurements live in `measure/` and are tested in `tests/` against signals with known answers.

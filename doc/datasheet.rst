@@ -214,9 +214,9 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit c
      - extracted core
    * - Output phase noise at 1 MHz over the reference's, for a reference of -140 dBc/Hz (estimate)
      - at most 13 dB (stretch)
-     - @PN_TT@ dB
-     - @PN_SC@ dB
-     - @PN_FH@ dB
+     - 12.30 dB
+     - 12.27 dB
+     - 12.36 dB
      - model, .noise of the doubler
    * - Comparator offset sigma, 30 mismatch samples
      - at most 3 mV

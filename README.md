@@ -47,7 +47,7 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | detector gain, per volt of differential tank amplitude | at least 0.37 at tt (own row) | 0.422 | 0.428 | 0.384 | schematic | `calibration` |
 | model lock range against the transistors at the 7.25 GHz code | within 20% | 3.2% (model 231.8 MHz, transistors 239.5 MHz at the reference) | | | model, extracted core | `model_agreement` |
 | transistor lock window at the output, 7.25 GHz code (stretch) | at least 500 MHz | 958 MHz | | | extracted core | `model_agreement` |
-| output phase noise at 1 MHz over the reference's (stretch), an estimate for a reference of -140 dBc/Hz | at most 13 dB | @PN_TT@ dB | @PN_SC@ dB | @PN_FH@ dB | model, .noise of the doubler | `phase_noise` |
+| output phase noise at 1 MHz over the reference's (stretch), an estimate for a reference of -140 dBc/Hz | at most 13 dB | 12.30 dB | 12.27 dB | 12.36 dB | model, .noise of the doubler | `phase_noise` |
 | logic bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic and model | `logic` |
 | calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.03 ns, 0.117 ns | | | logic | `flow` |
 

@@ -98,7 +98,7 @@ The five crossings of these ranges (slow and cold; fast and hot at the lowest su
 Performance
 -----------
 
-Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit c982f22 (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS), except the return loss, which comes from ``make plots`` on the same commit. The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
+Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit d883c0b (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS), except the return loss, which comes from ``make plots`` on commit c982f22, whose circuit and benches it shares. The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ The search ends on the first fall. After a rise it ends at the midpoint of the l
 Curves
 ------
 
-Each plot is made by ``make plots``, which runs the benches behind it through ``signoff sim`` on the extracted core and plots them with ``benches/plots.py``.
+Each plot is made by ``make plots``, which runs the benches behind it through ``signoff sim`` on the extracted core and plots them with ``benches/plots.py``. The plots here come from ``make plots`` on commit c982f22, whose circuit and benches the sign-off run of d883c0b shares.
 
 .. figure:: tuning.png
 

@@ -16,7 +16,7 @@ The oscillator core (pair, bank and doubler) is drawn in Magic and simulated ext
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of commit c982f22 with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of commit d883c0b with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells.
 
 | row | limit | tt | slow_cold | fast_hot | view | bench |
 |---|---|---|---|---|---|---|
@@ -131,20 +131,21 @@ The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit c982f22, with an empty HOME and a copy of the shared folder beside it, took 21.1 minutes of wall time and 102.9 core-minutes of CPU (user 101.7, sys 1.2) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about 55 minutes. `model_agreement` is the longest chain, 8.7 minutes at tt: its block runs and two rounds of four 30 ns probes. A run of the same rows before the comparator's change (commit 73bbd44) took 21.8 minutes and 96.0 core-minutes. `signoff run signoff/core.toml` took about 2.5 minutes (DRC, LVS, start-up 101 s, the planted fault 6 s). The table gives, from the run folders of the run of c982f22, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit d883c0b, with an empty HOME and a copy of the shared folder beside it, took 23.4 minutes of wall time and 115.3 core-minutes of CPU (user 114.0, sys 1.4) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about an hour. `model_agreement` is the longest chain, 9.4 minutes at tt: its block runs and two rounds of four 30 ns probes. The run of commit c982f22, the same rows without `phase_noise`, took 21.1 minutes and 102.9 core-minutes and printed the same figures. `signoff run signoff/core.toml` took about 2.5 minutes (DRC 17 s, LVS 5 s, start-up 106 s, the planted fault 6 s). The table gives, from the run folders of the run of d883c0b, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|
-| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing and 3 locked transients of the whole circuit with ratings | 36.5 |
-| `model_agreement` | tt: the model's block runs, its lock edges by 51 short runs of the model, 8 transistor probes of 30 ns | 17.9 |
-| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 17.5 |
-| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 17.5 |
-| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 10.6, and 6.9 for the fault |
-| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 7.3, and 1.2 for the fault |
-| `startup` | 3 corners | 5.4 |
-| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 4.8 |
-| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 3.1 |
-| `flow` | once: the stock OpenROAD flow and two timing runs | 2.4 wall |
+| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing and 3 locked transients of the whole circuit with ratings | 40.2 |
+| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 20.3 |
+| `model_agreement` | tt: the model's block runs, its lock edges by 51 short runs of the model, 8 transistor probes of 30 ns | 19.5 |
+| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 18.2 |
+| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 14.6, and 7.8 for the fault |
+| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 10.4, and 1.2 for the fault |
+| `phase_noise` | 3 corners, each the model's block runs and a .noise run of the doubler | 10.2 |
+| `startup` | 3 corners | 5.8 |
+| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 5.7 |
+| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 3.0 |
+| `flow` | once: the stock OpenROAD flow and two timing runs | 2.5 wall |
 | `logic` | once: ten calibrations and a reset test in Icarus, and again with the planted fault | 0.3 wall each |
 
 ## Layout of the repository

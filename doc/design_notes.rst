@@ -202,4 +202,4 @@ Detector fault that the row could not see
    Mirroring the detector's emitter sink at ten times its ratio gave about 110 uA in place of 9.4 uA, and the followers still peak-detected: the gain fell only from 0.421 to 0.408 per volt of differential amplitude. The planted fault inverts the ratio instead, so about 1.1 mA leaves the common emitter, the followers stop peak-detecting, and the gain falls to about 0.25, under the detector_gain row's 0.37. The gain is per volt of differential peak amplitude, so 0.42 here is the 0.84 that a single-ended swing sees.
 
 Unknown outputs counted where there were none
-   Icarus Verilog 13 returned 1 from ``$isunknown`` on a concatenation of known signals in some runs, which made the reset test count unknown outputs that a bit-by-bit check did not see. The testbenches compare each output bit with ``===`` against x and z instead.
+   Icarus Verilog 13 returned 1 from ``$isunknown`` on a concatenation of known signals in some runs, so a check built on it counted unknown outputs that were not there. The testbenches test each output bit on its own, as neither 0 nor 1 by ``!==``, and use ``$isunknown`` nowhere.

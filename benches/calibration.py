@@ -4,6 +4,7 @@ import resource
 
 import calibration_cases
 import model_parameters
+import model_runs
 import runs
 
 here = runs.corner()
@@ -23,7 +24,7 @@ runs.report("block_cpu_s", after.ru_utime + after.ru_stime - before.ru_utime - b
 
 # Write the corner's part of the model file; each case adds its reference and offset
 path = here.folder / "model_parameters.txt"
-path.write_text(model_parameters.model_text(values))
+path.write_text(model_runs.model_text(values, corner_only=True))
 runs.progress(f"model parameters written to {path}")
 
 # Calibrate the model at this corner: the specification's six cases and the reviews' cases

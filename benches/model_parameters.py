@@ -10,7 +10,6 @@ from measure import lock, ngspice, resonance, spectrum, waveform
 
 NAMES = ("injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s", "threshold_rise_v",
          "threshold_fall_v")
-CASE_NAMES = ("reference_hz", "offset_v")
 MIDDLE_REFERENCE = 7.25e9
 
 # A 10 mA 10 ps kick starts the tank within 10% of its final swing, which it then holds within 0.2% from 1.5 ns on
@@ -169,25 +168,6 @@ def comparator_deck(text, header, netlist):
     if not dropped:
         raise ValueError("the comparator deck includes no cells")
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *kept])
-
-
-def model_text(parameters, reference_hz=None, offset_v=None):
-    """The model's parameter file. Without a reference and an offset it holds the corner's part alone."""
-    missing = [name for name in NAMES if name not in parameters]
-    codes = parameters.get("codes", [])
-    if missing or len(codes) != runs.CODES:
-        raise ValueError(f"the parameters lack {missing or ''} {'' if len(codes) == runs.CODES else 'the code table'}")
-    lines = ["# quadrupler_model parameters, SI units; each code line is code K TANK_HZ AMPLITUDE_V"]
-    if reference_hz is not None:
-        lines.append(f"reference_hz {reference_hz:.9g}")
-    if offset_v is not None:
-        lines.append(f"offset_v {offset_v:.9g}")
-    lines += [f"{name} {parameters[name]:.9g}" for name in NAMES]
-    for code, (tank_hz, amplitude) in enumerate(codes):
-        if not (math.isfinite(tank_hz) and math.isfinite(amplitude) and tank_hz > 0 and amplitude > 0):
-            raise ValueError(f"code {code} has no positive frequency and amplitude")
-        lines.append(f"code {code} {tank_hz:.9g} {amplitude:.9g}")
-    return "\n".join(lines) + "\n"
 
 
 # runs

@@ -1,5 +1,6 @@
 """Runs of the calibration logic around the real-number model in Icarus Verilog"""
 
+import math
 import re
 import subprocess
 import sys
@@ -10,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CODES = 64
 SCALARS = ("reference_hz", "injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s",
            "offset_v", "threshold_rise_v", "threshold_fall_v")
+# Set by each case rather than by the corner's block runs
+CASE_SCALARS = ("reference_hz", "offset_v")
 CALIBRATION_NAMES = ("finished", "end_code", "done", "no_peak", "locked", "last_rise", "first_fall", "rises", "falls",
                      "comparisons", "calibration_us", "timing_errors", "end_errors", "restart_errors", "unknown_outputs",
                      "det_end_v")
@@ -72,18 +75,24 @@ def compile_bench(folder, testbench):
     return image
 
 
-def model_text(parameters):
-    """The model's parameter file for a dict of scalars and 64 (tank_hz, amplitude_v) codes."""
-    missing = [name for name in SCALARS if name not in parameters]
-    unknown = sorted(set(parameters) - set(SCALARS) - {"codes"})
+def model_text(parameters, corner_only=False):
+    """The model's parameter file for a dict of scalars and 64 (tank_hz, amplitude_v) codes.
+
+    With corner_only it holds the corner's part alone, without the reference and the offset that each case sets."""
+    names = [name for name in SCALARS if not (corner_only and name in CASE_SCALARS)]
+    missing = [name for name in names if name not in parameters]
+    unknown = sorted(set(parameters) - set(names) - {"codes"})
     if missing or unknown:
         raise ValueError(f"model parameters missing {missing}, unknown {unknown}")
     codes = list(parameters.get("codes", ()))
     if len(codes) != CODES:
         raise ValueError(f"{len(codes)} codes given, {CODES} needed")
+    for k, (tank, amplitude) in enumerate(codes):
+        if not (math.isfinite(tank) and math.isfinite(amplitude) and tank > 0 and amplitude > 0):
+            raise ValueError(f"code {k} has no positive frequency and amplitude")
 
     lines = ["# quadrupler_model parameters (SI units)"]
-    lines += [f"{name} {float(parameters[name]):.9g}" for name in SCALARS]
+    lines += [f"{name} {float(parameters[name]):.9g}" for name in names]
     lines.append("# code K TANK_HZ AMPLITUDE_V")
     lines += [f"code {k} {float(tank):.9g} {float(amplitude):.9g}" for k, (tank, amplitude) in enumerate(codes)]
     return "\n".join(lines) + "\n"

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import lock_search  # noqa: E402
 import model_parameters as parameters  # noqa: E402
+import model_runs  # noqa: E402
 
 TANK = 14.5e9
 STEP = 1e-12
@@ -271,8 +272,8 @@ def read_back(text):
 
 
 def test_model_file_holds_every_name_and_code():
-    scalars, codes = read_back(parameters.model_text(values(), reference_hz=7.25e9, offset_v=-9e-3))
-    assert set(scalars) == {*parameters.NAMES, *parameters.CASE_NAMES}
+    scalars, codes = read_back(model_runs.model_text({**values(), "reference_hz": 7.25e9, "offset_v": -9e-3}))
+    assert set(scalars) == {*parameters.NAMES, *model_runs.CASE_SCALARS}
     assert scalars["offset_v"] == -9e-3 and scalars["reference_hz"] == 7.25e9
     assert scalars["tank_q"] == pytest.approx(8.45)
     assert sorted(codes) == list(range(64))
@@ -280,19 +281,19 @@ def test_model_file_holds_every_name_and_code():
 
 
 def test_model_file_of_the_corner_leaves_the_case_out():
-    scalars, _ = read_back(parameters.model_text(values()))
-    assert not set(parameters.CASE_NAMES) & set(scalars)
+    scalars, _ = read_back(model_runs.model_text(values(), corner_only=True))
+    assert not set(model_runs.CASE_SCALARS) & set(scalars)
 
 
 def test_model_file_refuses_a_missing_name_or_code():
     short = values()
     del short["tank_q"]
     with pytest.raises(ValueError):
-        parameters.model_text(short)
+        model_runs.model_text(short, corner_only=True)
     with pytest.raises(ValueError):
-        parameters.model_text({**values(), "codes": values()["codes"][:63]})
+        model_runs.model_text({**values(), "codes": values()["codes"][:63]}, corner_only=True)
     with pytest.raises(ValueError):
-        parameters.model_text({**values(), "codes": [(14e9, 0.0)] * 64})
+        model_runs.model_text({**values(), "codes": [(14e9, 0.0)] * 64}, corner_only=True)
 
 
 # lock search

@@ -131,7 +131,7 @@ The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit d883c0b, with an empty HOME and a copy of the shared folder beside it, took 23.4 minutes of wall time and 115.3 core-minutes of CPU (user 114.0, sys 1.4) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about an hour. `model_agreement` is the longest chain, 9.4 minutes at tt: its block runs and two rounds of four 30 ns probes. The run of commit c982f22, the same rows without `phase_noise`, took 21.1 minutes and 102.9 core-minutes and printed the same figures. `signoff run signoff/core.toml` took about 2.5 minutes (DRC 17 s, LVS 5 s, start-up 106 s, the planted fault 6 s). The table gives, from the run folders of the run of d883c0b, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit d883c0b, with an empty HOME and a copy of the shared folder beside it, took 23.4 minutes of wall time and 115.3 core-minutes of CPU (user 114.0, sys 1.4) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about an hour. `model_agreement` is the longest chain, 9.4 minutes at tt: its block runs and two rounds of four 30 ns probes. The run of commit c982f22, the same rows without `phase_noise`, took 21.1 minutes and 102.9 core-minutes and printed the same figures. The last run, of commit 6b64804 (the model's parameter file written in one place), printed the same figures with both configurations at SIGNOFF PASS, and took 25.5 minutes and 126.6 core-minutes (user 125.1, sys 1.5); every bench ran about 10% slower than in the run of d883c0b, so the machine ran slower. `signoff run signoff/core.toml` took about 2.5 minutes (DRC 17 s, LVS 5 s, start-up 106 s, the planted fault 6 s). The table gives, from the run folders of the run of d883c0b, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|

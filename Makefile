@@ -78,7 +78,7 @@ PLOT_RUNS := build/plots
 .PHONY: plots
 plots: netlists layout
 	$(PYTHON) -c "import matplotlib" || { echo "make plots needs matplotlib: python3 -m pip install matplotlib"; exit 1; }
-	signoff sim $(CONFIG) tuning calibration return_loss --samples 0 -j 3 --out $(PLOT_RUNS)/corners
+	signoff sim $(CONFIG) tuning calibration whole --samples 0 -j 3 --out $(PLOT_RUNS)/corners
 	signoff sim $(CONFIG) spurs --corner tt --samples 0 -j 3 --out $(PLOT_RUNS)/spurs
 	$(PYTHON) benches/plots.py tuning $(PLOT_RUNS)/corners doc/tuning.png
 	$(PYTHON) benches/plots.py window $(PLOT_RUNS)/corners doc/window.png

@@ -31,8 +31,7 @@ rref_n 0 ref_n 50
 * core with its tank coil, the buffer input with its match and load, and the detector
 xcore ref_p ref_n tank_p tank_n emit code0 code1 code2 code3 code4 code5 ib_vco ib_dbl vcc vdd 0 core
 xtank tank_p tank_n vcc tank_coil
-xbuffer emit out_int out ib_buf vcc 0 buffer
-xmatch out_int vcc match_coil l=380p
+xoutput emit out ib_buf vcc 0 output
 rload out 0 50
 xdetector tank_p tank_n det ib_det vcc 0 detector
 

@@ -34,8 +34,8 @@ DETECTOR_STEP = 2e-12
 
 COMPARATOR_DECK = runs.ROOT / "benches" / "comparator.sp"
 
-# Match coil as spice/rf_path.spice places it
-BUFFER_LOAD = ["xbuffer emit out_int out ib_buf vcc 0 buffer", "xmatch out_int vcc match_coil l=380p", "rload out 0 50"]
+# Output stage as spice/rf_path.spice places it
+BUFFER_LOAD = ["xoutput emit out ib_buf vcc 0 output", "rload out 0 50"]
 
 
 # measurements

@@ -163,7 +163,7 @@ def plot_calibration(runs, out, case="f7p25_plus9mv"):
 def plot_return_loss(runs, out):
     figure, (left, right) = pyplot().subplots(1, 2, figsize=(6.4, 3.2), dpi=100)
     for corner in CORNERS:
-        rows = [line.split() for line in (bench_folder(runs, "return_loss", corner) / "return_loss.txt").read_text().splitlines()
+        rows = [line.split() for line in (bench_folder(runs, "whole", corner) / "return_loss.txt").read_text().splitlines()
                 if line and not line.startswith("#")]
         for axes, port in ((left, "out"), (right, "ref")):
             points = [(float(row[1]), float(row[2])) for row in rows if row[0] == port]

@@ -1,4 +1,4 @@
-"""Return loss of the output and of the reference input
+"""Return loss of the output and of the reference input, for the whole-circuit bench
 
 Both come from a small-signal analysis at the operating point, so the oscillator is not running. ngspice linearises the
 circuit at its balanced DC solution, with the pair, the doubler and the buffer at their quiescent currents. When locked,
@@ -8,7 +8,6 @@ differ by the change of those small-signal parameters over the cycle.
 """
 
 import math
-import sys
 
 import numpy as np
 
@@ -83,8 +82,8 @@ def with_ports(lines):
     return changed
 
 
-def main():
-    here = runs.corner("rf_path")
+def measure(here):
+    """{port: (smallest return loss in dB, its frequency)} over each port's band, with the curves in return_loss.txt."""
     runs.progress(f"return loss at {here.name}, code {MIDDLE_CODE}, small-signal at the operating point")
     # Start each operating point with gmin stepping, since the plain Newton start fails on this circuit
     body = with_ports(runs.sources(here, MIDDLE_CODE)) + [".option noopiter"]
@@ -101,25 +100,22 @@ def main():
     folder, _ = runs.run(here, "return_loss", runs.deck(here, "return loss of the output and the reference", body, control))
 
     curves = {}
-    for port, file, band in (("out", "out_port.txt", OUT_BAND), ("ref", "ref_port.txt", REF_BAND)):
+    for port, file in (("out", "out_port.txt"), ("ref", "ref_port.txt")):
         data = waveform.read(folder / file, [f"{port}_re", f"{port}_im"], scale="frequency")
         gamma = reflection(data[f"{port}_re"] + 1j * data[f"{port}_im"])
         curves[port] = (data["frequency"], gamma, return_loss_db(gamma))
 
-    # Curves for a plot
+    # Write the curves for a plot
     lines = ["# port frequency_ghz return_loss_db gamma_re gamma_im"]
     for port, (frequency, gamma, loss) in curves.items():
         lines += [f"{port} {f / 1e9:.4f} {rl:.4f} {g.real:.6f} {g.imag:.6f}" for f, g, rl in zip(frequency, gamma, loss)]
     (here.folder / "return_loss.txt").write_text("\n".join(lines) + "\n")
 
+    worst = {}
     for port, band in (("out", OUT_BAND), ("ref", REF_BAND)):
         frequency, _, loss = curves[port]
-        worst, at = worst_in_band(frequency, loss, band)
-        if not math.isfinite(worst):
+        worst[port] = worst_in_band(frequency, loss, band)
+        if not math.isfinite(worst[port][0]):
             raise SystemExit(f"the {port} port shows no reflection at all, which a real circuit does not give")
-        runs.progress(f"{port}: worst {worst:.2f} dB at {at / 1e9:.3f} GHz")
-        runs.report(f"{port}_return_loss_db", worst)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        runs.progress(f"{port}: worst {worst[port][0]:.2f} dB at {worst[port][1] / 1e9:.3f} GHz")
+    return worst

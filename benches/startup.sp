@@ -7,6 +7,7 @@
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/detector.spice
 .include ../spice/core.spice
+.include ../spice/output.spice
 .include ../spice/rf_path.spice
 .param vdd=1.5 vdd_dig=1.2
 .option method=gear reltol=5e-4

@@ -1,5 +1,6 @@
 """Whole circuit locked at 7.0, 7.25 and 7.5 GHz"""
 
+import return_loss
 import runs
 
 REFERENCES = (7.0e9, 7.25e9, 7.5e9)
@@ -35,3 +36,8 @@ runs.report("soa_violations", sum(result.soa_count for result in results))
 runs.report("headroom_min_v", min(result.headroom_v for result in results))
 runs.report("ref_pin_v", min(result.pin_v for result in results))
 runs.report("ratio", ratio)
+
+# Match of the output and the reference input, small-signal on the RF path at the same corner
+match = return_loss.measure(rf_path)
+runs.report("out_return_loss_db", match["out"][0])
+runs.report("ref_return_loss_db", match["ref"][0])

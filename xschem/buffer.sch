@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {Output buffer} 0 -900 0 0 0.5 0.5 {}
-C {ipin.sym} -700 -700 0 0 {name=p1 lab=emit}
+C {ipin.sym} -700 -700 0 0 {name=p1 lab=in}
 C {iopin.sym} -700 -640 0 0 {name=p2 lab=out_int}
 C {opin.sym} -700 -580 0 0 {name=p3 lab=out}
 C {ipin.sym} -700 -520 0 0 {name=p4 lab=ib_buf}
 C {iopin.sym} -700 -460 0 0 {name=p5 lab=vcc}
 C {iopin.sym} -700 -400 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -300 -300 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -330 0 0 {name=p7 lab=emit}
+C {lab_pin.sym} -300 -330 0 0 {name=p7 lab=in}
 C {lab_pin.sym} -300 -270 0 0 {name=p8 lab=base}
-T {large against the base load, keeps most of the emit swing} -250 -320 0 0 0.15 0.15 {}
+T {large against the base load, so the input coil alone tunes out the stage's input capacitance} -250 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 100 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 120 -130 0 0 {name=p9 lab=mid}
 C {lab_pin.sym} 80 -100 0 0 {name=p10 lab=base}
@@ -39,10 +39,10 @@ C {lab_pin.sym} 380 -400 0 0 {name=p22 lab=casb}
 C {lab_pin.sym} 420 -370 0 0 {name=p23 lab=mid}
 C {lab_pin.sym} 420 -400 0 0 {name=p24 lab=vss}
 T {parallel half of the cascode} 450 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 0 {name=p25 lab=out_int}
 C {lab_pin.sym} 700 -470 0 0 {name=p26 lab=out}
-T {series arm of the match, large enough that the cascode swing fits its Vce window with fast HBTs, where 11.5 um left 30 to 70 mV of headroom} 750 -520 0 0 0.15 0.15 {}
+T {series arm of the match, about 123 fF: with R5 and the match coil it presents 50 ohm at 29 GHz} 750 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=R1 w=4e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 70 0 0 {name=p27 lab=bias_hbt}
 C {lab_pin.sym} -100 130 0 0 {name=p28 lab=base}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 900 730 0 0 {name=p76 lab=vss}
 T {holds the cascode base at 29 GHz} 950 680 0 0 0.15 0.15 {}
 T {Estimated wire loads, removed once drawn} 900 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 -280 0 0 {name=p55 lab=emit}
+C {lab_pin.sym} 900 -280 0 0 {name=p55 lab=in}
 C {lab_pin.sym} 900 -220 0 0 {name=p56 lab=vss}
 T {wire estimate} 950 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1060 -250 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
@@ -134,3 +134,7 @@ C {sg13g2_pr/cap_cpara.sym} 1540 -250 0 0 {name=C14 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1540 -280 0 0 {name=p63 lab=out}
 C {lab_pin.sym} 1540 -220 0 0 {name=p64 lab=vss}
 T {wire estimate} 1590 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 -750 0 0 {name=R5 w=5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -780 0 0 {name=p79 lab=vcc}
+C {lab_pin.sym} 700 -720 0 0 {name=p80 lab=out_int}
+T {about 118 ohm beside the match coil, so the collector sees a source of about 90 ohm that the match turns into 50 ohm; 5 um wide for the 0.55 mA/um rms of the swing against the kit's 1.2} 750 -770 0 0 0.15 0.15 {}

@@ -76,7 +76,13 @@ Output power spread over the crossings
    At a fixed current, fast HBTs in the cold give the most gain and slow HBTs in the heat the least, about 7 dB apart between the two MOS crossings. The cascode saturated at ``cross_slow_mos`` (13 mV of margin) and the output missed -3 dBm at ``cross_fast_mos``. An rsil shunt now takes part of the bias mirror's current, and its resistance rises with heat and the slow corner while Vbe falls, so the stage runs about 9 mA in the cold with fast HBTs and 18 mA in the heat with slow ones. A 13 um series MIM trims the remaining swing. Scaling the bias current alone moved the output by under 1 dB, because at 28 GHz the gain is limited by the HBTs' speed.
 
 Output not matched to 50 ohm
-   The output network was set for power into 50 ohm and for the cascode's swing, and nothing measured its match until the ``return_loss`` bench: 1.85 to 1.90 dB over 28 to 30 GHz at the three corners (``signoff sim signoff/quadrupler.toml return_loss``, extracted core, small-signal with the oscillator quiet), the output impedance running from 47.5 + j123 ohm at 28 GHz to 77 + j167 ohm at 30 GHz at tt. The reference input gives 18.0 to 18.9 dB. A conjugate match of the cascode collector, whose own resistance is several hundred ohms, would let it swing past the saturation rule at the present output power, so a matched output needs a lower collector resistance (an rppd shunt near 150 ohm, with a 210 pH coil and a series MIM near 120 fF) and about 3 dB more stage gain to keep -3 dBm at slow_cold, where the output now stands at -0.97 dBm. That has not been built yet, and the item stands on the pending list.
+   The output network was set for power into 50 ohm and for the cascode's swing, and nothing measured its match until the return-loss bench: 1.85 to 1.90 dB over 28 to 30 GHz at the three corners, with the output at 47.5 + j123 ohm at 28 GHz at tt. The cascode's collector alone is about 0.41 mS with 50 fF (from a small-signal run with an ideal choke in place of the match coil), so a match of the collector alone would have presented several hundred ohms to it, and its 6 to 7 mA of 28 GHz current would have swung it past the saturation rule. An rppd of about 118 ohm (R5, 5 um by 2 um) now lies beside the match coil, which went from 380 to 290 pH, and the series MIM from 13 to 9 um (about 123 fF), so the collector sees about 90 ohm of source that the match turns into 50 ohm. The first cut of this match, with about 160 ohm of rppd, gave 20 to 41 dB of return loss but cost 2.2 dB of output power, and slow_cold fell to -2.90 dBm at 28 GHz.
+
+Buffer gain lost at its input
+   Locked runs at tt showed 43 mV of 28 GHz at emit but only 29.5 mV at the stage's base. The stage's input at 28 GHz is about 9.6 - j28.8 ohm (base bias resistor included), and the 16 um input MIM adds -j14.7 ohm, so most of the emit node's drive went into reactance. A larger input MIM (24 um) gained only 0.75 dB, because the emit node's own source impedance then drops the swing there. A 250 pH input coil (Q of 10, a lumped model like the other coils) now tunes out that reactance. It gave 2.6 dB more output at tt, so the shunt rppd could be lowered to about 118 ohm for the same cascode swing. With it the output is -0.56 dBm at slow_cold (28 GHz) and the return loss is 17.7 to 25.4 dB over 28 to 30 GHz at the corners.
+
+Oscillator pulled down by the tuned input
+   The tuned input draws more of the emit node's 2f current, and the oscillator's free-running frequency fell by about 1% at every code: code 0 at slow_cold went from 30.35 to 30.05 GHz, 50 MHz above the row, and code 63 at fast_hot from 27.62 to 27.36 GHz. The tank coil went from 450 to 441 pH (147 pH halves, series resistance 2.01 ohm for the same Q), which gave back 30.34 GHz at code 0 at slow_cold and 27.59 GHz at code 63 at fast_hot.
 
 Detector
 --------

@@ -5,16 +5,19 @@ V {}
 S {}
 E {}
 T {Output buffer} 0 -900 0 0 0.5 0.5 {}
-C {ipin.sym} -700 -700 0 0 {name=p1 lab=in}
+C {ipin.sym} -700 -700 0 0 {name=p1 lab=emit}
 C {iopin.sym} -700 -640 0 0 {name=p2 lab=out_int}
 C {opin.sym} -700 -580 0 0 {name=p3 lab=out}
+C {iopin.sym} -700 -820 0 0 {name=p81 lab=base}
+C {iopin.sym} -700 -760 0 0 {name=p82 lab=bias_hbt}
+T {the base coil runs between base and bias_hbt outside the cell, tunes out the stage's input capacitance at 28 to 30 GHz and feeds the base its bias} -650 -800 0 0 0.15 0.15 {}
 C {ipin.sym} -700 -520 0 0 {name=p4 lab=ib_buf}
 C {iopin.sym} -700 -460 0 0 {name=p5 lab=vcc}
 C {iopin.sym} -700 -400 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 -300 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -330 0 0 {name=p7 lab=in}
+C {sg13g2_pr/cap_cmim.sym} -300 -300 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -330 0 0 {name=p7 lab=emit}
 C {lab_pin.sym} -300 -270 0 0 {name=p8 lab=base}
-T {large against the base load, so the input coil alone tunes out the stage's input capacitance} -250 -320 0 0 0.15 0.15 {}
+T {about 75 fF, series arm of the input match: with the base coil it steps the emit swing up about 1.4 times at the base while emit sees about 50 ohm} -250 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 100 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 120 -130 0 0 {name=p9 lab=mid}
 C {lab_pin.sym} 80 -100 0 0 {name=p10 lab=base}
@@ -39,24 +42,16 @@ C {lab_pin.sym} 380 -400 0 0 {name=p22 lab=casb}
 C {lab_pin.sym} 420 -370 0 0 {name=p23 lab=mid}
 C {lab_pin.sym} 420 -400 0 0 {name=p24 lab=vss}
 T {parallel half of the cascode} 450 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 0 {name=p25 lab=out_int}
 C {lab_pin.sym} 700 -470 0 0 {name=p26 lab=out}
-T {series arm of the match, about 123 fF: with R5 and the match coil it presents 50 ohm at 29 GHz} 750 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=R1 w=4e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 70 0 0 {name=p27 lab=bias_hbt}
-C {lab_pin.sym} -100 130 0 0 {name=p28 lab=base}
-T {130 ohm, short enough to settle the base within the start-up of the oscillator} -50 80 0 0 0.15 0.15 {}
+T {about 152 fF, series arm of the output match: with R5 and the match coil it presents 50 ohm at 29 GHz} 750 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} -100 400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -80 370 0 0 {name=p29 lab=bias_hbt}
-C {lab_pin.sym} -120 400 0 0 {name=p30 lab=ref_base}
+C {lab_pin.sym} -120 400 0 0 {name=p30 lab=bias_hbt}
 C {lab_pin.sym} -80 430 0 0 {name=p31 lab=vss}
 C {lab_pin.sym} -80 400 0 0 {name=p32 lab=vss}
-T {reference, one sixteenth of the stage area} -50 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=R2 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 270 0 0 {name=p33 lab=bias_hbt}
-C {lab_pin.sym} -300 330 0 0 {name=p34 lab=ref_base}
-T {16 times R1, cancels the base current drop} -250 280 0 0 0.15 0.15 {}
+T {reference, one sixteenth of the stage area. Its base needs no resistor, because the base coil drops only about 0.1 mV} -50 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C4 model=cap_cmim w=40e-6 l=40e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=p35 lab=bias_hbt}
 C {lab_pin.sym} 100 430 0 0 {name=p36 lab=vss}
@@ -115,7 +110,7 @@ C {lab_pin.sym} 900 730 0 0 {name=p76 lab=vss}
 T {holds the cascode base at 29 GHz} 950 680 0 0 0.15 0.15 {}
 T {Estimated wire loads, removed once drawn} 900 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 -280 0 0 {name=p55 lab=in}
+C {lab_pin.sym} 900 -280 0 0 {name=p55 lab=emit}
 C {lab_pin.sym} 900 -220 0 0 {name=p56 lab=vss}
 T {wire estimate} 950 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1060 -250 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
@@ -134,7 +129,7 @@ C {sg13g2_pr/cap_cpara.sym} 1540 -250 0 0 {name=C14 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1540 -280 0 0 {name=p63 lab=out}
 C {lab_pin.sym} 1540 -220 0 0 {name=p64 lab=vss}
 T {wire estimate} 1590 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 -750 0 0 {name=R5 w=5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -750 0 0 {name=R5 w=6e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -780 0 0 {name=p79 lab=vcc}
 C {lab_pin.sym} 700 -720 0 0 {name=p80 lab=out_int}
-T {about 118 ohm beside the match coil, so the collector sees a source of about 90 ohm that the match turns into 50 ohm; 5 um wide for the 0.55 mA/um rms of the swing against the kit's 1.2} 750 -770 0 0 0.15 0.15 {}
+T {about 90 ohm beside the match coil, so the collector sees a source of about 75 ohm that the match turns into 50 ohm. 6 um wide for the 0.6 mA/um rms of the swing against the kit's 1.2} 750 -770 0 0 0.15 0.15 {}

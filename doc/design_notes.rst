@@ -76,13 +76,16 @@ Output power spread over the crossings
    At a fixed current, fast HBTs in the cold give the most gain and slow HBTs in the heat the least, about 7 dB apart between the two MOS crossings. The cascode saturated at ``cross_slow_mos`` (13 mV of margin) and the output missed -3 dBm at ``cross_fast_mos``. An rsil shunt now takes part of the bias mirror's current, and its resistance rises with heat and the slow corner while Vbe falls, so the stage runs about 9 mA in the cold with fast HBTs and 18 mA in the heat with slow ones. A 13 um series MIM trims the remaining swing. Scaling the bias current alone moved the output by under 1 dB, because at 28 GHz the gain is limited by the HBTs' speed.
 
 Output not matched to 50 ohm
-   The output network was set for power into 50 ohm and for the cascode's swing, and nothing measured its match until the return-loss bench: 1.85 to 1.90 dB over 28 to 30 GHz at the three corners, with the output at 47.5 + j123 ohm at 28 GHz at tt. The cascode's collector alone is about 0.41 mS with 50 fF (from a small-signal run with an ideal choke in place of the match coil), so a match of the collector alone would have presented several hundred ohms to it, and its 6 to 7 mA of 28 GHz current would have swung it past the saturation rule. An rppd of about 118 ohm (R5, 5 um by 2 um) now lies beside the match coil, which went from 380 to 290 pH, and the series MIM from 13 to 9 um (about 123 fF), so the collector sees about 90 ohm of source that the match turns into 50 ohm. The first cut of this match, with about 160 ohm of rppd, gave 20 to 41 dB of return loss but cost 2.2 dB of output power, and slow_cold fell to -2.90 dBm at 28 GHz.
+   The output network was set for power into 50 ohm and for the cascode's swing, and nothing measured its match until the return-loss bench: 1.85 to 1.90 dB over 28 to 30 GHz at the three corners, with the output at 47.5 + j123 ohm at 28 GHz at tt. The cascode's collector alone is about 0.41 mS with 50 fF (from a small-signal run with an ideal choke in place of the match coil), so a match of the collector alone would have presented several hundred ohms to it, and its 6 to 7 mA of 28 GHz current would have swung it past the saturation rule. An rppd (R5) now lies beside the match coil, which went from 380 to 290 pH, so the collector sees a source of a few tens of ohms above 50 that the series MIM matches. The first cut, with about 160 ohm of rppd and a 123 fF MIM, gave 20 to 41 dB of return loss but cost 2.2 dB of output power, and slow_cold fell to -2.90 dBm at 28 GHz (locked runs of the RF path at 28 and 30 GHz at each corner, outside sign-off).
 
 Buffer gain lost at its input
-   Locked runs at tt showed 43 mV of 28 GHz at emit but only 29.5 mV at the stage's base. The stage's input at 28 GHz is about 9.6 - j28.8 ohm (base bias resistor included), and the 16 um input MIM adds -j14.7 ohm, so most of the emit node's drive went into reactance. A larger input MIM (24 um) gained only 0.75 dB, because the emit node's own source impedance then drops the swing there. A 250 pH input coil (Q of 10, a lumped model like the other coils) now tunes out that reactance. It gave 2.6 dB more output at tt, so the shunt rppd could be lowered to about 118 ohm for the same cascode swing. With it the output is -0.56 dBm at slow_cold (28 GHz) and the return loss is 17.7 to 25.4 dB over 28 to 30 GHz at the corners.
+   Locked runs at tt showed 43 mV of 28 GHz at emit but only 29.5 mV at the stage's base. The stage's input at 28 GHz is about 9.6 - j28.8 ohm with the old 130 ohm base feed, and the 16 um input MIM added -j14.7 ohm, so most of the emit node's drive went into reactance. A larger input MIM (24 um) gained only 0.75 dB, because the emit node's own source impedance then dropped the swing there. A 250 pH coil in series from emit gave 2.6 dB more output at tt (``signoff sim signoff/quadrupler.toml whole`` on commit 938a90f: -0.56 dBm at slow_cold), but see the next note.
 
-Oscillator pulled down by the tuned input
-   The tuned input draws more of the emit node's 2f current, and the oscillator's free-running frequency fell by about 1% at every code: code 0 at slow_cold went from 30.35 to 30.05 GHz, 50 MHz above the row, and code 63 at fast_hot from 27.62 to 27.36 GHz. The tank coil went from 450 to 441 pH (147 pH halves, series resistance 2.01 ohm for the same Q), which gave back 30.34 GHz at code 0 at slow_cold and 27.59 GHz at code 63 at fast_hot.
+Oscillator pulled and weakened by a series-tuned input
+   The series coil presented a low resistance to emit at 28 to 30 GHz, which shunted the pair's tail current at twice the oscillation frequency. The free-running frequency fell by 1% at every code (30.35 to 30.05 GHz at code 0 at slow_cold, which needed the tank coil at 441 pH to keep the tuning row), and the free-running tank amplitude at fast_hot fell from 0.671 to 0.584 V at code 0. The smaller amplitude shrank the detector's bump, and the calibration bench's review cases at fast_hot fell from 34 to 28 of 35. A review of the change also found that the series resonance, about 27.5 GHz at tt, fell to 24.75 GHz with slow HBTs at 100 C, where the stage carries 17 mA and its input capacitance grows, so that the output fell to -3.99 dBm at 28 GHz there. The coil now runs from the base to the stage's bias node instead (140 pH, ``base`` to ``bias_hbt``), which also feeds the base its bias in place of the 130 ohm rppd, and the input MIM is 7 um (about 75 fF). Together they step the emit swing up at the base (60 mV from 43 mV at tt) while emit sees about 50 ohm. The tank amplitude at fast_hot code 0 is 0.648 V, the free-running frequency rises by about 0.6% at code 0 and falls by about 0.3% at code 63, and the tank coil is back at 450 pH. The extra gain drove the cascode to 39 mV of headroom at fast_hot with the first cut's 118 ohm shunt, so R5 is now about 90 ohm (8 um by 2.5 um, which carries the 4.9 mA rms of the swing at fast_hot at 0.61 mA/um against the kit's 1.2) with a 10 um series MIM (about 152 fF). The reference HBT of the bias mirror lost its 16-times base resistor with the 130 ohm feed it matched.
+
+Output at the slow and hot crossing
+   With slow HBTs and passives at 100 C and 1.43 V (``cross_slow_hot``), the output at 28 GHz is -3.44 dBm, and the unmatched buffer before this work gave -3.88 dBm there. The kit's npn13G2 at wcs and 100 C reaches only about 230 GHz of ft at the stage's current, against about 290 GHz at tt, and the rsil shunt of the bias raises the stage's current to about 17 mA there, so the input capacitance grows by about 70% against slow_cold and detunes the base coil. A 100, 115 and 125 pH base coil gave -4.39, -3.07 and -3.04 dBm, a 130 or 260 ohm rppd in parallel with the coil to lower its Q gave -4.44 and -4.04 dBm, and less stage current (the pMOS mirror at 50 in place of 60 units, or an rppd in place of the rsil shunt) gave -3.36 and -3.13 dBm, each at the cost of output at the other corners. The crossing stands on the pending list with its figure.
 
 Detector
 --------

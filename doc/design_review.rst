@@ -154,9 +154,43 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
      - Logic bench case ``bump_at_code_63``; the logic's 7-bit sums in ``rtl/cal_logic.sv``.
    * - The output network sets power into 50 ohm but not the match: the output's return loss over 28 to 30 GHz is about 1.9 dB at every corner.
      - serious (found by the return-loss bench)
-     - None yet. A matched output needs a lower collector resistance at the cascode and about 3 dB more stage gain to keep -3 dBm at slow_cold.
-     - ``return_loss`` (``make plots``), and the item ``output_match`` on the pending list.
+     - An rppd shunt at the cascode's collector, a 290 pH match coil and a 10 um series MIM, with the gain that this costs won back at the stage's input (fourth round).
+     - Row ``output_return_loss`` (at least 10 dB over 28 to 30 GHz) at every corner, printed by ``whole`` beside ``pout_28_dbm``, ``pout_30_dbm`` and ``headroom_min_v``.
    * - The unused ``vcc`` port of ``vco_core`` would stand unmatched in LVS.
      - minor
      - The port was removed at first. The pair's bases are now MIM-coupled and biased from a divider on vcc, so ``vco_core`` has a used ``vcc`` port again. The collectors still take vcc through the tank coil's centre tap outside the cell.
      - LVS of ``core`` in ``signoff/core.toml``.
+
+Fourth round
+------------
+
+The plan's second stage was read by one reviewer who had no part in it, working cases by hand. Its finding on the output match is below, and its findings on the tank rails, mission mode, the drawn buffer, detector and comparator, and the CPU budget are not in this table yet. The matched output stage was then read by another reviewer who had no part in the change, who ran ngspice decks of its own: the output stage alone as a two-port over 1 to 100 GHz at the three corners and four crossings, its return loss over 135 combinations of process, passives, temperature and supply, and the whole circuit locked at corners outside the project's crossings. Where the fix changed the circuit, the row or run in the last column ran on the changed circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The cascode's collector alone is about 0.5 mS with 49 fF. Tuning out the output's reactance alone (a 33 fF series MIM) gives 10.9 dB of return loss but presents about 270 ohm to the collector, whose 5.8 to 7.3 mA would then swing 1.6 to 2.0 V peak against a window of about 1.2 V peak to peak, so the output would clip to -7 to -5 dBm.
+     - serious
+     - A shunt rppd of about 90 ohm beside the match coil, so the collector sees a source of about 75 ohm, and more gain at the stage's input to make up for the power that the shunt takes.
+     - Rows ``output_return_loss``, ``pout_28``, ``pout_30`` and ``hbt_headroom`` at every corner, all from ``whole``; ``make crossings``.
+   * - A 250 pH coil in series from emit, the first way to win back the gain, presents a low resistance to emit at 28 to 30 GHz. It shunts the pair's tail current at twice the oscillation frequency, so the free-running frequency fell by 1% and the tank amplitude at fast_hot code 0 by 13%, and the calibration bench's review cases at fast_hot fell from 34 to 28 of 35.
+     - serious (found by the calibration bench)
+     - The coil runs from the base to the stage's bias node instead, with a 75 fF input MIM, so emit sees about 50 ohm while the base swings about 1.4 times emit. The amplitude loss is 3.4%, and the tank coil stays at 450 pH.
+     - Rows ``tuning_top`` and ``tuning_bottom``; the calibration bench's review cases (30 of 35 at fast_hot, see the datasheet's open items).
+   * - With slow HBTs and passives at 100 C and 1.43 V, the series input resonance falls from about 27.5 GHz to 24.75 GHz as the stage's current and input capacitance grow, and the output at 28 GHz falls to -3.99 dBm (-3.44 dBm with fast MOS at the same conditions). The project's crossings never put slow HBTs in the heat at the lowest supply.
+     - serious
+     - The base coil in place of the series coil, and two crossings added (``cross_slow_hot`` and ``cross_fast_mos_low``). The base coil gives -3.44 dBm at ``cross_slow_hot``, where the buffer before the match gave -3.88 dBm. Three other input tunings and two bias changes did not reach -3 dBm there without losing more at the sign-off corners.
+     - ``make crossings``; the item ``crossing_slow_hot`` on the pending list.
+   * - A tuned amplifier with coils at both ports can oscillate through the collector-base capacitance. The buffer before the match was only conditionally stable above 40 GHz (mu 0.93 at 52 GHz between 50 ohm ports).
+     - serious
+     - None needed for the matched stage: the cascode keeps the reverse transmission under -43 dB, and the stage is unconditionally stable from 1 to 100 GHz.
+     - Row ``buffer_stable`` (the smaller of the load and source forms of mu over 1 to 100 GHz, at least 1) at every corner, from ``buffer_stability``.
+   * - The rppd shunt carries the collector's swing. In the reviewed cut (5 um wide) that was 0.66 to 0.73 mA/um rms at fast_hot, and the 90 ohm shunt of the base-coil stage at 6 um wide would carry 0.81 mA/um, against the kit's limit of 1.2 mA/um for 11 years at 105 C.
+     - minor
+     - The shunt is 8 um wide (8 um by 2.5 um), 0.61 mA/um rms at fast_hot at 30 GHz.
+     - A locked run of the RF path at fast_hot at 30 GHz with the collector saved (0.618 V peak across the shunt), outside sign-off.

@@ -129,7 +129,7 @@ C {sg13g2_pr/cap_cpara.sym} 1540 -250 0 0 {name=C14 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1540 -280 0 0 {name=p63 lab=out}
 C {lab_pin.sym} 1540 -220 0 0 {name=p64 lab=vss}
 T {wire estimate} 1590 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 -750 0 0 {name=R5 w=6e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -750 0 0 {name=R5 w=8e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -780 0 0 {name=p79 lab=vcc}
 C {lab_pin.sym} 700 -720 0 0 {name=p80 lab=out_int}
-T {about 90 ohm beside the match coil, so the collector sees a source of about 75 ohm that the match turns into 50 ohm. 6 um wide for the 0.6 mA/um rms of the swing against the kit's 1.2} 750 -770 0 0 0.15 0.15 {}
+T {about 90 ohm beside the match coil, so the collector sees a source of about 75 ohm that the match turns into 50 ohm. 8 um wide, so the swing's 4.9 mA rms at fast_hot is 0.61 mA/um against the kit's 1.2} 750 -770 0 0 0.15 0.15 {}

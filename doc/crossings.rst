@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The sign-off corners move process, passives, HBTs, supplies and temperature together: tt, slow_cold and fast_hot. The specification's ranges also let them cross, because the MOS, the HBTs and the passives are separate corners of the kit and the two supplies are independent. Before the corners count as closed, the shortest bench of each block runs once at five crossings. These runs are not part of CI.
+The sign-off corners move process, passives, HBTs, supplies and temperature together: tt, slow_cold and fast_hot. The specification's ranges also let them cross, because the MOS, the HBTs and the passives are separate corners of the kit and the two supplies are independent. Before the corners count as closed, the shortest bench of each block runs once at the crossings below. These runs are not part of CI.
 
 The crossings are the corners of ``benches/crossings.toml``. That file includes ``signoff/quadrupler.toml``, so it reuses its cells, benches and rows, and it adds only ``[[corner]]`` entries. It lies outside ``signoff/``, so ``signoff run`` in CI never reads it.
 
@@ -54,6 +54,20 @@ Crossings
      - 1.14 V
      - 100 C
      - Strong switches with the most tank capacitance (code 0 runs lowest), slow HBTs in the heat (least gain).
+   * - ``cross_slow_hot``
+     - ss
+     - wcs
+     - 1.43 V
+     - 1.14 V
+     - 100 C
+     - Slow HBTs in the heat at the lowest supply, where the buffer has the least gain and its input capacitance is largest.
+   * - ``cross_fast_mos_low``
+     - ff
+     - wcs
+     - 1.43 V
+     - 1.14 V
+     - 100 C
+     - ``cross_fast_mos`` at the lowest RF supply.
 
 The passives stay with the HBTs, because the MIM values and the HBT capacitances move the tank frequency the same way, so that each pairing puts one tuning edge at its extreme against the MOS corner. The digital supply is at its low end at every crossing, where the bank switches and the comparator are weakest.
 
@@ -198,6 +212,89 @@ Values are as the benches print them. The power and lock_typ rows hold tt alone 
      - -0.1642 mV
 
 The lowest output power is -2.17 dBm at 28 GHz at ``cross_fast_mos``, where slow HBTs in the heat give the buffer its least gain, and the code-0 frequency there (30.28 GHz) is the closest to its row. The highest code-63 frequency is 27.75 GHz at ``cross_slow_mos``.
+
+Output stage
+~~~~~~~~~~~~
+
+The buffer was matched to 50 ohm after the table above was made, with a coil at its base in place of its bias resistor. ``whole`` then ran again at the five crossings and at two more, ``cross_slow_hot`` and ``cross_fast_mos_low``, which put slow HBTs in the heat at the lowest supply (``python3 benches/crossings.py --bench whole`` on commit 80fd521, 5 minutes on six cores, view: the extracted core with the buffer, detector and comparator as schematics). The other benches were not run again at the crossings for this change, which touches only the output stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ``cross_slow_cold``
+     - ``cross_fast_hot_low``
+     - ``cross_fast_hot_split``
+     - ``cross_slow_mos``
+     - ``cross_fast_mos``
+     - ``cross_slow_hot``
+     - ``cross_fast_mos_low``
+   * - ``whole.locked_count``
+     - lock_all (min 3)
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
+     - 3 frequencies
+   * - ``whole.pout_28_dbm``
+     - pout_28 (min -3)
+     - 1.1348 dBm
+     - 1.0917 dBm
+     - 2.2582 dBm
+     - 0.013531 dBm
+     - -1.5113 dBm
+     - -3.4122 dBm (missed)
+     - -2.9734 dBm
+   * - ``whole.pout_30_dbm``
+     - pout_30 (min -3)
+     - 2.0556 dBm
+     - 2.2605 dBm
+     - 3.5516 dBm
+     - 3.1521 dBm
+     - -0.94415 dBm
+     - -2.8428 dBm
+     - -2.5648 dBm
+   * - ``whole.out_return_loss_db``
+     - output_return_loss (min 10)
+     - 21.561 dB
+     - 20.23 dB
+     - 20.709 dB
+     - 18.983 dB
+     - 20.849 dB
+     - 21.024 dB
+     - 20.956 dB
+   * - ``whole.soa_violations``
+     - soa (max 0)
+     - 0 violations
+     - 0 violations
+     - 0 violations
+     - 0 violations
+     - 0 violations
+     - 0 violations
+     - 0 violations
+   * - ``whole.headroom_min_v``
+     - hbt_headroom (min 0)
+     - 0.10949 V
+     - 0.12405 V
+     - 0.095873 V
+     - 0.072972 V
+     - 0.12959 V
+     - 0.080256 V
+     - 0.13599 V
+   * - ``whole.power_mw``
+     - power (max 50)
+     - 26.809 mW
+     - 33.474 mW
+     - 40.606 mW
+     - 24.906 mW
+     - 39.611 mW
+     - 31.078 mW
+     - 33.133 mW
+
+The output at 28 GHz misses -3 dBm at ``cross_slow_hot`` (-3.41 dBm), where the buffer's HBTs are slowest, and holds it with 0.03 dB to spare at ``cross_fast_mos_low``. The item ``crossing_slow_hot`` on the pending list keeps the miss, and the design notes give its cause and the attempts. The return loss is at least 19.0 dB at every crossing, and every HBT keeps at least 73 mV beyond the saturation rule, the least being the buffer's cascode at ``cross_slow_mos``, 2 mV under the 75 mV that the design aims at.
 
 History
 -------

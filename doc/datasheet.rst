@@ -11,7 +11,7 @@ The quadrupler turns a 7.0 to 7.5 GHz differential reference into a locked 28 to
                                       cap_bank <-- code[5:0] -------------------------+    |                                               |
                                       vco_core (cross-coupled pair, MOS tail) <------------+                                               |
                                           | emit (28 to 30 GHz, push-push)                                         cal_logic <-------------+
-                                      buffer (cascode) --> match coil (380 pH, outside the core) --> out (50 ohm)     |
+                                      buffer (cascode, base coil 140 pH) --> match coil (290 pH) --> out (50 ohm)    |
                                                                                   code[5:0], sample, strobe, swap, shift
 
 Ports
@@ -29,7 +29,7 @@ Ports
      - Reference, 7.0 to 7.5 GHz, 0.3 V peak differential at the pins, AC-coupled inside and terminated in 100 ohm differential.
    * - ``out``
      - output
-     - 28 to 30 GHz, at least -3 dBm into 50 ohm at every corner. The output is AC-coupled through a MIM.
+     - 28 to 30 GHz, at least -3 dBm into 50 ohm at every corner, matched to 50 ohm (return loss at least 10 dB over 28 to 30 GHz). The output is AC-coupled through a MIM.
    * - ``clk``
      - input
      - 100 MHz calibration clock, logic levels of ``vdd``.
@@ -53,7 +53,7 @@ Ports
      - Bias currents, 100 uA each, sunk into the pins from ``vcc``.
    * - ``vcc``
      - supply
-     - RF supply, 1.43 to 1.58 V: doubler, oscillator, buffer, detector, and the tank and match coils' centre taps.
+     - RF supply, 1.43 to 1.58 V: doubler, oscillator, buffer, detector, the tank coil's centre tap and the match coil.
    * - ``vdd``
      - supply
      - Digital supply, 1.14 to 1.26 V: comparator, bank switches and calibration logic.
@@ -308,12 +308,12 @@ Each plot is made by ``make plots``, which runs the benches behind it through ``
 
 .. figure:: return_loss.png
 
-   Return loss of the output and of the reference input at the three corners (``return_loss``, small-signal with the oscillator quiet).
+   Return loss of the output and of the reference input at the three corners (``whole``, small-signal with the oscillator quiet).
 
 Layout
 ------
 
-The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 139 um by 370 um, drawn by ``layout/core.tcl`` and mirror-symmetric about the tank axis. The tank coil and the match coil are not part of it: ``tank_p``, ``tank_n`` and ``vcc`` leave the cell at the coil edge, where you place the 450 pH tank coil with its centre tap on ``vcc``. The buffer, detector and comparator are schematics, and the calibration logic is a standard-cell block of 366 cells on 18,700 um2 of core from the stock flow. DRC is clean and LVS matches for ``core`` (``signoff/core.toml``).
+The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 139 um by 370 um, drawn by ``layout/core.tcl`` and mirror-symmetric about the tank axis. The coils are not part of it. ``tank_p``, ``tank_n`` and ``vcc`` leave the cell at the coil edge, where you place the 450 pH tank coil with its centre tap on ``vcc``. The buffer needs two more coils beside it: 140 pH from its ``base`` to its ``bias_hbt`` node and 290 pH from the cascode's collector to ``vcc``, each with a Q of about 10 at 29 GHz. The buffer, detector and comparator are schematics, and the calibration logic is a standard-cell block of 366 cells on 18,700 um2 of core from the stock flow. DRC is clean and LVS matches for ``core`` (``signoff/core.toml``).
 
 .. figure:: core.png
 
@@ -321,8 +321,6 @@ The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 139 um
 
 Limitations and open items
 --------------------------
-
-The output is not matched to 50 ohm. Its network is set for power into 50 ohm and for the cascode's swing, and its return loss over 28 to 30 GHz is only about 1.9 dB at every corner (47.5 + j123 ohm at 28 GHz at tt). Place no filter or line that relies on a matched source.
 
 The model leaves out the pull of the swap edges on the held sample, about 1 mV a comparison in the comparator bench. The calibration cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) can end unlocked.
 

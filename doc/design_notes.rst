@@ -85,7 +85,14 @@ Oscillator pulled and weakened by a series-tuned input
    The series coil presented a low resistance to emit at 28 to 30 GHz, which shunted the pair's tail current at twice the oscillation frequency. The free-running frequency fell by 1% at every code (30.35 to 30.05 GHz at code 0 at slow_cold, which needed the tank coil at 441 pH to keep the tuning row), and the free-running tank amplitude at fast_hot fell from 0.671 to 0.584 V at code 0. The smaller amplitude shrank the detector's bump, and the calibration bench's review cases at fast_hot fell from 34 to 28 of 35. A review of the change also found that the series resonance, about 27.5 GHz at tt, fell to 24.75 GHz with slow HBTs at 100 C, where the stage carries 17 mA and its input capacitance grows, so that the output fell to -3.99 dBm at 28 GHz there. The coil now runs from the base to the stage's bias node instead (140 pH, ``base`` to ``bias_hbt``), which also feeds the base its bias in place of the 130 ohm rppd, and the input MIM is 7 um (about 75 fF). Together they step the emit swing up at the base (60 mV from 43 mV at tt) while emit sees about 50 ohm. The tank amplitude at fast_hot code 0 is 0.648 V, the free-running frequency rises by about 0.6% at code 0 and falls by about 0.3% at code 63, and the tank coil is back at 450 pH. The extra gain drove the cascode to 39 mV of headroom at fast_hot with the first cut's 118 ohm shunt, so R5 is now about 90 ohm (8 um by 2.5 um, which carries the 4.9 mA rms of the swing at fast_hot at 0.61 mA/um against the kit's 1.2) with a 10 um series MIM (about 152 fF). The reference HBT of the bias mirror lost its 16-times base resistor with the 130 ohm feed it matched.
 
 Output at the slow and hot crossing
-   With slow HBTs and passives at 100 C and 1.43 V (``cross_slow_hot``), the output at 28 GHz is -3.44 dBm, and the unmatched buffer before this work gave -3.88 dBm there. The kit's npn13G2 at wcs and 100 C reaches only about 230 GHz of ft at the stage's current, against about 290 GHz at tt, and the rsil shunt of the bias raises the stage's current to about 17 mA there, so the input capacitance grows by about 70% against slow_cold and detunes the base coil. A 100, 115 and 125 pH base coil gave -4.39, -3.07 and -3.04 dBm, a 130 or 260 ohm rppd in parallel with the coil to lower its Q gave -4.44 and -4.04 dBm, and less stage current (the pMOS mirror at 50 in place of 60 units, or an rppd in place of the rsil shunt) gave -3.36 and -3.13 dBm, each at the cost of output at the other corners. The crossing stands on the pending list with its figure.
+   With slow HBTs and passives at 100 C and 1.43 V (``cross_slow_hot``), the output at 28 GHz is -3.41 dBm (``make crossings`` on commit 80fd521), and the unmatched buffer before this work gave -3.88 dBm there. The kit's npn13G2 at wcs and 100 C reaches only about 230 GHz of ft at the stage's current, against about 290 GHz at tt, and its input at the base falls to about 117 ohm in parallel with 226 fF, against 222 ohm and 182 fF at slow_cold, so the base network loses its step-up (1.05 times emit at the base against 1.49 at slow_cold). The attempts, each run locked at 28 and 30 GHz at ``cross_slow_hot`` and the sign-off corners:
+
+   #. A 100, 115 and 125 pH base coil gave -4.39, -3.07 and -3.04 dBm, and 115 pH cost 2 dB at slow_cold.
+   #. A 130 or 260 ohm rppd in parallel with the coil, to lower its Q, gave -4.44 and -4.04 dBm.
+   #. Less stage current in the heat (the pMOS mirror at 50 in place of 60 units, or an rppd in place of the rsil shunt) gave -3.36 and -3.13 dBm, and the rppd shunt with a 110 pH coil and an 8 um input MIM gave -2.95 dBm but cost 3.4 dB at 28 GHz at fast_hot.
+   #. A 310 or 330 pH match coil, to favour 28 GHz, moved no corner by more than 0.05 dB.
+
+   The crossing stands on the pending list with its figure.
 
 Detector
 --------

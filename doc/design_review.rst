@@ -184,7 +184,7 @@ The plan's second stage was read by one reviewer who had no part in it, working 
      - Rows ``tuning_top`` and ``tuning_bottom``; the calibration bench's review cases (30 of 35 at fast_hot, see the datasheet's open items).
    * - With slow HBTs and passives at 100 C and 1.43 V, the series input resonance falls from about 27.5 GHz to 24.75 GHz as the stage's current and input capacitance grow, and the output at 28 GHz falls to -3.99 dBm (-3.44 dBm with fast MOS at the same conditions). The project's crossings never put slow HBTs in the heat at the lowest supply.
      - serious
-     - The base coil in place of the series coil, and two crossings added (``cross_slow_hot`` and ``cross_fast_mos_low``). The base coil gives -3.44 dBm at ``cross_slow_hot``, where the buffer before the match gave -3.88 dBm. Three other input tunings and two bias changes did not reach -3 dBm there without losing more at the sign-off corners.
+     - The base coil in place of the series coil, and two crossings added (``cross_slow_hot`` and ``cross_fast_mos_low``). The base coil gives -3.41 dBm at ``cross_slow_hot`` and -2.97 dBm at ``cross_fast_mos_low`` (``make crossings`` on commit 80fd521), where the buffer before the match gave -3.88 dBm at ``cross_slow_hot``. Other base tunings, a lower-Q base network and bias changes reached -2.95 dBm there at best, at a cost of 1 to 3 dB at the sign-off corners.
      - ``make crossings``; the item ``crossing_slow_hot`` on the pending list.
    * - A tuned amplifier with coils at both ports can oscillate through the collector-base capacitance. The buffer before the match was only conditionally stable above 40 GHz (mu 0.93 at 52 GHz between 50 ohm ports).
      - serious

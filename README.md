@@ -9,7 +9,7 @@ ref_p/ref_n --[100 ohm term, MIM coupling]--> doubler --(2f current)--+--> tank_
                                   cap_bank <-- code0..code5 from cal_logic --+   |
                                   vco_core (cross-coupled pair, MOS tail) <------+
                                       | emit (2f, push-push)
-                                  buffer (cascode) --> match coil (model, Q=10) --> out (50 ohm)
+                                  buffer (cascode, base coil) --> match coil (model, Q=10) --> out (50 ohm)
 ```
 
 The oscillator core (pair, bank and doubler) is drawn in Magic and simulated extracted. The calibration logic (`rtl/cal_logic.sv`) is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow, and a real-number SystemVerilog model of the analog part (`model/quadrupler_model.sv`), with its parameters from block runs at each corner, shows that calibration ends locked. The datasheet is `doc/datasheet.rst`. Every open item stands in `signoff/pending`, which CI prints.
@@ -81,15 +81,16 @@ You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Py
 | `vco_core` | `xschem/vco_core.sch` | tank_p tank_n emit ib_vco vcc vss |
 | `cap_bank` | `xschem/cap_bank.sch` | tank_p tank_n code0 code1 code2 code3 code4 code5 vdd vss |
 | `doubler` | `xschem/doubler.sch` | ref_p ref_n tank_p tank_n ib_dbl vcc vss |
-| `buffer` | `xschem/buffer.sch` | emit out_int out ib_buf vcc vss |
+| `buffer` | `xschem/buffer.sch` | emit out_int out base bias_hbt ib_buf vcc vss |
 | `detector` | `xschem/detector.sch` | tank_p tank_n det ib_det vcc vss |
 | `comparator` | `xschem/comparator.sch` | det sample strobe swap shift decision vdd vss |
 | `core` | `spice/core.spice`, drawn by `layout/core.tcl` | vco_core, cap_bank and doubler on one tank |
-| `rf_path` | `spice/rf_path.spice` | core, tank coil, detector, buffer and match coil: the whole circuit but the comparator, with det as a port; the core comes from the bench's cells |
+| `output` | `spice/output.spice` | the buffer with its base coil and match coil: emit out ib_buf vcc vss |
+| `rf_path` | `spice/rf_path.spice` | core, tank coil, detector and output stage: the whole circuit but the comparator, with det as a port; the core comes from the bench's cells |
 | `quadrupler` | `spice/quadrupler.spice` | the whole circuit: `rf_path` and the comparator on det |
 | `cal_logic` | `rtl/cal_logic.sv` | clk rst_n start decision code[5:0] sample strobe swap shift done no_peak |
 | `quadrupler_model` | `model/quadrupler_model.sv` | code[5:0] sample strobe swap shift decision, with its parameters from a file named by `+model=` |
-| coils | `spice/coils.spice` | tank coil (450 pH differential, halves coupled with k = 0.5) and match coil, Q of 10 |
+| coils | `spice/coils.spice` | tank coil (450 pH differential, halves coupled with k = 0.5, Q of 10 at 14.5 GHz) and the buffer's coils (140 pH at the base, 290 pH match coil, Q of 10 at 29 GHz) |
 
 The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank drivers from `vdd` (1.14 to 1.26 V). Each `ib_*` pin takes 100 uA from the bench. The reference comes from a 100 ohm differential source with a 0.6 V peak EMF, so 0.3 V peak differential stands at `ref_p`/`ref_n`.
 
@@ -101,7 +102,8 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `startup` | deck | settle_ns: the end of the last 0.25 ns window whose peak tank swing stays under 90% of the final swing, at code 63 after a 1 ns supply ramp and a 10 uA 10 ps kick |
 | `core_startup` | deck (`signoff/core.toml`) | settle_ns as `startup`, for the drawn core alone with its tank coil, loaded by the buffer and the detector |
 | `lock_window` | command | edges_locked at (f2 - 125 MHz) / 4 and (f2 + 125 MHz) / 4 for the 7.0 GHz code, and the source of the core netlist |
-| `whole` | command | locked_count at 7.0, 7.25 and 7.5 GHz, pout_28_dbm, pout_30_dbm, power_mw, soa_violations, headroom_min_v and ref_pin_v |
+| `whole` | command | locked_count at 7.0, 7.25 and 7.5 GHz, pout_28_dbm, pout_30_dbm, power_mw, soa_violations, headroom_min_v and ref_pin_v; out_return_loss_db over 28 to 30 GHz and ref_return_loss_db over 7.0 to 7.5 GHz, small-signal on the RF path with the oscillator quiet at code 32, with the curves for the datasheet |
+| `buffer_stability` | command | mu_min, the smaller of Edwards and Sinsky's load and source mu of the output stage between 50 ohm ports at emit and out over 1 to 100 GHz, k_min (Rollett) and s12_max_db |
 | `spurs` | command | ref_dbc and second_dbc: the 7 and 14 GHz tones below the 28 GHz carrier at 7.0 GHz, and the source of the core netlist |
 | `comparator` | deck | offset_mv, threshold_fall_mv and threshold_rise_mv: det moved through the detector by a successive-approximation search of six strobes for each of three trip points (shift low under both values of swap, and shift high), each after its own sample |
 | `comparator_polarity` | deck | polarity_errors: decisions at det 20 mV above and below the held sample, under both values of swap and shift |
@@ -113,7 +115,6 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `logic` | command, no corners | failures of the self-checking bench of the logic around the model over ten cases, and unknown_outputs of the reset test |
 | `flow` | command, no corners | route_violations, setup_slack_ns and hold_slack_ns of the logic through the stock OpenROAD flow, timed at the slow and fast corners alone with a 5% derate |
 | `phase_noise` | command | excess_db: the output's phase noise at 1 MHz over the reference's, an estimate on the linearised Adler equation with the model's parameters, the doubler's noise from .noise and Leeson's free-running noise, for a reference of -140 dBc/Hz; and reference_at_limit_dbc_hz, the reference at which it would reach 13 dB |
-| `return_loss` | command, no row | out_return_loss_db over 28 to 30 GHz and ref_return_loss_db over 7.0 to 7.5 GHz, small-signal with the oscillator quiet, for the datasheet |
 
 A code is the one whose free-running second harmonic lies nearest four times the reference. Lock is declared when the output's mean frequency over the last 10 ns equals four times the reference within 2 MHz and its phase against the reference moves by less than 10 degrees between the halves of that window. Locked runs last 14 ns, except in `spurs`, whose tones come from the last 5 ns of a 10 ns run. A free-running run lasts 6 ns and is read over its last 3 ns, and runs again for 12 ns if the halves of that window differ by more than 200 ppm. Every transient steps at 1 ps. The measurements live in `measure/` and are tested in `tests/` against signals with known answers.
 
@@ -153,14 +154,14 @@ The run of `bash .ci/run` on a clean clone of commit d883c0b, with an empty HOME
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics and the project's xschemrc |
-| `spice/` | the SPICE levels above the leaves and the coil models |
+| `spice/` | the SPICE levels above the leaves (core, output stage, RF path, quadrupler) and the coil models |
 | `layout/` | the core's Magic script, the rppd marker fix and the PNG renderer |
 | `rtl/` | the calibration logic |
 | `model/` | the real-number model of the analog part |
 | `tb/` | the SystemVerilog testbenches of the logic and the model |
 | `flow/` | the OpenROAD flow's configuration, constraints and timing script |
 | `benches/` | sign-off benches (decks and command benches), the model's block runs and Icarus driver, the plots, the crossings' configuration and runner, and `blocks/`, the block benches used while designing |
-| `measure/` | lock, tone, resonance, rating and netlist-source measurements |
+| `measure/` | lock, tone, resonance, rating, two-port and netlist-source measurements |
 | `tests/` | tests of the measurements, their cases and the planted faults |
 | `signoff/` | both configurations, the locked rows and the pending list |
 | `doc/` | datasheet, design review, design notes, the crossing runs and the plots |

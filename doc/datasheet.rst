@@ -93,12 +93,12 @@ Operating conditions
      - 50 ohm
      -
 
-The five crossings of these ranges (slow and cold; fast and hot at the lowest supplies; fast and hot with ``vcc`` high and ``vdd`` low; slow MOS with fast passives and HBTs, and the reverse) were run outside sign-off. Every row held there too (``doc/crossings.rst``).
+The crossings of these ranges (slow and cold; fast and hot at the lowest supplies; fast and hot with ``vcc`` high and ``vdd`` low; slow MOS with fast passives and HBTs, and the reverse at either end of ``vcc``; slow HBTs and passives in the heat at the lowest supplies) were run outside sign-off (``doc/crossings.rst``). Every row held there, except the output power at 28 GHz with slow HBTs and passives at 100 C and 1.43 V, which is -3.41 dBm (see Limitations).
 
 Performance
 -----------
 
-Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit d883c0b (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS), except the return loss, which comes from ``make plots`` on commit c982f22, whose circuit and benches it shares. The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
+Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit aa6c88d (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS). The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
 
 .. list-table::
    :header-rows: 1
@@ -124,56 +124,56 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit d
      - extracted core
    * - Output power at 28 GHz into 50 ohm
      - at least -3 dBm
-     - +0.44 dBm
-     - -0.97 dBm
-     - +1.00 dBm
+     - +2.33 dBm
+     - +1.13 dBm
+     - +2.39 dBm
      - extracted core
    * - Output power at 30 GHz into 50 ohm
      - at least -3 dBm
-     - +1.01 dBm
-     - -0.39 dBm
-     - +1.69 dBm
+     - +3.36 dBm
+     - +2.06 dBm
+     - +3.63 dBm
      - extracted core
    * - 7 GHz tone below the 28 GHz carrier
      - 25 dBc at tt, 20 dBc over mismatch
-     - 76.5 dBc, worst of 8 samples 62.6 dBc
-     -
-     -
+     - 93.4 dBc, worst of 8 samples 84.4 dBc
+     - 
+     - 
      - extracted core
    * - 14 GHz tone below the 28 GHz carrier
      - 25 dBc at tt, 20 dBc over mismatch
-     - 30.9 dBc, worst of 8 samples 29.4 dBc
-     -
-     -
+     - 53.2 dBc, worst of 8 samples 52.5 dBc
+     - 
+     - 
      - extracted core
    * - Power from both supplies, locked at 7.25 GHz
      - at most 50 mW at tt
-     - 30.3 mW
-     -
-     -
+     - 33.1 mW
+     - 
+     - 
      - extracted core
    * - Free-running output at code 0
      - at least 30.0 GHz
-     - 31.30 GHz
-     - 30.35 GHz
-     - 32.35 GHz
+     - 31.47 GHz
+     - 30.48 GHz
+     - 32.55 GHz
      - extracted core
    * - Free-running output at code 63
      - at most 28.0 GHz
-     - 26.45 GHz
-     - 25.40 GHz
-     - 27.62 GHz
+     - 26.36 GHz
+     - 25.31 GHz
+     - 27.54 GHz
      - extracted core
    * - Largest step between adjacent codes
      - at most 125 MHz
+     - 107.8 MHz
+     - 110.4 MHz
      - 103.0 MHz
-     - 106.3 MHz
-     - 98.0 MHz
      - extracted core
    * - Start-up to 90% of the final swing after a 1 ns supply ramp, code 63
      - at most 20 ns
-     - 8.25 ns
-     - 10.50 ns
+     - 8.50 ns
+     - 12.25 ns
      - 6.25 ns
      - extracted core
    * - Ratings exceeded in the locked runs (HBT Vce, Vbe, Vbc, MOS 1.6 V)
@@ -184,9 +184,9 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit d
      - extracted core
    * - Smallest HBT margin beyond the saturation rule
      - at least 0 V
-     - 0.142 V
-     - 0.119 V
-     - 0.105 V
+     - 0.126 V
+     - 0.109 V
+     - 0.093 V
      - extracted core
    * - Calibration ends locked at 7.0, 7.25 and 7.5 GHz with plus and minus 9 mV of comparator offset
      - 6 of 6
@@ -197,20 +197,20 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit d
    * - Calibration review cases ending locked
      - none set
      - 34 of 35
-     - 35 of 35
      - 34 of 35
+     - 30 of 35
      - model
    * - Model lock range against the transistors at the 7.25 GHz code
      - within 20%
-     - 3.2%
-     -
-     -
+     - 11.8%
+     - 
+     - 
      - model, extracted core
    * - Transistor lock window at the output, 7.25 GHz code
      - at least 500 MHz (stretch)
-     - 958 MHz
-     -
-     -
+     - 1147 MHz
+     - 
+     - 
      - extracted core
    * - Output phase noise at 1 MHz over the reference's, for a reference of -140 dBc/Hz (estimate)
      - at most 13 dB (stretch)
@@ -243,11 +243,17 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit d
      - 0.384
      - schematic
    * - Output return loss, 28 to 30 GHz
-     - none set (see Limitations)
-     - 1.86 dB
-     - 1.85 dB
-     - 1.90 dB
+     - at least 10 dB
+     - 24.7 dB
+     - 21.6 dB
+     - 20.7 dB
      - extracted core, small-signal
+   * - Output stage stability: smallest mu between 50 ohm ports, 1 to 100 GHz
+     - at least 1
+     - 1.0002
+     - 1.0002
+     - 1.0002
+     - schematic, small-signal
    * - Reference input return loss, 7.0 to 7.5 GHz
      - none set
      - 18.9 dB
@@ -266,6 +272,13 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit d
      -
      -
      - logic
+
+Output stage
+------------
+
+The push-push output at the pair's common emitter (``emit``, 40 to 60 mV of 28 to 30 GHz) drives a cascode of npn13G2 through a 75 fF MIM. A 140 pH coil from the stage's base to its bias node tunes out the stage's input capacitance and, with that MIM, steps the swing up about 1.4 times at the base while ``emit`` sees about 50 ohm, so the oscillator loses only about 3% of its amplitude to the buffer. At the cascode's collector a 290 pH coil to ``vcc`` and a rppd of about 90 ohm form the source, and a 152 fF series MIM matches it to 50 ohm at ``out``. The stage draws 13 to 19 mA from ``vcc`` at its operating point, depending on the corner, and somewhat more when driven. It runs slightly into compression at the sign-off corners, which flattens the output over the corners, and the carrier's second harmonic at 56 GHz stands about 22 dB under the carrier at tt.
+
+Place both buffer coils close to the buffer, each with a Q of about 10 at 29 GHz. The output is DC-blocked by its series MIM, and the load must be 50 ohm: the match and the cascode's swing window are set for it. The stage is unconditionally stable between 50 ohm ports from 1 to 100 GHz at every corner (Edwards and Sinsky's mu of at least 1, Rollett's K of at least 6), so an open, a short or a bond wire at ``out`` cannot make it oscillate.
 
 Calibration
 -----------
@@ -288,7 +301,7 @@ The search ends on the first fall. After a rise it ends at the midpoint of the l
 Curves
 ------
 
-Each plot is made by ``make plots``, which runs the benches behind it through ``signoff sim`` on the extracted core and plots them with ``benches/plots.py``. The plots here come from ``make plots`` on commit c982f22, whose circuit and benches the sign-off run of d883c0b shares.
+Each plot is made by ``make plots``, which runs the benches behind it through ``signoff sim`` on the extracted core and plots them with ``benches/plots.py``. The plots here come from ``make plots`` on commit aa6c88d, the commit of the sign-off run.
 
 .. figure:: tuning.png
 
@@ -322,8 +335,10 @@ The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 139 um
 Limitations and open items
 --------------------------
 
-The model leaves out the pull of the swap edges on the held sample, about 1 mV a comparison in the comparator bench. The calibration cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) can end unlocked.
+With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output at 28 GHz is -3.41 dBm, under the -3 dBm of the specification, and -2.84 dBm at 30 GHz. The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS the output is -2.97 dBm at 28 GHz.
 
-The phase noise is an estimate, because ngspice has no periodic noise analysis: the linearised Adler equation with the model's parameters, the doubler's output noise from a .noise run at its quiescent point, and Leeson's formula for the free-running tank with the pair's noise taken equal to the tank's loss noise. The buffer's added noise is left out. The locked output follows the reference times four (12.04 dB) within the lock range of about 230 MHz at the tank, and the doubler adds the rest. The excess grows as the reference gets cleaner and would reach 13 dB for a reference below about -146 dBc/Hz at 1 MHz. The transistor lock window at the 7.25 GHz code, 958 MHz at tt, meets the stretch row of 500 MHz.
+The model leaves out the pull of the swap edges on the held sample, about 1 mV a comparison in the comparator bench. The calibration cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) can end unlocked. At fast_hot the bump's fall over four codes is only just larger than the fall threshold and a 9 mV offset together, so a reference three quarters of a code spacing or more below the 7.25 GHz code ends calibration unlocked with plus or minus 9 mV of offset (4 of the 10 review cases of that sweep).
 
-Every figure in this datasheet comes from simulation. The buffer, detector and comparator have no layout, and their wire loads are estimates in their schematics. The drawn core is extracted with capacitance only, and the coils are lumped models with a Q of 10.
+The phase noise is an estimate, because ngspice has no periodic noise analysis: the linearised Adler equation with the model's parameters, the doubler's output noise from a .noise run at its quiescent point, and Leeson's formula for the free-running tank with the pair's noise taken equal to the tank's loss noise. The buffer's added noise is left out. The locked output follows the reference times four (12.04 dB) within the lock range of about 250 MHz at the tank, and the doubler adds the rest. The excess grows as the reference gets cleaner and would reach 13 dB for a reference below about -146 dBc/Hz at 1 MHz. The transistor lock window at the 7.25 GHz code, 1147 MHz at tt, meets the stretch row of 500 MHz.
+
+Every figure in this datasheet comes from simulation. The buffer, detector and comparator have no layout, and their wire loads are estimates in their schematics. The drawn core is extracted with capacitance only, and the four coils are lumped models with a Q of 10.

@@ -16,42 +16,45 @@ The oscillator core (pair, bank and doubler) is drawn in Magic and simulated ext
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of commit d883c0b with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of commit aa6c88d with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells.
 
 | row | limit | tt | slow_cold | fast_hot | view | bench |
 |---|---|---|---|---|---|---|
 | locked at 7.0, 7.25 and 7.5 GHz (whole circuit) | 3 | 3 | 3 | 3 | extracted core | `whole` |
 | lock at both edges of the 250 MHz window, 7.0 GHz code | 2 edges | 2 | 2 | 2 | extracted core | `lock_window` |
-| output power at 28 GHz | at least -3 dBm | +0.44 dBm | -0.97 dBm | +1.00 dBm | extracted core | `whole` |
-| output power at 30 GHz | at least -3 dBm | +1.01 dBm | -0.39 dBm | +1.69 dBm | extracted core | `whole` |
-| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 76.5 dBc, worst of 8 samples 62.6 dBc (sample 7) | | | extracted core | `spurs` |
-| 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 30.9 dBc, worst of 8 samples 29.4 dBc (sample 2; the others up to 34.9 dBc) | | | extracted core | `spurs` |
-| power, both supplies, locked at 7.25 GHz | at most 50 mW at tt | 30.3 mW | | | extracted core | `whole` |
+| output power at 28 GHz | at least -3 dBm | +2.33 dBm | +1.13 dBm | +2.39 dBm | extracted core | `whole` |
+| output power at 30 GHz | at least -3 dBm | +3.36 dBm | +2.06 dBm | +3.63 dBm | extracted core | `whole` |
+| output return loss, 28 to 30 GHz, small-signal | at least 10 dB (own row) | 24.7 dB | 21.6 dB | 20.7 dB | extracted core | `whole` |
+| reference input return loss, 7.0 to 7.5 GHz, small-signal | none set | 18.9 dB | 18.0 dB | 18.8 dB | extracted core | `whole` |
+| output stage stability, smallest mu between 50 ohm ports over 1 to 100 GHz | at least 1 (own row) | 1.0002 (K at least 6.12) | 1.0002 (6.15) | 1.0002 (6.28) | schematic | `buffer_stability` |
+| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 93.4 dBc, worst of 8 samples 84.4 dBc (sample 7) | | | extracted core | `spurs` |
+| 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 53.2 dBc, worst of 8 samples 52.5 dBc (sample 2; the others up to 56.7 dBc) | | | extracted core | `spurs` |
+| power, both supplies, locked at 7.25 GHz | at most 50 mW at tt | 33.1 mW | | | extracted core | `whole` |
 | ratings exceeded in the locked runs | 0 | 0 | 0 | 0 | extracted core | `whole` |
-| smallest HBT margin beyond the saturation rule | at least 0 V (own row), 75 mV by design | 0.142 V | 0.119 V | 0.105 V | extracted core | `whole` |
+| smallest HBT margin beyond the saturation rule | at least 0 V (own row), 75 mV by design | 0.126 V | 0.109 V | 0.093 V | extracted core | `whole` |
 | reference amplitude at the pins | 0.3 V peak differential | 0.297 V | 0.309 V | 0.285 V | extracted core | `whole` |
-| free-running output at code 0 | at least 30.0 GHz (own row) | 31.30 GHz | 30.35 GHz | 32.35 GHz | extracted core | `tuning` |
-| free-running output at code 63 | at most 28.0 GHz (own row) | 26.45 GHz | 25.40 GHz | 27.62 GHz | extracted core | `tuning` |
-| largest step between adjacent codes | at most 125 MHz | 103.0 MHz | 106.3 MHz | 98.0 MHz | extracted core | `tuning` |
-| start-up of the RF path to 90% of the final swing, code 63 | at most 20 ns | 8.25 ns | 10.50 ns | 6.25 ns | extracted core | `startup` |
-| start-up of the drawn core alone, code 63 | at most 20 ns | 8.25 ns | 11.00 ns | 6.25 ns | extracted core | `core_startup` |
+| free-running output at code 0 | at least 30.0 GHz (own row) | 31.47 GHz | 30.48 GHz | 32.55 GHz | extracted core | `tuning` |
+| free-running output at code 63 | at most 28.0 GHz (own row) | 26.36 GHz | 25.31 GHz | 27.54 GHz | extracted core | `tuning` |
+| largest step between adjacent codes | at most 125 MHz | 107.8 MHz | 110.4 MHz | 103.0 MHz | extracted core | `tuning` |
+| start-up of the RF path to 90% of the final swing, code 63 | at most 20 ns | 8.50 ns | 12.25 ns | 6.25 ns | extracted core | `startup` |
+| start-up of the drawn core alone, code 63 | at most 20 ns | 8.50 ns | 12.75 ns | 6.25 ns | extracted core | `core_startup` |
 | comparator offset sigma, 30 mismatch samples | at most 3 mV | 2.45 mV | | | schematic | `comparator` |
 | comparator fall threshold | 15 to 25 mV (own row) | 17.45 mV | 16.30 mV | 18.08 mV | schematic | `comparator` |
 | comparator rise threshold | 2 to 6 mV (own row) | 3.33 mV | 3.43 mV | 4.41 mV | schematic | `comparator` |
 | comparator decisions wrong at plus and minus 20 mV, both swap and shift values | 0 (own row) | 0 | 0 | 0 | schematic | `comparator_polarity` |
 | comparator decisions wrong at the top of det's range, vdd 1.14 V | 0 (own row) | 0 | 0 | 0 | schematic | `comparator_range` |
-| hold droop at the highest det, vdd 1.14 V, 400 ns | at most 1 mV (own row) | -0.002 mV | -0.0005 mV | -0.197 mV | schematic | `hold` |
+| hold droop at the highest det, vdd 1.14 V, 400 ns | at most 1 mV (own row) | -0.002 mV | -0.0006 mV | -0.199 mV | schematic | `hold` |
 | core DRC errors and LVS | 0 and a match | 0, match | | | layout | `signoff/core.toml` |
 | calibration ends locked at 7.0, 7.25 and 7.5 GHz with plus and minus 9 mV of offset | 6 | 6 | 6 | 6 | model | `calibration` |
-| calibration review cases ending locked | none set | 34 of 35 | 35 of 35 | 34 of 35 | model | `calibration` |
+| calibration review cases ending locked | none set | 34 of 35 | 34 of 35 | 30 of 35 | model | `calibration` |
 | detector gain, per volt of differential tank amplitude | at least 0.37 at tt (own row) | 0.422 | 0.428 | 0.384 | schematic | `calibration` |
-| model lock range against the transistors at the 7.25 GHz code | within 20% | 3.2% (model 231.8 MHz, transistors 239.5 MHz at the reference) | | | model, extracted core | `model_agreement` |
-| transistor lock window at the output, 7.25 GHz code (stretch) | at least 500 MHz | 958 MHz | | | extracted core | `model_agreement` |
+| model lock range against the transistors at the 7.25 GHz code | within 20% | 11.8% (model 253.0 MHz, transistors 286.7 MHz at the reference) | | | model, extracted core | `model_agreement` |
+| transistor lock window at the output, 7.25 GHz code (stretch) | at least 500 MHz | 1147 MHz | | | extracted core | `model_agreement` |
 | output phase noise at 1 MHz over the reference's (stretch), an estimate for a reference of -140 dBc/Hz | at most 13 dB | 12.30 dB | 12.27 dB | 12.36 dB | model, .noise of the doubler | `phase_noise` |
 | logic bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic and model | `logic` |
 | calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.03 ns, 0.117 ns | | | logic | `flow` |
 
-Every row of the specification is met at every corner it names, and the transistor rows at the five corner crossings of `doc/crossings.rst` as well (`make crossings`, run on the extracted core of commit ba5429d, before the comparator's thresholds were made unequal). Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The calibration bench's review case with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) ends unlocked at 7.0 GHz at tt and at 7.25 GHz at fast_hot; it is a listed miss. The output's return loss over 28 to 30 GHz is only about 1.9 dB (`return_loss`, see the datasheet), which stands on the pending list. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point and the other 6 offsets spread from -9.7 to +6.6 mV; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (9 failures).
+Every row of the specification is met at every corner it names. Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The transistor rows also hold at the five corner crossings of `doc/crossings.rst` (`make crossings`, run on the extracted core of commit ba5429d, with an unmatched buffer and before the comparator's thresholds were made unequal). `whole` ran again on the matched output stage at those five and at two more crossings that put slow HBTs in the heat at 1.43 V (commit 80fd521). There the output at 28 GHz misses -3 dBm at `cross_slow_hot` (-3.41 dBm), which stands on the pending list, and meets it by 0.03 dB at `cross_fast_mos_low`. The calibration bench's review cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) end unlocked at 7.0 GHz at tt and slow_cold and at 7.25 GHz at fast_hot. At fast_hot the reference stepped three and four quarters of a code spacing below the 7.25 GHz code also ends unlocked with plus and minus 9 mV, because the bump's fall between codes 44 and 48 comes to 26.8 and 24.1 mV at det against the 27.1 mV that the fall threshold and a 9 mV offset need (the model's steady-state equations with the run's parameters). Those are listed misses. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (9 failures).
 
 ## Sign-off
 
@@ -132,22 +135,23 @@ The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit d883c0b, with an empty HOME and a copy of the shared folder beside it, took 23.4 minutes of wall time and 115.3 core-minutes of CPU (user 114.0, sys 1.4) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about an hour. `model_agreement` is the longest chain, 9.4 minutes at tt: its block runs and two rounds of four 30 ns probes. The run of commit c982f22, the same rows without `phase_noise`, took 21.1 minutes and 102.9 core-minutes and printed the same figures. The last run, of commit 6b64804 (the model's parameter file written in one place), printed the same figures with both configurations at SIGNOFF PASS, and took 25.5 minutes and 126.6 core-minutes (user 125.1, sys 1.5); every bench ran about 10% slower than in the run of d883c0b, so the machine ran slower. `signoff run signoff/core.toml` took about 2.5 minutes (DRC 17 s, LVS 5 s, start-up 106 s, the planted fault 6 s). The table gives, from the run folders of the run of d883c0b, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit aa6c88d, with an empty HOME and a copy of the shared folder beside it, took 12.9 minutes of wall time and 58.0 core-minutes of CPU (user 57.1, sys 0.9) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about 30 minutes. The last run before the output was matched, of commit 6b64804, took 25.5 minutes and 126.6 core-minutes. Every bench ran about twice as fast in the run of aa6c88d, the comparator's benches too, which the match did not touch, so most of the difference lies in the machine. `signoff run signoff/core.toml` took about 1 minute. The table gives, from the run folders of the run of aa6c88d, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|
-| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing and 3 locked transients of the whole circuit with ratings | 40.2 |
-| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 20.3 |
-| `model_agreement` | tt: the model's block runs, its lock edges by 51 short runs of the model, 8 transistor probes of 30 ns | 19.5 |
-| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 18.2 |
-| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 14.6, and 7.8 for the fault |
-| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 10.4, and 1.2 for the fault |
-| `phase_noise` | 3 corners, each the model's block runs and a .noise run of the doubler | 10.2 |
-| `startup` | 3 corners | 5.8 |
-| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 5.7 |
-| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 3.0 |
-| `flow` | once: the stock OpenROAD flow and two timing runs | 2.5 wall |
-| `logic` | once: ten calibrations and a reset test in Icarus, and again with the planted fault | 0.3 wall each |
+| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing, 3 locked transients of the whole circuit with ratings, and the small-signal return loss | 15.5 |
+| `model_agreement` | tt: the model's block runs, its lock edges by short runs of the model, 12 transistor probes of 30 ns | 12.8 |
+| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 7.9 |
+| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 7.7 |
+| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 6.8 |
+| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 5.0 |
+| `phase_noise` | 3 corners, each the model's block runs and a .noise run of the doubler | 4.9 |
+| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 2.7 |
+| `startup` | 3 corners | 2.4 |
+| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 1.4 |
+| `buffer_stability` | 3 corners, one small-signal sweep each | under 0.1 |
+| `flow` | once: the stock OpenROAD flow and two timing runs | 1.3 wall |
+| `logic` | once: ten calibrations and a reset test in Icarus, and again with the planted fault | 0.1 wall, and the planted fault's rerun was not timed |
 
 ## Layout of the repository
 

@@ -6,7 +6,7 @@ Output buffer into 50 ohm
 .option method=gear reltol=1e-4
 
 * match coil value chosen with the series MIM inside the buffer
-.param l_match=380p
+.param l_match=290p
 
 * One buffer per output frequency
 .subckt case emit_emf vdd_case
@@ -18,8 +18,9 @@ r_src emit_emf emit 30
 i_bias vdd_case ib_buf 100u
 r_bias vdd_case ib_buf 100k
 
-xdut emit out_int out ib_buf vdd_case 0 buffer
-x_coil out_int vdd_case match_coil l={l_match}
+xdut emit out_int out base bias_hbt ib_buf vdd_case 0 buffer
+x_base base bias_hbt buffer_coil l=140p
+x_coil out_int vdd_case buffer_coil l={l_match}
 r_load out 0 50
 .ends case
 
@@ -43,10 +44,10 @@ x_start emf_start vdd_start case
 
 .control
 save v_emf_29#branch x_29.xdut.casb @v_dd_28[i] @v_dd_29[i] @v_dd_30[i]
-save x_28.out x_29.out x_30.out x_29.emit x_29.xdut.bias_hbt
-save x_28.xdut.base x_28.xdut.mid x_28.out_int
-save x_29.xdut.base x_29.xdut.mid x_29.out_int
-save x_30.xdut.base x_30.xdut.mid x_30.out_int
+save x_28.out x_29.out x_30.out x_29.emit x_29.bias_hbt
+save x_28.base x_28.xdut.mid x_28.out_int
+save x_29.base x_29.xdut.mid x_29.out_int
+save x_30.base x_30.xdut.mid x_30.out_int
 save x_start.xdut.mid x_start.out_int
 
 * settle 1 ns, then measure over 1 ns, a whole number of periods at 28, 29 and 30 GHz
@@ -71,7 +72,7 @@ foreach freq 28 29 30
   let a = amp(out, {$freq}e9)
   let pout_{$freq}_dbm = 10*log10(a^2/(2*50)/1e-3)
   let idd_{$freq}_ma = -1e3*average(@v_dd_{$freq}[i])
-  let base = v(x_{$freq}.xdut.base)
+  let base = v(x_{$freq}.base)
   let mid = v(x_{$freq}.xdut.mid)
   let top = v(x_{$freq}.out_int)
   let vce_ce_{$freq} = lowest(mid)
@@ -90,7 +91,7 @@ let emit_v = amp(v(x_29.emit), 29e9)
 let vce_ce_v = lower(lower(vce_ce_28, vce_ce_29), vce_ce_30)
 let vce_cas_v = lower(lower(vce_cas_28, vce_cas_29), vce_cas_30)
 let vce_max_v = -lower(lower(-vce_top_28, -vce_top_29), -vce_top_30)
-let vce_ref_v = lowest(v(x_29.xdut.bias_hbt))
+let vce_ref_v = lowest(v(x_29.bias_hbt))
 
 * cascode Vce over the start-up step, from time zero
 let vce_start_min_v = vecmin(v(x_start.out_int) - v(x_start.xdut.mid))

@@ -28,7 +28,7 @@ rcode5 vdd code5 100
 rref_p 0 ref_p 50
 rref_n 0 ref_n 50
 
-* core with its tank coil, the buffer input with its match and load, and the detector
+* core with its tank coil, the output stage with its load, and the detector
 xcore ref_p ref_n tank_p tank_n emit code0 code1 code2 code3 code4 code5 ib_vco ib_dbl vcc vdd 0 core
 xtank tank_p tank_n vcc tank_coil
 xoutput emit out ib_buf vcc 0 output

@@ -19,15 +19,13 @@ def deck(here):
             "* ports of 50 ohm, each off until its own sweep", "vport1 source1 0 dc 0 ac 0", "rport1 source1 emit 50",
             "vport2 source2 0 dc 0 ac 0", "rport2 source2 out 50",
             "xoutput emit out ib_buf vcc 0 output"]
-    sweep = f"ac dec {POINTS_A_DECADE} {START_HZ} {STOP_HZ}"
-    control = ["set wr_singlescale", "set wr_vecnames",
-               # Drive port 1, then port 2
-               f"alter @vport1[acmag] = {EMF}", sweep,
-               "let e_re = real(v(emit))", "let e_im = imag(v(emit))", "let o_re = real(v(out))", "let o_im = imag(v(out))",
-               "wrdata port1.txt e_re e_im o_re o_im",
-               "alter @vport1[acmag] = 0", f"alter @vport2[acmag] = {EMF}", sweep,
-               "let e_re = real(v(emit))", "let e_im = imag(v(emit))", "let o_re = real(v(out))", "let o_im = imag(v(out))",
-               "wrdata port2.txt e_re e_im o_re o_im"]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    # Drive port 1, then port 2
+    for port, other in ((1, 2), (2, 1)):
+        control += [f"alter @vport{other}[acmag] = 0", f"alter @vport{port}[acmag] = {EMF}",
+                    f"ac dec {POINTS_A_DECADE} {START_HZ} {STOP_HZ}",
+                    "let e_re = real(v(emit))", "let e_im = imag(v(emit))", "let o_re = real(v(out))", "let o_im = imag(v(out))",
+                    f"wrdata port{port}.txt e_re e_im o_re o_im"]
     return "\n".join(["* output stage as a two-port", f'.include "{here.header}"', f'.include "{here.netlist}"', runs.OPTIONS,
                       *body, ".control", *control, ".endc", ".end", ""])
 

@@ -135,7 +135,7 @@ The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit aa6c88d, with an empty HOME and a copy of the shared folder beside it, took 12.9 minutes of wall time and 58.0 core-minutes of CPU (user 57.1, sys 0.9) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about 30 minutes. The last run before the output was matched, of commit 6b64804, took 25.5 minutes and 126.6 core-minutes. Every bench ran about twice as fast in the run of aa6c88d, the comparator's benches too, which the match did not touch, so most of the difference lies in the machine. A second run, of commit cec12d0 (the same circuits and benches, with only documents and a block bench used while designing changed), gave SIGNOFF PASS for both configurations with the same figures and took 13.9 minutes and 63.8 core-minutes (user 62.9, sys 0.9). `signoff run signoff/core.toml` took about 1 minute. The table gives, from the run folders of the run of aa6c88d, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit aa6c88d, with an empty HOME and a copy of the shared folder beside it, took 12.9 minutes of wall time and 58.0 core-minutes of CPU (user 57.1, sys 0.9) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about 30 minutes. The last run before the output was matched, of commit 6b64804, took 25.5 minutes and 126.6 core-minutes. Every bench ran about twice as fast in the run of aa6c88d, the comparator's benches too, which the match did not touch, so most of the difference lies in the machine. A second run, of commit cec12d0 (the same circuits and benches, with only documents and a block bench used while designing changed), gave SIGNOFF PASS for both configurations with the same figures and took 13.9 minutes and 63.8 core-minutes (user 62.9, sys 0.9). A third run, of commit b03526f (the stability bench's sweeps built in a loop, the same decks), gave SIGNOFF PASS for both configurations in 15.9 minutes and 72.6 core-minutes (user 71.6, sys 1.0), with `time env HOME=$(mktemp -d) bash .ci/run` on a fresh clone. `signoff run signoff/core.toml` took about 1 minute. The table gives, from the run folders of the run of aa6c88d, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|

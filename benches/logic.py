@@ -14,7 +14,8 @@ WORKERS = 2
 RESET_SEED = 1
 
 # Synthetic tank: 15.6 GHz at code 0 to 13.2 GHz at code 63 as the bank capacitance grows linearly, and an
-# amplitude that goes as the square of the frequency, about 4.5 mV of det over the first four codes.
+# amplitude that goes as the square of the frequency, about 4.5 mV of det over the first four codes. The swap shares
+# are those of the block run at tt.
 TOP_HZ = 15.6e9
 CAPACITANCE_STEP = 0.0063
 TOP_AMPLITUDE_V = 0.2
@@ -27,6 +28,8 @@ BASE = {
     "offset_v": 0.0,
     "threshold_rise_v": 3.5e-3,
     "threshold_fall_v": 17e-3,
+    "swap_rise_share": 0.11,
+    "swap_fall_share": 0.036,
 }
 
 

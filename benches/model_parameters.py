@@ -9,7 +9,7 @@ import runs
 from measure import lock, ngspice, resonance, spectrum, waveform
 
 NAMES = ("injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s", "threshold_rise_v",
-         "threshold_fall_v")
+         "threshold_fall_v", "swap_rise_share", "swap_fall_share")
 MIDDLE_REFERENCE = 7.25e9
 
 # A 10 mA 10 ps kick starts the tank within 10% of its final swing, which it then holds within 0.2% from 1.5 ns on
@@ -33,6 +33,17 @@ DETECTOR_START_V = 0.42
 DETECTOR_STEP = 2e-12
 
 COMPARATOR_DECK = runs.ROOT / "benches" / "comparator.sp"
+
+# Swap edges with sample low and no strobe, swap rising on the even ones. Each rise and fall comes once at shift low
+# and once at shift high, first with det at its held level and then with the detector's bases 20 mV lower, so that
+# the hold node stands from about 23 mV above det to 18 mV below it.
+SWAP_EDGES = (70e-9, 100e-9, 160e-9, 190e-9, 480e-9, 510e-9, 570e-9, 600e-9)
+SWAP_SHIFT_HIGH = ((130e-9, 220e-9), (540e-9, 630e-9))
+SWAP_BASE_STEP = (230e-9, -20e-3)
+SWAP_STOP = 620e-9
+# The hold node is read 1 ns before an edge and 8 ns after it, where the logic's next strobe would come 10 ns later
+SWAP_BEFORE = 1e-9
+SWAP_AFTER = 8e-9
 
 # Output stage as spice/rf_path.spice places it
 BUFFER_LOAD = ["xoutput emit out ib_buf vcc 0 output", "rload out 0 50"]
@@ -84,6 +95,22 @@ def detector_line(first, second):
         raise ValueError("the detector line needs two different amplitudes")
     gain = (det_a - det_b) / (amplitude_a - amplitude_b)
     return gain, det_a - gain * amplitude_a
+
+
+def swap_share(gaps, pulls):
+    """Share of the way to det by which swap edges of one direction pull the hold node, fitted through the origin.
+
+    gap is det less the hold node just before an edge, and pull is the hold node's move across it, so a pull towards
+    det has a positive share. A share outside 0 to 0.5 pulls the wrong way or further than the charge sharing can."""
+    gaps, pulls = np.asarray(gaps, float), np.asarray(pulls, float)
+    if gaps.shape != pulls.shape or gaps.ndim != 1 or len(gaps) < 2 or not np.all(np.isfinite(gaps) & np.isfinite(pulls)):
+        raise ValueError("the swap share needs finite gaps and pulls of at least two edges")
+    if np.ptp(gaps) < 5e-3:
+        raise ValueError(f"the swap edges' gaps span only {np.ptp(gaps) * 1e3:.2f} mV")
+    share = float(gaps @ pulls / (gaps @ gaps))
+    if not 0 < share < 0.5:
+        raise ValueError(f"a swap share of {share:.3f} does not pull the hold node towards det")
+    return share
 
 
 def adler_edges(values, code):
@@ -185,49 +212,6 @@ def core_block(here, code, reference_hz=None, tail=True):
     return lines + ["* core with the detector and the buffer as loads",
                     "xcore ref_p ref_n tank_p tank_n emit code0 code1 code2 code3 code4 code5 ib_vco ib_dbl vcc vdd 0 core",
                     "xdetector tank_p tank_n det ib_det vcc 0 detector", *BUFFER_LOAD]
-
-
-def node_voltages(text):
-    """{node: volts} from ngspice's 'print all' of an operating point, leaving out branches and device states."""
-    found = {}
-    for line in text.split("\n"):
-        if not line.strip():
-            continue
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            raise ValueError(f"unread line in the operating point: {line.strip()[:80]}")
-        name, value = match[1], float(match[2])
-        if "#" not in name and not name.startswith("@"):
-            if not re.fullmatch(r"[\w.]+", name) or not math.isfinite(value):
-                raise ValueError(f"no node voltage: {line.strip()[:80]}")
-            found[name] = value
-    if not found:
-        raise ValueError("the operating point holds no node voltage")
-    return found
-
-
-def tuning_curve(here, start=11.5e9, stop=17.5e9, points=61):
-    """Tank resonance for every code from a small-signal sweep, as runs.tuning_curve, each operating point started
-    from the one at code 0.
-
-    From scratch every operating point needs dynamic gmin stepping, about 400 Newton iterations, which took 33 s of
-    the curve's CPU at fast_hot. Started from code 0's node voltages, the same peaks came out within 1 ppb."""
-    body = runs.sources(here, 0) + [".option noopiter"]
-    folder, _ = runs.run(here, "operating_point", runs.deck(here, "operating point at code 0", body, ["op", "print all > nodes.txt"]))
-    nodes = node_voltages((folder / "nodes.txt").read_text())
-
-    body = runs.sources(here, 0) + ["* differential test current into the tank", f"itest {' '.join(here.tank)} dc 0 ac 1",
-                                    "* start from the operating point of code 0", *(f".nodeset v({node})={volts:.10g}" for node, volts in nodes.items())]
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    for code in range(runs.CODES):
-        control += [f"alter vcode{bit} dc = {here.vdd_dig if code >> bit & 1 else 0}" for bit in range(runs.BITS)]
-        control += [f"ac lin {points} {start} {stop}", "let impedance = mag(v({}) - v({}))".format(*here.tank), f"wrdata ac_{code}.txt impedance"]
-    folder, _ = runs.run(here, "tuning_curve", runs.deck(here, "tank resonance over the codes", body, control))
-    peaks = []
-    for code in range(runs.CODES):
-        data = waveform.read(folder / f"ac_{code}.txt", ["impedance"], scale="frequency")
-        peaks.append(resonance.peak_frequency(data["frequency"], data["impedance"]))
-    return np.array(peaks)
 
 
 def free_running(here, code):
@@ -345,6 +329,51 @@ def comparator(here):
     return offset * 1e-3, (rise * 1e-3, fall * 1e-3)
 
 
+def swap_edges(here):
+    """({"rise": share, "fall": share} of the held sample's pull towards det at each swap edge, the largest misfit of an
+    edge in volts), from the detector and the comparator at this corner with no mismatch."""
+    high = here.vdd_dig
+    swap = "".join(f" {time:.6g} {level} {time + 5e-11:.6g} {high - level}"
+                   for time, level in zip(SWAP_EDGES, [0, high] * (len(SWAP_EDGES) // 2)))
+    shift = "".join(f" {rise:.6g} 0 {rise + 5e-11:.6g} {high} {fall:.6g} {high} {fall + 5e-11:.6g} 0"
+                    for rise, fall in SWAP_SHIFT_HIGH)
+    step_at, step = SWAP_BASE_STEP
+    lines = ["* swap edges on the held sample", f'.include "{here.header}"', f'.include "{here.netlist}"',
+             ".option method=gear reltol=2e-4",
+             "* supplies and detector bias", f"vcc vcc 0 {here.vdd}", f"vdig vdig 0 {high}",
+             "iib_det vcc ib_det 100u", "rib_det vcc ib_det 100k",
+             "* detector bases tied 0.25 V above vcc as in the comparator bench, then stepped down",
+             f"vbase base_source 0 pwl(0 {here.vdd + 0.25} {step_at:.6g} {here.vdd + 0.25} {step_at + 1e-9:.6g} {here.vdd + 0.25 + step})",
+             "rbase_p base_source tank_p 100", "rbase_n base_source tank_n 100",
+             "xdetector tank_p tank_n det ib_det vcc 0 detector",
+             "* controls through 100 ohm: sample high for the first 40 ns, and no strobe",
+             f"vsample sample_source 0 pwl(0 {high} 40n {high} 40.05n 0)", "rsample sample_source sample 100",
+             f"vswap swap_source 0 pwl(0 0{swap})", "rswap swap_source swap 100",
+             f"vshift shift_source 0 pwl(0 0{shift})", "rshift shift_source shift 100", "vstrobe strobe 0 0",
+             "xcomparator det sample strobe swap shift decision vdig 0 comparator",
+             "* logic input as the decision load",
+             "xload_p load decision vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+             "xload_n load decision 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+             f".tran 10p {SWAP_STOP:.6g} 0 1n", ".save v(det) v(xcomparator.hold)", ".control", "run"]
+    for k, time in enumerate(SWAP_EDGES):
+        lines += [f"meas tran det_{k} find v(det) at={time - SWAP_BEFORE:.6g}",
+                  f"meas tran hold_before_{k} find v(xcomparator.hold) at={time - SWAP_BEFORE:.6g}",
+                  f"meas tran hold_after_{k} find v(xcomparator.hold) at={time + SWAP_AFTER:.6g}"]
+    lines += [".endc", ".end", ""]
+    _, log = runs.run(here, "swap_edges", "\n".join(lines))
+    found = ngspice.values(log)
+
+    # Fit each direction apart, since a rising edge pulls two to three and a half times as far as a falling one
+    shares, misfit = {}, 0.0
+    for direction, first in (("rise", 0), ("fall", 1)):
+        edges = range(first, len(SWAP_EDGES), 2)
+        det, before, after = (np.array(ngspice.need(found, *(f"{name}_{k}" for k in edges)))
+                              for name in ("det", "hold_before", "hold_after"))
+        shares[direction] = swap_share(det - before, after - before)
+        misfit = max(misfit, float(np.abs(after - before - shares[direction] * (det - before)).max()))
+    return shares, misfit
+
+
 def middle_code(frequencies):
     return resonance.nearest_code(2 * np.asarray(frequencies), 4 * MIDDLE_REFERENCE)
 
@@ -358,10 +387,11 @@ def parameters(here):
         raise ValueError("the block runs use the RF path without the comparator")
     last = runs.CODES - 1
 
-    runs.progress(f"block runs at {here.name}: tuning curve, codes 0 and {last}, detector and comparator")
-    curve, top, bottom, sensed, (offset, threshold) = runs.side_by_side(
+    runs.progress(f"block runs at {here.name}: tuning curve, codes 0 and {last}, detector, comparator and swap edges")
+    curve, top, bottom, sensed, (offset, threshold), (swap, swap_misfit) = runs.side_by_side(
         lambda function, *arguments: function(*arguments),
-        [(tuning_curve, here), (free_running, here, 0), (free_running, here, last), (detector, here), (comparator, here)])
+        [(runs.tuning_curve, here), (free_running, here, 0), (free_running, here, last), (detector, here), (comparator, here),
+         (swap_edges, here)])
     ends = {0: top, last: bottom}
     guess = middle_code(frequencies_over_codes(curve, {code: run[0] for code, run in ends.items()}))
     middle = guess if guess not in ends else runs.CODES // 2
@@ -381,11 +411,12 @@ def parameters(here):
     values = {"injection_ratio": tank["injection_ratio"], "tank_q": tank["tank_q"], "detector_gain": sensed["detector_gain"],
               "detector_level_v": sensed["detector_level_v"], "detector_tau_s": sensed["detector_tau_s"],
               "threshold_rise_v": threshold[0], "threshold_fall_v": threshold[1],
+              "swap_rise_share": swap["rise"], "swap_fall_share": swap["fall"],
               "codes": list(zip(frequencies, amplitudes))}
 
     figures = {"middle_code": middle, "injected_current_a": injected, "ref_pin_v": pins, **tank,
                "coil_only_half_range_hz": frequency * tank["injection_ratio"] / (2 * tank["coil_q"]),
-               "comparator_offset_v": offset, **sensed}
+               "comparator_offset_v": offset, "swap_misfit_v": swap_misfit, **sensed}
     for label, code in (("top", 0), ("middle", middle), ("bottom", last)):
         figures[f"free_tank_ghz_{label}"] = measured[code][0] / 1e9
         figures[f"free_amplitude_v_{label}"] = measured[code][1]

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CODES = 64
 SCALARS = ("reference_hz", "injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s",
-           "offset_v", "threshold_rise_v", "threshold_fall_v")
+           "offset_v", "threshold_rise_v", "threshold_fall_v", "swap_rise_share", "swap_fall_share")
 # Set by each case rather than by the corner's block runs
 CASE_SCALARS = ("reference_hz", "offset_v")
 CALIBRATION_NAMES = ("finished", "end_code", "done", "no_peak", "locked", "last_rise", "first_fall", "rises", "falls",

@@ -1,7 +1,9 @@
 """Decks and runs of the whole quadrupler for the command benches"""
 
 import concurrent.futures
+import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -134,18 +136,42 @@ def side_by_side(function, arguments):
 
 # free-running tuning curve
 
+def node_voltages(text):
+    """{node: volts} from ngspice's 'print all' of an operating point, leaving out branches and device states."""
+    found = {}
+    for line in text.split("\n"):
+        if not line.strip():
+            continue
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise ValueError(f"unread line in the operating point: {line.strip()[:80]}")
+        name, value = match[1], float(match[2])
+        if "#" not in name and not name.startswith("@"):
+            if not re.fullmatch(r"[\w.]+", name) or not math.isfinite(value):
+                raise ValueError(f"no node voltage: {line.strip()[:80]}")
+            found[name] = value
+    if not found:
+        raise ValueError("the operating point holds no node voltage")
+    return found
+
+
 def tuning_curve(here, start=11.5e9, stop=17.5e9, points=61):
     """Tank resonance for every code from a small-signal sweep: the frequency of the peak differential impedance."""
-    # Start each operating point with gmin stepping. The plain Newton start fails here at every code and costs
-    # 100 iterations, half the work of the sweep.
+    # Find code 0's operating point with gmin stepping. The plain Newton start fails here and costs 100 iterations.
+    body = sources(here, 0) + [".option noopiter"]
+    folder, _ = run(here, "operating_point", deck(here, "operating point at code 0", body, ["op", "print all > nodes.txt"]))
+    nodes = node_voltages((folder / "nodes.txt").read_text())
+
+    # Start every code from code 0's node voltages. From scratch each one needs dynamic gmin stepping, about 400
+    # Newton iterations, and the peaks came out the same within 1 ppb.
     body = sources(here, 0) + ["* differential test current into the tank", f"itest {' '.join(here.tank)} dc 0 ac 1",
-                               ".option noopiter"]
-    control = []
+                               "* start from the operating point of code 0", *(f".nodeset v({node})={volts:.10g}" for node, volts in nodes.items())]
+    control = ["set wr_singlescale", "set wr_vecnames"]
     for code in range(CODES):
         control += [f"alter vcode{bit} dc = {here.vdd_dig if code >> bit & 1 else 0}" for bit in range(BITS)]
         control += [f"ac lin {points} {start} {stop}", "let impedance = mag(v({}) - v({}))".format(*here.tank),
                     f"wrdata ac_{code}.txt impedance"]
-    folder, _ = run(here, "tuning_curve", deck(here, "tank resonance over the codes", body, ["set wr_singlescale", "set wr_vecnames", *control]))
+    folder, _ = run(here, "tuning_curve", deck(here, "tank resonance over the codes", body, control))
     peaks = []
     for code in range(CODES):
         data = waveform.read(folder / f"ac_{code}.txt", ["impedance"], scale="frequency")

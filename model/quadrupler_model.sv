@@ -21,6 +21,7 @@ module quadrupler_model (
     real reference_hz, injection_ratio, tank_q;
     real detector_gain, detector_level_v, detector_tau_s;
     real offset_v, threshold_rise_v, threshold_fall_v;
+    real swap_rise_share, swap_fall_share;
     real tank_hz[CODES];
     real amplitude_v[CODES];
 
@@ -43,7 +44,7 @@ module quadrupler_model (
         string path, line, name;
         int file, k, found, index, code_count;
         real value, frequency, level;
-        bit [8:0] seen;
+        bit [10:0] seen;
         bit code_seen[CODES];
 
         ready = 1'b0;
@@ -87,6 +88,8 @@ module quadrupler_model (
             else if (name == "offset_v") begin index = 6; offset_v = value; end
             else if (name == "threshold_rise_v") begin index = 7; threshold_rise_v = value; end
             else if (name == "threshold_fall_v") begin index = 8; threshold_fall_v = value; end
+            else if (name == "swap_rise_share") begin index = 9; swap_rise_share = value; end
+            else if (name == "swap_fall_share") begin index = 10; swap_fall_share = value; end
             else $fatal(1, "quadrupler_model: unknown parameter %s", name);
             if (seen[index])
                 $fatal(1, "quadrupler_model: %s given twice", name);
@@ -95,7 +98,7 @@ module quadrupler_model (
         $fclose(file);
 
         if (!(&seen) || code_count != CODES)
-            $fatal(1, "quadrupler_model: %0d of 9 parameters and %0d of %0d codes in %s",
+            $fatal(1, "quadrupler_model: %0d of 11 parameters and %0d of %0d codes in %s",
                    $countones(seen), code_count, CODES, path);
         if (tank_q <= 0 || detector_tau_s <= 0)
             $fatal(1, "quadrupler_model: tank_q and detector_tau_s must be positive");
@@ -150,6 +153,21 @@ module quadrupler_model (
 
     always @(posedge sample)
         held_valid = 1'b1;
+
+    // Each swap edge pulls the hold node a share of the way to det, a rising edge further than a falling one. The
+    // hold node is the held sample moved by the shift capacitors, and the pull sees it as it was before a shift edge
+    // of the same clock, because shift reaches the capacitors through two inverters. The shares come from the block
+    // run swap_edges of the calibration bench at the same corner.
+    logic last_swap, last_shift;
+    always @(swap or shift) begin : swap_pull
+        real node;
+        if (ready && swap !== last_swap && (swap === 1'b0 || swap === 1'b1) && (last_swap === 1'b0 || last_swap === 1'b1)) begin
+            node = held + (last_shift === 1'b1 ? threshold_rise_v : -threshold_fall_v);
+            held = held + (swap ? swap_rise_share : swap_fall_share) * (det - node);
+        end
+        last_swap = swap;
+        last_shift = shift;
+    end
 
     // Comparator, which decides on strobe's rise after a settling time
     logic spoiled;

@@ -35,7 +35,7 @@ module cal_logic (
     logic begin_run;
     assign begin_run = start_sync[1] & ~start_sync[2];
 
-    // Outcome of the four strobes, votes indexed {shift low, swap}
+    // Outcome of the four strobes, the first two at shift high
     logic rise_votes, fall_votes, rise, fall;
     assign rise_votes = votes[0] & votes[1];
     assign fall_votes = ~votes[2] & ~votes[3];
@@ -46,7 +46,9 @@ module cal_logic (
     logic reading;
     assign reading = (state == COMPARE) && (strobe_phase == 2'd1);
 
-    // Shift high for the first two strobes, swap on every second
+    // Shift high for the first two strobes, and swap high for the first and the last. Each swap edge pulls the held
+    // sample towards det, so swap stays high between comparisons and changes twice in each: it falls at shift high,
+    // where a falling edge pulls least, and rises at shift low, where the fall's strobes see almost no pull.
     logic [1:0] next_index;
     assign next_index = strobe_index + 2'd1;
 
@@ -92,7 +94,7 @@ module cal_logic (
                 code <= '0;
                 sample <= 1'b0;
                 strobe <= 1'b0;
-                swap <= 1'b0;
+                swap <= 1'b1;
                 shift <= 1'b0;
                 done <= 1'b0;
                 no_peak <= 1'b0;
@@ -109,7 +111,6 @@ module cal_logic (
                                 strobe_index <= 2'd0;
                                 strobe_phase <= 2'd0;
                                 shift <= 1'b1;
-                                swap <= 1'b0;
                             end else begin
                                 state <= SAMPLE;
                             end
@@ -156,9 +157,8 @@ module cal_logic (
                                 strobe_index <= next_index;
                                 if (strobe_index != 2'd3) begin
                                     shift <= ~next_index[1];
-                                    swap <= next_index[0];
+                                    swap <= &next_index;
                                 end else begin
-                                    swap <= 1'b0;
                                     upper <= 1'b0;
                                     count <= '0;
                                     if (rise) begin
@@ -170,10 +170,12 @@ module cal_logic (
                                     if (fall) begin
                                         state <= FINISHED;
                                         code <= fall_midpoint;
+                                        swap <= 1'b0;
                                         done <= 1'b1;
                                     end else if (code == TOP) begin
                                         state <= FINISHED;
                                         code <= (have_rise | rise) ? top_midpoint : TOP;
+                                        swap <= 1'b0;
                                         no_peak <= ~(have_rise | rise);
                                         done <= 1'b1;
                                     end else if (code == LAST_LOWER + 6'd1) begin

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lock_search  # noqa: E402
 import model_parameters as parameters  # noqa: E402
 import model_runs  # noqa: E402
+import runs  # noqa: E402
 
 TANK = 14.5e9
 STEP = 1e-12
@@ -248,13 +249,43 @@ def test_comparator_deck_refuses_what_it_cannot_place():
             parameters.comparator_deck(text, "h.spice", "c.spice")
 
 
+# swap edges
+
+# Gaps of det over the hold node before the edges of one direction, as the block run gives them at tt
+SWAP_GAPS = np.array([18.0, -6.5, -2.2, -23.7]) * 1e-3
+
+
+def test_swap_share_of_a_known_pull():
+    assert parameters.swap_share(SWAP_GAPS, 0.11 * SWAP_GAPS) == pytest.approx(0.11, rel=1e-9)
+    # A fixed part of 0.1 mV, as at fast_hot, moves the share by under 0.002
+    assert parameters.swap_share(SWAP_GAPS, 0.11 * SWAP_GAPS - 0.1e-3) == pytest.approx(0.11, abs=2e-3)
+
+
+def test_swap_share_refuses_a_pull_away_from_det():
+    # The hold node less det in place of det less the hold node gives the share's sign swapped
+    with pytest.raises(ValueError, match="towards det"):
+        parameters.swap_share(-SWAP_GAPS, 0.11 * SWAP_GAPS)
+
+
+@pytest.mark.parametrize("gaps, pulls", [
+    (SWAP_GAPS[:1], 0.11 * SWAP_GAPS[:1]),
+    (SWAP_GAPS, 0.11 * SWAP_GAPS[:3]),
+    (SWAP_GAPS, np.array([2e-3, np.nan, 0.0, -2.6e-3])),
+    (np.array([1e-3, 2e-3, 3e-3]), np.array([0.1e-3, 0.2e-3, 0.3e-3])),
+    (SWAP_GAPS, 0.6 * SWAP_GAPS),
+])
+def test_swap_share_refuses_missing_flat_or_impossible_edges(gaps, pulls):
+    with pytest.raises(ValueError):
+        parameters.swap_share(gaps, pulls)
+
+
 # model file
 
 def values():
     table = [(15.65e9 - 38e6 * code, 0.61 - 0.0043 * code) for code in range(64)]
     return {"injection_ratio": 0.27, "tank_q": 8.45, "detector_gain": 0.42, "detector_level_v": 0.126,
             "detector_tau_s": 44e-9, "threshold_rise_v": 3.3e-3,
-            "threshold_fall_v": 17.4e-3, "codes": table}
+            "threshold_fall_v": 17.4e-3, "swap_rise_share": 0.11, "swap_fall_share": 0.036, "codes": table}
 
 
 def read_back(text):
@@ -354,10 +385,10 @@ def test_edge_is_the_middle_of_its_bracket():
 def test_node_voltages_leave_out_branches_and_device_states():
     text = "cmp_live = 2.19e-01\nxdut.tank_p = 1.4968e+00\nl.xdut.xtank.l_p#branch = 1.6e-03\n" \
            "n.xdut.xm1.nsg13_lv_nmos#gp = 3.58e-01\n\n"
-    assert parameters.node_voltages(text) == {"cmp_live": 0.219, "xdut.tank_p": 1.4968}
+    assert runs.node_voltages(text) == {"cmp_live": 0.219, "xdut.tank_p": 1.4968}
 
 
 def test_node_voltages_refuse_a_garbled_or_empty_listing():
     for text in ("xdut.tank_p = 1.4968e+00\nwarning: something\n", "xdut.tank_p = nan\n", "v#branch = 1\n", ""):
         with pytest.raises(ValueError):
-            parameters.node_voltages(text)
+            runs.node_voltages(text)

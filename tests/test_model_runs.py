@@ -113,10 +113,11 @@ def test_model_text_refuses_missing_or_unknown_parameters(change):
         model_runs.model_text(parameters)
 
 
-def test_model_refuses_a_file_with_a_missing_parameter(folder):
+@pytest.mark.parametrize("name", ["tank_q", "swap_rise_share", "swap_fall_share"])
+def test_model_refuses_a_file_with_a_missing_parameter(folder, name):
     path = folder / "short.model"
     path.write_text("\n".join(line for line in model_runs.model_text(flat_parameters()).splitlines()
-                              if not line.startswith("tank_q")))
+                              if not line.startswith(name)))
     with pytest.raises(model_runs.RunError, match="vvp stopped"):
         model_runs.simulate(folder, "model_tb", [f"+model={path}"], "short")
 
@@ -197,6 +198,26 @@ def test_comparator_threshold_offset_and_swap(folder, step_mv, offset_mv, votes)
             values["decision_low_1"]) == votes
     assert values["unknown_while_settling"] == 1
     assert values["unknown_in_sample"] == 1
+
+
+# Swap edges pull the held sample towards det: det 19 or 21 mV under it, so that the last two strobes (shift low) decide
+# 0 without the pull. The first edge comes at shift high, the second as shift falls, the third at shift low. With det
+# 19 mV under, shares of 0.11 and 0.036 lower the held sample by 3.20 and 3.06 mV at those strobes, which then decide
+# 1 by 1.2 and 1.1 mV. With det 21 mV under they fall 0.5 mV short. A fall share of 0.2 taken against the hold node
+# as it was before the shift edge lowers it by 7.06 mV, and they decide 1 again, which the hold node after the shift
+# edge would not give (0.4 mV of pull and 1.0 mV short).
+@pytest.mark.parametrize("step_mv, rise, fall, votes", [
+    (-19, 0.0, 0.0, (0, 0, 0, 0)),
+    (-19, 0.11, 0.036, (0, 0, 1, 1)),
+    (-21, 0.11, 0.036, (0, 0, 0, 0)),
+    (-21, 0.11, 0.2, (0, 0, 1, 1)),
+])
+def test_swap_edges_pull_the_held_sample_towards_det(folder, step_mv, rise, fall, votes):
+    codes = [(2 * REFERENCE, AMPLITUDE)] * 32 + [(2 * REFERENCE, AMPLITUDE + step_mv * 1e-3 / GAIN)] * 32
+    parameters = flat_parameters(codes=codes, swap_rise_share=rise, swap_fall_share=fall)
+    values = run_model(folder, parameters, 0, 40)
+    assert (values["decision_high_0"], values["decision_high_1"], values["decision_low_0"],
+            values["decision_low_1"]) == votes
 
 
 # logic bench

@@ -290,7 +290,7 @@ Hold ``rst_n`` low while the supplies and the reference come up, then raise ``st
 #. Set code 0 and wait 64 clocks, about fifteen detector time constants.
 #. Raise ``sample`` for four clocks, so that the hold capacitor follows det, and let it fall to hold the sample.
 #. One clock later, move the code up by four and wait 64 clocks.
-#. Strobe four times, three clocks apart, and read each decision one clock after its strobe: ``shift`` high with ``swap`` low and high, then ``shift`` low with ``swap`` low and high. ``shift`` high compares det with the held sample raised by the rise threshold (3.3 to 4.4 mV), and ``shift`` low with the held sample lowered by the fall threshold (16.3 to 18.1 mV). ``swap`` exchanges the latch inputs, which reverses the sign of the comparator's offset.
+#. Strobe four times, three clocks apart, and read each decision one clock after its strobe: ``shift`` high with ``swap`` high and low, then ``shift`` low with ``swap`` low and high. ``swap`` rises with ``start`` and stays high between comparisons, because each swap edge pulls the held sample towards det and a falling edge pulls less than a rising one. ``shift`` high compares det with the held sample raised by the rise threshold (3.3 to 4.4 mV), and ``shift`` low with the held sample lowered by the fall threshold (16.3 to 18.1 mV). ``swap`` exchanges the latch inputs, which reverses the sign of the comparator's offset.
 #. Count a rise when both decisions at ``shift`` high are 1, and a fall when both at ``shift`` low are 0. Any other outcome is flat. A rise therefore needs det to move up by more than the rise threshold plus the offset's magnitude, and a fall needs it to move down by more than the fall threshold plus that magnitude, whatever the offset's sign. The fall threshold is the larger because the free-running amplitude falls with the code, by 12.5 to 13.0 mV at det over the first four codes.
 #. Sample at the new code and go on with the next pair, through (56, 60) and then (59, 63).
 
@@ -326,7 +326,7 @@ Each plot is made by ``make plots``, which runs the benches behind it through ``
 Layout
 ------
 
-The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 139 um by 370 um, drawn by ``layout/core.tcl`` and mirror-symmetric about the tank axis. The coils are not part of it. ``tank_p``, ``tank_n`` and ``vcc`` leave the cell at the coil edge, where you place the 450 pH tank coil with its centre tap on ``vcc``. The buffer needs two more coils beside it: 140 pH from its ``base`` to its ``bias_hbt`` node and 290 pH from the cascode's collector to ``vcc``, each with a Q of about 10 at 29 GHz. The buffer, detector and comparator are schematics, and the calibration logic is a standard-cell block of 366 cells on 18,700 um2 of core from the stock flow. DRC is clean and LVS matches for ``core`` (``signoff/core.toml``).
+The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 139 um by 370 um, drawn by ``layout/core.tcl`` and mirror-symmetric about the tank axis. The coils are not part of it. ``tank_p``, ``tank_n`` and ``vcc`` leave the cell at the coil edge, where you place the 450 pH tank coil with its centre tap on ``vcc``. The buffer needs two more coils beside it: 140 pH from its ``base`` to its ``bias_hbt`` node and 290 pH from the cascode's collector to ``vcc``, each with a Q of about 10 at 29 GHz. The buffer, detector and comparator are schematics, and the calibration logic is a standard-cell block of 368 cells on 18,700 um2 of core from the stock flow. DRC is clean and LVS matches for ``core`` (``signoff/core.toml``).
 
 .. figure:: core.png
 
@@ -337,7 +337,7 @@ Limitations and open items
 
 With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output at 28 GHz is -3.41 dBm, under the -3 dBm of the specification, and -2.84 dBm at 30 GHz. The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS the output is -2.97 dBm at 28 GHz.
 
-The model leaves out the pull of the swap edges on the held sample, about 1 mV a comparison in the comparator bench. The calibration cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) can end unlocked. At fast_hot the bump's fall over four codes is only just larger than the fall threshold and a 9 mV offset together, so a reference three quarters of a code spacing or more below the 7.25 GHz code ends calibration unlocked with plus or minus 9 mV of offset (4 of the 10 review cases of that sweep).
+The calibration cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) can end unlocked. At fast_hot the bump's fall over four codes is only just larger than the fall threshold and a 9 mV offset together, so a reference three quarters of a code spacing or more below the 7.25 GHz code ends calibration unlocked with plus or minus 9 mV of offset (4 of the 10 review cases of that sweep).
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis: the linearised Adler equation with the model's parameters, the doubler's output noise from a .noise run at its quiescent point, and Leeson's formula for the free-running tank with the pair's noise taken equal to the tank's loss noise. The buffer's added noise is left out. The locked output follows the reference times four (12.04 dB) within the lock range of about 250 MHz at the tank, and the doubler adds the rest. The excess grows as the reference gets cleaner and would reach 13 dB for a reference below about -146 dBc/Hz at 1 MHz. The transistor lock window at the 7.25 GHz code, 1147 MHz at tt, meets the stretch row of 500 MHz.
 

@@ -131,7 +131,7 @@ No decision at the top of det's range at the fast and hot crossing
    With vdd at 1.14 V, fast models at 100 C and det at 0.78 V, the pMOS-input latch does not resolve within a 5 ns strobe, and at 0.65 V it decides with 5.3 mV of systematic offset. det reached 0.62 to 0.76 V there, because it followed vcc and Vbe one to one. The detector now takes its level shift from a replica follower (see Detector), which holds det at 0.37 to 0.39 V with a 0.3 V tank swing at every corner and crossing. The comparator still decides correctly with det 0.53 to 0.56 V, so at least 126 mV of margin remains.
 
 Swap edges move the held sample
-   Each swap edge shares the charge of the latch input gates between hold and live, which pulls hold about 7% of the way towards det (3.2 mV after two edges with 25 mV between them). The comparator bench keeps swap low through its ramp. The calibration logic must budget about 1 mV a comparison near the threshold.
+   Each swap edge shares the charge of the latch input gates between hold and live, which pulls hold about 7% of the way towards det (3.2 mV after two edges with 25 mV between them). The comparator bench keeps swap low through its ramp. The model holds the pull, and the logic orders its strobes for it (see Model and calibration).
 
 Bench sampled with the hold capacitor empty
    Sampling began from sample low, and the hold capacitor's starting charge pulled det through the 50 ns filter, which had not settled by 100 ns (11 mV of error at fast_hot). sample now starts high in the benches.
@@ -205,6 +205,9 @@ Measures with a window read as missing
 Sign-off over CPU budget
    The first sign-off took 157 core-minutes on the schematic, over the 120 that leave room for the model and the flow. Transients moved from a 0.5 ps to a 1 ps step and locked runs from 30 to 20 ns. In one comparison at typical (7.25 GHz, code 27) the output power moved by 0.19 dB and the 14 GHz tone by 0.8 dB, and the lock's frequency error stayed under 0.2 MHz. The tuning sweep takes 61 points in place of 301, which moves a tank peak by under 0.5 MHz. A second round, measured on the circuit of commit 49b0012: every operating point of the tuning sweep failed its plain Newton start and spent 100 iterations before gmin stepping, so the sweep now starts with gmin stepping (``.option noopiter``), with the same 64 peaks. Free-running runs settle within 2 ns, so they last 6 ns and are read over 3 ns, and a run whose halves differ by more than 200 ppm runs again for 12 ns. The first code guess scales the small-signal peaks by 1.02, the usual ratio of transient to small-signal frequency, so the second free-running run is seldom needed. The spur bench's locked run lasts 10 ns and reads its tones over the last 5 ns, and the comparator deck runs at reltol 2e-4 (3e-4 stopped one mismatch sample on a time step too small). Every row's figure moved by at most 0.05 dB, 0.1% or 0 mV at tt and slow_cold. At 1.5 and 2 ps steps the typical output power fell by 0.18 and 0.52 dB and the 14 GHz tone by 1.2 and 2.3 dB against 1 ps, so the 1 ps figures lean to the safe side. The rebuilt pair made the RF runs about 17% slower (spurs at tt took 178 s of CPU against 152 s), and the whole CI run took 155 core-minutes. With the step held at 1 ps, reltol 5e-4 in place of 1e-4 in the RF runs and the start-up decks cut spurs at tt to 138 s, whole at slow_cold from 591 to 550 s and startup at slow_cold from 193 to 182 s, with the same figures to four digits (14 GHz tone 30.941 against 30.947 dBc). At reltol 1e-3 spurs took as long as at 5e-4. The KLU solver (``.option klu``) made the same spur run slower, 173 s against 138 s, with the same figures.
 
+Tuning sweep spending its time on operating points
+   Every code's operating point in the tuning sweep started from scratch and needed dynamic gmin stepping, about 400 Newton iterations each. The sweep now finds code 0's operating point once and starts every code from its node voltages, which cut the sweep's CPU at fast_hot from 21.5 to 6.6 s with the same 64 peaks within 1 ppb (``signoff sim signoff/quadrupler.toml tuning`` at tt, slow_cold and fast_hot before and after, every printed figure the same).
+
 Idle comparator halving every RF run
    The clean-clone runs of commits 05991da and 6890cac took 131 and 150 core-minutes. Alone at tt, a 3 ns locked run of the whole circuit took 29.8 s of CPU, and 13.9 s with the comparator taken out: its 84 MOS are PSP models, evaluated at every Newton iteration although its controls stay low. The benches whose rows are the RF path's (``tuning``, ``lock_window``, ``spurs``, ``startup``, and the tuning curve and free-running run of ``whole``) now simulate ``spice/rf_path.spice``, the whole circuit but the comparator, with det loaded by the comparator's idle input (10 fF, and 1.09 pF behind 880 ohm, from a small-signal run of the comparator at tt). The locked runs of ``whole`` keep the comparator. At tt on the extracted core the figures stayed as they were to the printed digits: 14 GHz tone 30.940 dBc, 7 GHz tone 76.47 dBc, both lock-window edges locked, f_top 31.305 GHz, f_bottom 26.449 GHz, start-up 8.25 ns, and every figure of ``whole`` the same.
 
@@ -219,3 +222,6 @@ Detector fault that the row could not see
 
 Unknown outputs counted where there were none
    Icarus Verilog 13 returned 1 from ``$isunknown`` on a concatenation of known signals in some runs, so a check built on it counted unknown outputs that were not there. The testbenches test each output bit on its own, as neither 0 nor 1 by ``!==``, and use ``$isunknown`` nowhere.
+
+Swap edges pulling the held sample
+   Each swap edge moves the hold node a share of the way to det, 0.110 for a rising edge and 0.036 for a falling one at tt (0.077 and 0.034 at slow_cold, 0.152 and 0.045 at fast_hot), from the block run ``swap_edges`` of ``signoff sim signoff/quadrupler.toml calibration`` at each corner. With swap low, high, low and high in each comparison, a fall's strobes saw the held sample 2.1 to 3.9 mV lower, and with the pull in the model the calibration at tt ended unlocked at 7.0 GHz with +9 mV of offset, while only 25 of 35 review cases ended locked at fast_hot. The logic now keeps swap high between comparisons and strobes with swap high, low, low and high, so each comparison has two swap edges, a fall at shift high and a rise at shift low, and a fall's strobes see 0.5 to 0.9 mV (hand runs of the detector and comparator). Every calibration case then ends on the code it ended on before but four review cases, which move by two codes and stay locked.

@@ -113,7 +113,7 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `comparator_range` | deck | range_errors: decisions 20 mV either side of the highest det, with vdd at 1.14 V |
 | `hold` | deck | droop_mv: the held sample at the highest det with vdd at 1.14 V over a 400 ns dwell |
 | `lock` | command | the whole circuit at 7.25 GHz alone, for `make lock` |
-| `calibration` | command | the model's parameters from block runs of the RF path, the detector and the comparator at the corner, then the model calibrated with the logic in Icarus: locked_cases (7.0, 7.25 and 7.5 GHz at plus and minus 9 mV of offset), each case's bump and end codes, and the review cases (zero and small offsets, minus each threshold, 7.40 to 7.50 GHz, the reference stepped across one code spacing) with review_locked |
+| `calibration` | command | the model's parameters from block runs of the RF path, the detector and the comparator at the corner (the swap edges' pull on the held sample among them), then the model calibrated with the logic in Icarus: locked_cases (7.0, 7.25 and 7.5 GHz at plus and minus 9 mV of offset), each case's bump and end codes, and the review cases (zero and small offsets, minus each threshold, 7.40 to 7.50 GHz, the reference stepped across one code spacing) with review_locked |
 | `model_agreement` | command, tt | the model's lock edges at the 7.25 GHz code, bisected by runs of the model, against a transistor search of the RF path with 30 ns probes run side by side: lock_range_error_pct and window_mhz |
 | `logic` | command, no corners | failures of the self-checking bench of the logic around the model over ten cases, and unknown_outputs of the reset test |
 | `flow` | command, no corners | route_violations, setup_slack_ns and hold_slack_ns of the logic through the stock OpenROAD flow, timed at the slow and fast corners alone with a 5% derate |

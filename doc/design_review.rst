@@ -164,7 +164,7 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
 Fourth round
 ------------
 
-The plan's second stage was read by one reviewer who had no part in it, working cases by hand. Its finding on the output match is below, and its findings on the tank rails, mission mode, the drawn buffer, detector and comparator, and the CPU budget are not in this table yet. The matched output stage was then read by another reviewer who had no part in the change, who ran ngspice decks of its own: the output stage alone as a two-port over 1 to 100 GHz at the three corners and four crossings, its return loss over 135 combinations of process, passives, temperature and supply, and the whole circuit locked at corners outside the project's crossings. Where the fix changed the circuit, the row or run in the last column ran on the changed circuit.
+The plan's second stage was read by one reviewer who had no part in it, working cases by hand. All its findings are below: the tank rails, the output match, mission mode, the CPU budget and the drawn detector and comparator. Those on mission mode and the drawn blocks are covered by parts that are not built yet. The matched output stage was then read by another reviewer who had no part in the change, who ran ngspice decks of its own: the output stage alone as a two-port over 1 to 100 GHz at the three corners and four crossings, its return loss over 135 combinations of process, passives, temperature and supply, and the whole circuit locked at corners outside the project's crossings. Where the fix changed the circuit, the row or run in the last column ran on the changed circuit.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,35 @@ The plan's second stage was read by one reviewer who had no part in it, working 
      - serious
      - None needed for the matched stage: the cascode keeps the reverse transmission under -43 dB, and the stage is unconditionally stable from 1 to 100 GHz.
      - Row ``buffer_stable`` (the smaller of the load and source forms of mu over 1 to 100 GHz, at least 1) at every corner, from ``buffer_stability``.
+   * - The tank rails run about 290 um from the coil's ports past the 211 um bank column to the doubler, about 1.0 nH/mm of loop inductance against the 450 pH coil, and the extraction shorts them. The schematic core split as drawn moved the free-running output by -4.1% to -10%, and with the larger split code 63 never settled, with a second oscillation near 63 GHz.
+     - serious (found in the layout)
+     - The core is redrawn compact: the bank in four MIM columns a side right behind the pair under a TopMetal1 plate, the tail moved east out of the rails' way. ``layout/core.tcl`` prints each segment's loop inductance (10.1, 41.8 and 46.9 pH from coil to pair, pair to bank and bank to doubler, against 10.1, 142.6 and 131.6 pH before). The split bench runs the schematic core with the segments between pair, bank and doubler, and the extracted benches carry a series inductance fitted to it (design notes, Layout).
+     - Row ``rail_tone`` at every corner, from ``split`` (the first core failed it at every corner); rows ``tuning_top``, ``tuning_bottom`` and ``step`` with the rails in the tank model; the core's LVS fault ``core_open_cross``; ``make crossings``.
+   * - A one-code dither guard moves only after its own probes unlock the output. At tt, with a 50 mV bump and a 9 mV offset, a move needs a rise over 12.3 mV while the inward rise two codes from an edge is 5.6 to 9.8 mV. On the cooling side the outward probe leaves lock from 0.83 of the half-range while the guard first moves at 0.935, and each probe moves the output's phase by 20 to 37 degrees.
+     - serious
+     - No dither guard. The lock over drift is to be proven on the model across calibration's centring error and the full drift, with centring improved or a tracking scheme shown to keep the output locked at every instant where a case fails.
+     - *pending* (``mission_drift``): the model's drift bench at every corner and its worst cases on the transistors.
+   * - One 2^16-cycle interval at the model's 20 ps step is 3.3e7 steps, so the planned drift ramps would take 1.5 to 2 hours, and 9 to 18 more locked runs of the whole circuit would come on top of today's CI.
+     - serious
+     - The model is to take long steps while code, sample and strobe are idle, the transistor drift runs to use the RF path with 10 ns runs and only the worst cases, and the full set to be a recorded make target.
+     - The README's clean-clone CI time, under 150 core-minutes; *pending* (``mission_drift``) for the drift runs themselves.
+   * - The detector's and the comparator's planted faults patch only their xschem files. Once the blocks are drawn, their rows simulate the unpatched extraction, so neither fault would fail.
+     - serious
+     - Each such fault is to patch the schematic and the Magic script and rebuild both, so that LVS still matches and the extraction carries the slip.
+     - *pending* (``drawn_detector``, ``drawn_comparator``): the faults check of every configuration with those blocks drawn.
    * - The rppd shunt carries the collector's swing. In the reviewed cut (5 um wide) that was 0.66 to 0.73 mA/um rms at fast_hot, and the 90 ohm shunt of the base-coil stage at 6 um wide would carry 0.81 mA/um, against the kit's limit of 1.2 mA/um for 11 years at 105 C.
      - minor
      - The shunt is 8 um wide (8 um by 2.5 um), 0.61 mA/um rms at fast_hot at 30 GHz.
      - A locked run of the RF path at fast_hot at 30 GHz with the collector saved (0.618 V peak across the shunt), outside sign-off.
+   * - A lumped rail inductance in series outside the core keeps the tank one resonator, so a tone row on it could never fail.
+     - minor
+     - The tone row is the split bench's, which carries the segments inside the schematic core.
+     - Row ``rail_tone``, from ``split``.
+   * - The bank needs about 5,400 um2 at the unit pitch of the first core, more than fits within 40 um of the coil's ports.
+     - minor
+     - The rails' length is set by the split bench. Its sweep showed that only the pair-to-bank segment sets the rail mode, so the bank's heaviest groups sit nearest the pair and the doubler's segment stays longer.
+     - Row ``rail_tone``; the segment sweep in the design notes (Layout).
+   * - A code change across 31 and 32 switches six bits at once, and 50 ps of skew between them moves the tank by about 31 codes for that time.
+     - minor
+     - A scheme that changes the code while locked must keep its steps away from such boundaries or show the phase excursion.
+     - *pending* (``mission_drift``).

@@ -5,6 +5,7 @@ snap internal
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load core -silent
+source [file join [file dirname [info script]] rails.tcl]
 
 # fixed range MIM width and height in um, as C13 and C14 in cap_bank.sch. The height stays at
 # 5.22 so that the TopMetal1 tabs of the two halves keep their space across the axis.
@@ -12,11 +13,13 @@ set cfixw 4.12
 set cfixl 5.22
 
 # bank unit MIM width and height in um for groups 0 to 5, as in cap_bank.sch.
-# The small groups are widened so that each switches as much per unit as group 5
-# against the fixed load on its switch nodes. Heights stay at 1.9 so that the
-# Metal5 plates keep their wide-metal space at the row pitch, and widths are on
-# a 0.01 grid because the generator centres the plate on its origin.
-set units {{2.37 1.9} {2.1 1.9} {2.03 1.9} {2.0 1.9} {1.92 1.9} {1.9 1.9}}
+# Each width is fitted so that every group switches as much per unit as group 5.
+# Groups 2 to 4 lose more to the fixed load on their switch nodes, and groups 0
+# and 1 gain from their bus under the rail, which spans a whole row for one or two
+# units. Heights stay at 1.9 so that the Metal5 plates keep their wide-metal space
+# at the row pitch, and widths are on a 0.01 grid because the generator centres
+# the plate on its origin.
+set units {{2.13 1.9} {2.00 1.9} {1.95 1.9} {1.90 1.9} {1.85 1.9} {1.84 1.9}}
 
 # drawing primitives, in microns
 
@@ -221,7 +224,7 @@ set nmir [device sg13g2::sg13_lv_nmos {w 6 l 0.5 nf 1 guard 1}]
 set ntail [device sg13g2::sg13_lv_nmos {w 12 l 0.5 nf 3 guard 1}]
 for {set k 0} {$k < 6} {incr k} {
     set n [expr {1 << $k}]
-    set swnf($k) [expr {$k < 4 ? 1 : 2}]
+    set swnf($k) [expr {min($n, 8)}]
     set swl($k) [expr {4 * $n / $swnf($k)}]
     set nsw($k) [device sg13g2::sg13_lv_nmos [list w $swl($k) l 0.13 nf $swnf($k) guard 1 conn_gates 1]]
     set pinv($k) [device sg13g2::sg13_lv_pmos [list w $n l 0.13 nf 1 guard 1]]
@@ -250,12 +253,12 @@ set rquad [device sg13g2::rppd {w 1 l 3 bar 0}]
 # floorplan: tank axis at x = 0, coil side at the top edge y = 0
 set xtank 5.25
 set xvcc 68.0
-set xvss -66.0
-set west -70.0
+set xvss -74.0
+set west -78.0
 
 puts "core: oscillator pair and tail"
 
-# tail channels above and below the tail
+# tail channels: above the bank across the core, and below the tail on the east side only
 track TU emit -24.8
 track TU vss -25.6
 track TU ib_vco -26.4
@@ -328,76 +331,89 @@ hbar m6 $::track(PM,bias) $xdec -33.0 1.64
 stack -33.0 $::track(PM,bias) 4 6
 reach PM bias -33.0
 
-# tail: two mirrored three-finger halves, the mirror input on the axis
-
+# tail on the east side, out of the tank's way: two mirrored three-finger halves with the mirror
+# input between them, fed from the pair on the emit track
+set xtail 52.0
 set yt -36.2
-mos pads $ntail 0.5 12 3 -4.5 $yt TU TL TL vss emit ib_vco vss
-mos pads $ntail 0.5 12 3 4.5 $yt TU TL TL vss emit ib_vco vss h
-mos pads $nmir 0.5 6 1 0 $yt TU TL TL ib_vco vss ib_vco vss
-trunk ib_vco -30.0 {TU TL}
+mos pads $ntail 0.5 12 3 [expr {$xtail - 4.5}] $yt TU TL TL vss emit ib_vco vss
+mos pads $ntail 0.5 12 3 [expr {$xtail + 4.5}] $yt TU TL TL vss emit ib_vco vss h
+mos pads $nmir 0.5 6 1 $xtail $yt TU TL TL ib_vco vss ib_vco vss
+trunk ib_vco [expr {$xtail + 9.0}] {TU TL}
+trunk vss [expr {$xtail + 10.5}] {TU TL}
 
 puts "core: switched bank"
 
-# inverted codes cross the axis on Metal4 through the tail, between its risers' tracks
-for {set k 0} {$k < 6} {incr k} {track X code_b$k [expr {-30.0 - 0.8 * $k}]}
+# inverted codes cross the axis on Metal4 between the tail's tracks and the bank
+for {set k 0} {$k < 6} {incr k} {track X code_b$k [expr {-27.2 - 0.8 * $k}]}
 
-# bank: one unit MIM a side and row, each group in its own run of rows, group 5 at the coil end.
-# A group's bottom plates join a Metal4 bus a side that spans only its own rows, so the wiring
-# on its switch nodes grows with its unit count like its MIMs do.
-set ybank -50.0
+# bank: up to four unit MIMs a side and row, each group in its own run of rows, group 5 at the coil
+# end. The empty rows let the switches of groups 0 to 2, which are taller than their rows, each stand
+# beside a row of their own. A group's bottom plates join a Metal4 bus a side that spans only its own
+# rows, so the wiring on its switch nodes grows with its unit count like its MIMs do.
+set ybank -34.5
 set pitch 3.4
-set rows 63
+set column 3.4
+set rowgroups {5 5 5 5 5 5 5 5 4 4 4 4 3 3 2 - - 1 - 0}
+set rows [llength $rowgroups]
 set ylast [expr {$ybank - $pitch * ($rows - 1)}]
 set xbus 7.7
+set xvia 17.7
+set xedge 19.0
 proc busx {s} {expr {$s * $::xbus}}
 proc rowy {r} {expr {$::ybank - $::pitch * $r}}
-set r 0
-foreach k {5 4 3 2 1 0} {
-    set first($k) $r
-    incr r [expr {1 << $k}]
-    set last($k) [expr {$r - 1}]
-    for {set row $first($k)} {$row <= $last($k)} {incr row} {set group($row) $k}
-}
 for {set r 0} {$r < $rows} {incr r} {
+    set k [lindex $rowgroups $r]
+    if {$k eq "-"} continue
+    set group($r) $k
+    if {![info exists first($k)]} {set first($k) $r}
+    set last($k) $r
+}
+proc units_in_row {k} {expr {$k == 0 ? 1 : ($k == 1 ? 2 : 4)}}
+set placed 0
+for {set r 0} {$r < $rows} {incr r} {
+    if {![info exists group($r)]} continue
     set y [rowy $r]
+    set count [units_in_row $group($r)]
+    incr placed $count
     foreach s {-1 1} {
-        place $mim($group($r)) [expr {$s * $xtank}] $y
-        rect m5 [expr {$s * 6.5}] [expr {$y - 0.3}] [busx $s] [expr {$y + 0.3}]
-        cut 4 [busx $s] $y
+        for {set j 0} {$j < $count} {incr j} {
+            set x [expr {$s * ($xtank + $j * $column)}]
+            place $mim($group($r)) $x $y
+            if {$j > 0} {rect m5 [expr {$x - $s * $column}] [expr {$y - 1.55}] $x [expr {$y + 1.55}]}
+        }
+        rect m5 [expr {$s * 6.5}] [expr {$y - 0.3}] [expr {$s * $xvia}] [expr {$y + 0.3}]
+        cut 4 [expr {$s * $xvia}] $y
     }
 }
+if {$placed != 63} {error "the bank holds $placed units a side, not 63"}
 
-# Each bus reaches out to 12.5 um to cover the substrate under the tank rail's fringe,
+# Each bus reaches out past the MIMs to cover the substrate under the tank rail's fringe,
 # which would otherwise load the tank to ground.
 for {set k 0} {$k < 6} {incr k} {
-    foreach s {-1 1} {rect m4 [expr {$s * ($xbus - 0.45)}] [expr {[rowy $first($k)] + 0.5}] [expr {$s * 12.5}] [expr {[rowy $last($k)] - 0.5}]}
+    foreach s {-1 1} {rect m4 [expr {$s * ($xbus - 0.45)}] [expr {[rowy $first($k)] + 1.0}] [expr {$s * $xedge}] [expr {[rowy $last($k)] - 1.0}]}
 }
 
-# bias resistors, one a side and group, in a gap inside the group's rows
-# (group 5 below its first row, clear of the inverters, group 0 on its single row)
+# bias resistors, upright in a column a side beside the bank, group 5 outermost. One end meets the
+# group's bus at one of its rows, and the other the inverted code 40.5 um away; the rows are chosen
+# so that no Metal2 lead passes another resistor's head.
+set resrow {0 19 1 17 2 14 3 12 4 9 5 1}
 for {set k 0} {$k < 6} {incr k} {
-    if {$k == 5} {
-        set yres($k) [expr {[rowy $first($k)] - $pitch / 2.0}]
-    } elseif {$k == 0} {
-        set yres($k) [rowy $last($k)]
-    } else {
-        set yres($k) [expr {[rowy $last($k)] + $pitch / 2.0}]
-    }
-    set y $yres($k)
+    set yplate($k) [rowy [dict get $resrow $k]]
+    set ycode($k) [expr {$k == 5 ? $yplate($k) - 40.48 : $yplate($k) + 40.48}]
     foreach s {-1 1} {
-        place $rbank [expr {$s * 35.0}] $y 90
-        cut 2 [expr {$s * 14.76}] $y
-        hbar m3 $y [expr {$s * 14.76}] [expr {$s * 12.0}] 0.3
-        cut 3 [expr {$s * 12.0}] $y
-        set xb [expr {$s * (57.5 + 0.8 * $k)}]
-        hbar m2 $y [expr {$s * 55.24}] $xb 0.4
-        cut 2 $xb $y
+        set x [expr {$s * (25.0 + 2.5 * $k)}]
+        place $rbank $x [expr {($yplate($k) + $ycode($k)) / 2.0}]
+        hbar m2 $yplate($k) $x [expr {$s * 18.4}] 0.4
+        stack [expr {$s * 18.4}] $yplate($k) 2 4
+        set xb [expr {$s * (40.5 + 0.8 * $k)}]
+        hbar m2 $ycode($k) $x $xb 0.4
+        cut 2 $xb $ycode($k)
     }
 }
 
-# bit inverters beside the column, left of the axis: one pMOS and one nMOS a group
+# bit inverters beside the resistors, left of the axis: one pMOS and one nMOS a group
 
-set y0 [expr {[rowy 6] - 1.0}]
+set y0 [expr {$ybank - 1.0}]
 set yp [expr {$y0 - 22.4}]
 set yn [expr {$yp - 31.5}]
 for {set k 0} {$k < 6} {incr k} {
@@ -409,68 +425,70 @@ track IU vdd [expr {$y0 - 4.8}]
 track IL vss [expr {$yn - 14.5}]
 for {set k 0} {$k < 6} {incr k} {
     set n [expr {1 << $k}]
-    set xc [expr {-22.5 - 4.5 * (5 - $k)}]
+    set xc [expr {-47.5 - 4.5 * (5 - $k)}]
     mos bar $pinv($k) 0.13 $n 1 $xc $yp IU IM IU code_b$k vdd code$k vdd
     mos [expr {$k == 0 ? "m1" : "bar"}] $ninv($k) 0.13 [expr {$n * 0.5}] 1 $xc $yn IL IM IL code_b$k vss code$k vss
 }
 
-# inverted codes: Metal3 down both outer edges, from the crossing to the resistors and the inverters
+# inverted codes: Metal3 down both sides, from the crossing to the resistors and the inverters
 for {set k 0} {$k < 6} {incr k} {
     foreach s {-1 1} {
-        set xb [expr {$s * (57.5 + 0.8 * $k)}]
-        set y $yres($k)
-        set bottom [expr {$s < 0 ? min($y, $::track(IL,code_b$k)) : $y}]
-        vbar m3 $xb $::track(X,code_b$k) $bottom 0.3
+        set xb [expr {$s * (40.5 + 0.8 * $k)}]
+        set ys [list $::track(X,code_b$k) $ycode($k)]
+        if {$s < 0} {lappend ys $::track(IU,code_b$k) $::track(IL,code_b$k)}
+        vbar m3 $xb [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] 0.3
         set channels [expr {$s < 0 ? {X IU IL} : {X}}]
         foreach channel $channels {cut 3 $xb $::track($channel,code_b$k); reach $channel code_b$k $xb}
     }
 }
 
 # switches: one a group on the axis, sw_a strips to the left bus and sw_b strips to the right,
-# stacked from the last row up. Each is centred on its own rows where they are long enough. The
-# switches of groups 0 to 3 are longer than their rows, so they sit a little above them and take
-# stubs only at their own rows.
+# stacked from the last row up. Each is centred on a row of its own group where it can be. The
+# switches of groups 0 to 2 are taller than their rows, so the stack may push them a little above
+# them, and every switch takes stubs only at its own rows inside its fingers.
 # Their gates take the codes on Metal4 lines along the axis, fed on Metal3 from the inverters.
 # Their guard rings reach ground through the substrate only, which is enough for a static gate.
 set codex {-2.0 -1.2 -0.4 0.4 1.2 2.0}
-set rh [expr {int(ceil(($ybank - $::track(IL,vss) + 1.0 + $pitch / 2.0) / $pitch))}]
+set rh [expr {int(ceil(($ybank - $::track(IM,code5) - $pitch / 2.0 + 0.5) / $pitch))}]
 set yfloor [expr {$ylast - 2.67}]
 foreach k {0 1 2 3 4 5} {
     set nf $swnf($k)
     set w $swl($k)
-    set ideal [expr {([rowy $first($k)] + [rowy $last($k)]) / 2.0}]
+    set ideal [rowy [expr {$first($k) + ($last($k) - $first($k)) / 2}]]
     set yc [expr {max($ideal, $yfloor + $w / 2.0 + 0.67)}]
     set yc [expr {ceil($yc * 10.0 - 1e-6) / 10.0}]
     set yfloor [expr {$yc + $w / 2.0 + 0.67 + 2.0}]
     place $nsw($k) 0 $yc
 
-    # strips to the bus at the group's own rows inside the finger
-    set i 0
+    # strips to the bus at the group's own rows inside the fingers: with several fingers the even
+    # strips (sw_a) take a Metal3 stub under the row and the odd strips (sw_b) one over it
+    set stubs 0
     for {set r $first($k)} {$r <= $last($k)} {incr r} {
         set y [rowy $r]
-        if {abs($y - $yc) > $w / 2.0 - 0.6} continue
         if {$nf == 1} {
+            if {abs($y - $yc) > $w / 2.0 - 0.6} continue
             cut 2 -0.255 $y 1
             hbar m3 $y -0.255 [busx -1] 0.3
             cut 3 [busx -1] $y
             cut 2 0.255 $y 1
             hbar m3 $y 0.255 [busx 1] 0.3
             cut 3 [busx 1] $y
-        } elseif {$i % 2 == 0} {
-            cut 2 -0.51 $y 1
-            cut 2 0.51 $y 1
-            hbar m3 $y 0.51 [busx -1] 0.3
-            cut 3 [busx -1] $y
         } else {
-            cut 2 0 $y 1
-            hbar m3 $y 0 [busx 1] 0.3
-            cut 3 [busx 1] $y
+            if {abs($y - $yc) > $w / 2.0 - 1.2} continue
+            set ya [expr {$y - 0.6}]
+            set yb [expr {$y + 0.6}]
+            for {set i 0} {$i <= $nf} {incr i} {cut 2 [strip 0.13 $nf 0 $i] [expr {$i % 2 == 0 ? $ya : $yb}] 1}
+            hbar m3 $ya [strip 0.13 $nf 0 $nf] [busx -1] 0.3
+            cut 3 [busx -1] $ya
+            hbar m3 $yb [strip 0.13 $nf 0 1] [busx 1] 0.3
+            cut 3 [busx 1] $yb
         }
-        incr i
+        incr stubs
     }
+    if {$stubs == 0} {error "switch $k at $yc reaches none of its rows"}
 
     # code from the inverter track down the left side, across on Metal3 and along the axis
-    set xk [expr {-(15.0 + 0.8 * $k)}]
+    set xk [expr {-(20.0 + 0.8 * $k)}]
     set yh [expr {[rowy [expr {$rh + $k}]] - $pitch / 2.0}]
     set xa [lindex $codex $k]
     vbar m3 $xk $::track(IM,code$k) $yh 0.3
@@ -504,11 +522,20 @@ foreach s {-1 1} {
     hbar m6 $ytab [expr {-$s * 1.2}] [expr {-$s * ($xtank - $cfixw / 2.0 + 0.5)}] 1.64
 }
 
-# tank rails: top metal 2 from the coil edge, top metal 1 over the bank MIMs
+# tank rails: TopMetal2 from the coil edge past the tail's tracks, a TopMetal1 plate over the bank,
+# and TopMetal1 on down past the fixed range to the doubler; each piece is x from, x to, layer
+# thickness and sheet resistance
+set rail(top) [list 4.25 7.25 3.0 0.011]
+set rail(bank) [list 4.43 16.9 2.0 0.018]
+set rail(low) [list 4.43 8.0 2.0 0.018]
+set ytr [expr {$ybank + 2.5}]
+set ybb [expr {$ylast - 1.7}]
 foreach s {-1 1} {
-    set x [expr {$s * $xtank}]
-    vbar m7 $x 0 [expr {$ybank + 4.0}] 2.0
-    cut 6 $x [expr {$ybank + 4.0}]
+    lassign $rail(top) xa xb
+    rect m7 [expr {$s * $xa}] 0 [expr {$s * $xb}] [expr {$ytr - 2.6}]
+    foreach y [list [expr {$ytr + 1.3}] [expr {$ytr - 1.3}]] {cut 6 [expr {$s * 5.75}] $y}
+    lassign $rail(bank) xa xb
+    rect m6 [expr {$s * $xa}] [expr {$ytr + 2.6}] [expr {$s * $xb}] $ybb
 }
 
 puts "core: doubler"
@@ -529,12 +556,50 @@ quad QT QM QB $yd {
       4 b tank_p base_n emit_n   12 b tank_p base_p emit_p
 }
 
-# tank rails down the bank to the quad
+# tank rails down to the quad
 foreach s {-1 1} net {tank_p tank_n} {
     set x [expr {$s * $xtank}]
-    vbar m6 $x [expr {$ybank + 4.0}] $::track(QB,$net) 1.64
+    lassign $rail(low) xa xb
+    rect m6 [expr {$s * $xa}] $ybb [expr {$s * $xb}] [expr {$::track(QB,$net) - 0.82}]
     foreach channel {QT QB} {stack $x $::track($channel,$net) 4 6; reach $channel $net $x}
 }
+
+# Print the loop inductance and the series resistance a side of each rail segment, from the
+# coil's ports to the pair's collectors, on to the bank's capacitance centroid and on to the
+# doubler's collectors. Magic extracts neither, so spice/core_split.spice carries these figures.
+proc centre {channels} {
+    set sum 0.0
+    foreach channel $channels {foreach net {tank_p tank_n} {set sum [expr {$sum + $::track($channel,$net)}]}}
+    expr {$sum / (2.0 * [llength $channels])}
+}
+set area 0.0
+set moment 0.0
+for {set r 0} {$r < $rows} {incr r} {
+    if {![info exists group($r)]} continue
+    lassign [lindex $units $group($r)] w l
+    set a [expr {[units_in_row $group($r)] * $w * $l}]
+    set area [expr {$area + $a}]
+    set moment [expr {$moment + $a * [rowy $r]}]
+}
+set area [expr {$area + $cfixw * $cfixl}]
+set moment [expr {$moment + $cfixw * $cfixl * $yfix}]
+set points [list 0.0 [centre {PT PB}] [expr {$moment / $area}] [centre {QT QB}]]
+set pieces [list [list 0.0 $ytr {*}$rail(top)] [list $ytr $ybb {*}$rail(bank)] [list $ybb -1e9 {*}$rail(low)]]
+set total 0.0
+foreach segment {"coil to pair" "pair to bank" "bank to doubler"} ya [lrange $points 0 end-1] yb [lrange $points 1 end] {
+    set loop 0.0
+    set ohm 0.0
+    foreach piece $pieces {
+        lassign $piece top bottom xa xb thickness sheet
+        set length [expr {min($ya, $top) - max($yb, $bottom)}]
+        if {$length <= 0} continue
+        set loop [expr {$loop + [rail_loop_ph $length [expr {$xb - $xa}] $thickness [expr {$xa + $xb}]]}]
+        set ohm [expr {$ohm + [rail_ohm $length [expr {$xb - $xa}] $sheet]}]
+    }
+    set total [expr {$total + $loop}]
+    puts [format "core: rail %s, y %.1f to %.1f um: %.1f pH loop, %.1f pH and %.3f ohm a side" $segment $ya $yb $loop [expr {$loop / 2}] $ohm]
+}
+puts [format "core: rails %.1f pH loop in all" $total]
 
 # lower pair, sinks and degeneration
 
@@ -617,7 +682,7 @@ foreach s {-1 1} net {ref_p ref_n} {
 
 # supplies: ground spine on the west side, vcc down both outer edges from the coil edge
 
-trunk vss $xvss {PV PB TU TL IL GU GL RL BT}
+trunk vss $xvss {PV PB TU IL GU GL RL BT}
 foreach s {-1 1} {
     set x [expr {$s * $xvcc}]
     hbar m7 -1.5 [expr {$s * 10.0}] [expr {$x + $s}] 2.0
@@ -630,7 +695,7 @@ foreach s {-1 1} {
 # ports
 foreach s {-1 1} net {tank_p tank_n} {pin $net m7 [expr {$s * $xtank}] -0.5}
 pin emit m3 0 -0.3
-foreach {net channel} {vdd IU ib_vco TL code0 IM code1 IM code2 IM code3 IM code4 IM code5 IM ib_dbl GL} {
+foreach {net channel} {vdd IU ib_vco TU code0 IM code1 IM code2 IM code3 IM code4 IM code5 IM ib_dbl GL} {
     set y $::track($channel,$net)
     hbar m4 $y $west [expr {$west + 1.0}] 0.4
     reach $channel $net $west

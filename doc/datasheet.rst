@@ -7,7 +7,7 @@ The quadrupler turns a 7.0 to 7.5 GHz differential reference into a locked 28 to
 
    ref_p/ref_n --[100 ohm, MIM coupling]--> doubler --(14 to 15 GHz current)--+--> tank_p/tank_n
                                                                                 |     |    |    |
-                                      tank coil (450 pH, outside the core) -----+     |    |    +--> detector --> det --> comparator --> decision
+                                      tank spiral (418 pH, outside the core) --+     |    |    +--> detector --> det --> comparator --> decision
                                       cap_bank <-- code[5:0] -------------------------+    |                                               |
                                       vco_core (cross-coupled pair, MOS tail) <------------+                                               |
                                           | emit (28 to 30 GHz, push-push)                                         cal_logic <-------------+
@@ -326,7 +326,7 @@ Each plot is made by ``make plots``, which runs the benches behind it through ``
 Layout
 ------
 
-The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 139 um by 370 um, drawn by ``layout/core.tcl`` and mirror-symmetric about the tank axis. The coils are not part of it. ``tank_p``, ``tank_n`` and ``vcc`` leave the cell at the coil edge, where you place the 450 pH tank coil with its centre tap on ``vcc``. The buffer needs two more coils beside it: 140 pH from its ``base`` to its ``bias_hbt`` node and 290 pH from the cascode's collector to ``vcc``, each with a Q of about 10 at 29 GHz. The buffer, detector and comparator are schematics, and the calibration logic is a standard-cell block of 368 cells on 18,700 um2 of core from the stock flow. DRC is clean and LVS matches for ``core`` (``signoff/core.toml``).
+The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 147 um by 208 um, drawn by ``layout/core.tcl``. The pair, the bank, the doubler and their rails are mirror-symmetric about the tank axis, the bit inverters lie on the west side and the tail on the east. The coils are not part of it. ``tank_p``, ``tank_n`` and ``vcc`` leave the cell at the coil edge, where you place the 418 pH tank spiral with its centre tap on ``vcc``. The core's own tank rails add 10.1, 41.8 and 46.9 pH of loop inductance from the ports to the pair, on to the bank and on to the doubler, and the tuning range holds for the spiral and these rails together. The buffer needs two more coils beside it: 140 pH from its ``base`` to its ``bias_hbt`` node and 290 pH from the cascode's collector to ``vcc``, each with a Q of about 10 at 29 GHz. The buffer, detector and comparator are schematics, and the calibration logic is a standard-cell block of 368 cells on 18,700 um2 of core from the stock flow. DRC is clean and LVS matches for ``core`` (``signoff/core.toml``).
 
 .. figure:: core.png
 

@@ -181,6 +181,15 @@ Steps of twice an LSB at the group boundaries
 Start-up read from the supply ramp
    The start-up figure took the first time the tank swing crossed 90% of its final value. The drawn core's asymmetry throws the tank to 0.67 V during the supply ramp, after which the swing falls to 0.29 V and grows again to its final 0.42 V, so the first crossing gave 1.04 ns for a start-up near 8 ns. The benches now take the end of the last 0.25 ns window whose peak stays under 90% of the final swing.
 
+Tank rails as a second inductor
+   The first drawn core ran tank_p and tank_n about 290 um from the coil's ports, past a bank column of 63 rows, to the doubler. Magic extracts no inductance, so every extracted bench treated the rails as shorts. By the layout script's estimate (0.4 pH/um times ln(d/GMD), GMD about 0.2235 (w + t)) they held 10.1, 142.6 and 131.6 pH of loop inductance from the coil to the pair, on to the bank's capacitance centroid and on to the doubler. The split bench, with these segments between the blocks of the schematic core, found the pair oscillating in a rail mode at 90 to 101 GHz: at code 63 no carrier reached the output at any corner (-63 to -144 dBm), and at code 0 the mode's products stood 12 to 13 dB under the carrier (``signoff sim signoff/quadrupler.toml split`` at tt, slow_cold and fast_hot, on the circuit of commit 5256374). A first redraw with two MIM columns a side and the tail still between pair and bank halved the rails to 41.2 pH a side from pair to bank. It passed at tt and slow_cold, but at fast_hot the tank at code 63 carried a 125 GHz mode 1.7 dB above the wanted oscillation, a tone 16 dB under the carrier at the output. A sweep of each segment showed that only the pair-to-bank segment matters: the mode is the pair's own capacitance against that segment, with the bank as a short, and its frequency goes as 1/sqrt(L + 2.6 pH). A small-signal check of the pair's impedance at fast_hot found the mode unstable on its own down to about 21 pH a side, while the bench passed from 38 pH down because the wanted oscillation starts first and then holds the parasitic down. The core is now drawn with the bank in four MIM columns a side and 20 rows under one TopMetal1 plate a side, right behind the pair, the tail east of the bank out of the rails' way, the bank's bias resistors upright beside it and the bit inverters beyond them. The segments are 10.1, 41.8 and 46.9 pH, 20.9 pH a side from pair to bank, and the split bench reads its floor of 58.4 dB at every corner. A 26 ohm resistor in each pair base also killed the mode at the longer rails, for 5% of the pair's conductance and 0.5% of frequency, and was not needed.
+
+Rails lumped as their plain sum
+   The extracted benches carry the rails as a series inductance between the coil and the core. With the two-column core, the segments' plain sum (79.4 pH a side) made the schematic core run 8 to 10% below the split bench at tt (38.63 and 28.23 GHz at codes 0 and 63 against 42.94 and 31.04 GHz), because the sum also puts the doubler's segment, which carries only the doubler's collector capacitance, in series with the whole bank. The extracted benches would then have read the tuning range far lower than the silicon would run. ``tank_coil`` now carries 20 pH a side, fitted so that the schematic core with it runs at the split bench's frequency at code 0 and 0.6% above it at code 63, which errs to the safe side for ``tuning_bottom`` (figures in ``spice/coils.spice``). The spiral is 418 pH, so that spiral and rails set the tuning range.
+
+Group weights after the redraw
+   Each group's Metal4 bus spans whole rows under the rail's plate, and its coupling to the rail switches with the group. That coupling grows with the rows, not the units, so group 0 (one unit in its row) and group 1 (two) switched more per unit than group 5, and the step from code 0 reached 126 MHz at slow_cold. The small-signal tuning curve gives each boundary's step directly (code 0 to 1 is group 0, code 3 to 4 is group 2 against groups 0 and 1, and so on), and the unit widths were set from those steps: 2.13, 2.00, 1.95, 1.90, 1.85 and 1.84 um for groups 0 to 5. A least-squares fit of the groups' weights to 1/f^2 over all codes misled one round, since it moved groups 0 and 1 down far enough to lift the step at code 7 to 138 MHz. The largest step is now 121.3 MHz at slow_cold and 114.5 MHz at fast_hot (``signoff sim signoff/quadrupler.toml tuning``), against 110.4 MHz on the first core, because the shorter rails carry less fixed capacitance and the unit capacitance is a larger share of the tank.
+
 Mismatch
 --------
 

@@ -235,7 +235,7 @@ for {set k 0} {$k < 6} {incr k} {
     }
 }
 set ngm [device sg13g2::sg13_lv_nmos {w 3.25 l 0.13 nf 8 guard 1 conn_gates 1}]
-set nsink [device sg13g2::sg13_lv_nmos {w 28 l 0.5 nf 2 guard 1}]
+set nsink [device sg13g2::sg13_lv_nmos {w 32 l 0.5 nf 2 guard 1}]
 set nbias [device sg13g2::sg13_lv_nmos {w 8 l 0.5 nf 1 guard 1}]
 set pbias [device sg13g2::sg13_lv_pmos {w 8 l 0.5 nf 1 guard 1}]
 set nrep [device sg13g2::sg13_lv_nmos {w 3.25 l 0.13 nf 1 guard 1}]
@@ -615,8 +615,8 @@ foreach net $gl {track GL $net [expr {$yd - 35.6 - 0.8 * $i}]; track RL $net [ex
 mos bar $ngm 0.13 3.25 8 -6.0 $yg GU GL GL emit_p source_p gate_p vss
 mos bar $ngm 0.13 3.25 8 6.0 $yg GU GL GL emit_n source_n gate_n vss h
 # sinks: two long fingers each, hanging below the pair's row into the bias channel
-mos pads $nsink 0.5 28 2 -14.5 [expr {$yg - 11.0}] GU GL GL source_p vss ib_dbl vss
-mos pads $nsink 0.5 28 2 14.5 [expr {$yg - 11.0}] GU GL GL source_n vss ib_dbl vss h
+mos pads $nsink 0.5 32 2 -14.5 [expr {$yg - 11.0}] GU GL GL source_p vss ib_dbl vss
+mos pads $nsink 0.5 32 2 14.5 [expr {$yg - 11.0}] GU GL GL source_n vss ib_dbl vss h
 place $rdeg 0 $yg 90
 tap GU source_p -0.54 $yg
 tap GU source_n 0.54 $yg

@@ -88,13 +88,13 @@ C {sg13g2_pr/rppd.sym} 450 50 0 0 {name=R6 w=16e-6 l=0.6e-6 model=rppd body=vss 
 C {lab_pin.sym} 450 20 0 0 {name=p50 lab=source_p}
 C {lab_pin.sym} 450 80 0 0 {name=p51 lab=source_n}
 T {light degeneration, carries no DC} 500 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M3 l=0.5e-6 w=8e-6 ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M3 l=0.5e-6 w=8e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=p52 lab=source_p}
 C {lab_pin.sym} 280 200 0 0 {name=p53 lab=ib_dbl}
 C {lab_pin.sym} 320 230 0 0 {name=p54 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=p55 lab=vss}
-T {0.7 mA, Vds near 0.2 V} 350 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M4 l=0.5e-6 w=8e-6 ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+T {0.8 mA, Vds near 0.2 V} 350 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M4 l=0.5e-6 w=8e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=p56 lab=source_n}
 C {lab_pin.sym} 580 200 0 0 {name=p57 lab=ib_dbl}
 C {lab_pin.sym} 620 230 0 0 {name=p58 lab=vss}

@@ -93,7 +93,7 @@ You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Py
 | `quadrupler` | `spice/quadrupler.spice` | the whole circuit: `rf_path` and the comparator on det |
 | `cal_logic` | `rtl/cal_logic.sv` | clk rst_n start decision code[5:0] sample strobe swap shift done no_peak |
 | `quadrupler_model` | `model/quadrupler_model.sv` | code[5:0] sample strobe swap shift decision, with its parameters from a file named by `+model=` |
-| coils | `spice/coils.spice` | tank coil (450 pH differential, halves coupled with k = 0.5, Q of 10 at 14.5 GHz) and the buffer's coils (140 pH at the base, 290 pH match coil, Q of 10 at 29 GHz) |
+| coils | `spice/coils.spice` | tank spiral (418 pH differential, halves coupled with k = 0.5, Q of 10 at 14.5 GHz), the tank coil (the spiral with the core's rails, 20 pH a side, in series) and the buffer's coils (140 pH at the base, 290 pH match coil, Q of 10 at 29 GHz) |
 
 The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank drivers from `vdd` (1.14 to 1.26 V). Each `ib_*` pin takes 100 uA from the bench. The reference comes from a 100 ohm differential source with a 0.6 V peak EMF, so 0.3 V peak differential stands at `ref_p`/`ref_n`.
 
@@ -127,9 +127,11 @@ The command benches list `core` among their cells, so they simulate Magic's extr
 
 ## Drawn core
 
-`layout/core.tcl` draws `core` in Magic, 139 um by 370 um. The tank coil stays outside, so tank_p, tank_n and vcc leave the cell at the coil edge, with the oscillator pair next to it. The cell is mirror-symmetric about the tank axis. The pair is eight npn13G2, four a side, in two facing rows on a common centroid, because the kit draws an HBT's area mismatch once an instance. Their bases are coupled from the opposite collectors through 10 um MIMs beside the rows and biased about 0.2 V under vcc from a divider, and the pair's emit, base and bias tracks are laid out so that each side sees the same neighbours. The bank's six groups lie in runs of rows below the pair, each unit a MIM to tank_p and its mirror to tank_n, with one switch a group on the axis. The doubler's quad is drawn as the same two-row array at the far end, with the reference entering at the bottom edge.
+`layout/core.tcl` draws `core` in Magic, 147 um by 208 um. The tank coil stays outside, so tank_p, tank_n and vcc leave the cell at the coil edge, with the oscillator pair next to it. The pair, the bank, the doubler and their rails are mirror-symmetric about the tank axis. The pair is eight npn13G2, four a side, in two facing rows on a common centroid, because the kit draws an HBT's area mismatch once an instance. Their bases are coupled from the opposite collectors through 10 um MIMs beside the rows and biased about 0.2 V under vcc from a divider, and the pair's emit, base and bias tracks are laid out so that each side sees the same neighbours. The bank lies right behind the pair: four unit MIMs a side in each of 20 rows, under one TopMetal1 plate a side, with one switch a group on the axis, its bias resistors upright beside it and the bit inverters west of them. The tail sits east of the bank, out of the rails' way, fed from the pair on the emit track. The doubler's quad is drawn as the same two-row array below the bank, with the reference entering at the bottom edge.
 
-The unit MIMs of the small groups are wider than those of group 5 (2.37, 2.10, 2.03, 2.00 and 1.92 um against 1.9 um, all 1.9 um tall), because every group's switch nodes carry about 4 fF that does not scale with the group. Without the trim the steps at codes 15 and 31 were 186 and 191 MHz.
+Magic extracts no inductance, so the script prints each rail segment's loop inductance and resistance from its drawn length, width and spacing (`layout/rails.tcl`): 10.1 pH from the coil to the pair, 41.8 pH from the pair to the bank's capacitance centroid and 46.9 pH on to the doubler. `spice/core_split.spice` puts those segments between the blocks of the schematic core for the `split` bench, whose row `rail_tone` catches a second oscillation of the tank. The extracted benches carry 20 pH a side in series with the 418 pH spiral, fitted to the split bench (design notes, Layout).
+
+The unit MIMs are 2.13, 2.00, 1.95, 1.90, 1.85 and 1.84 um wide for groups 0 to 5, all 1.9 um tall, so that every group switches as much per unit as group 5 against the fixed load on its switch nodes and its bus under the rail.
 
 ![Drawn core](doc/core.png)
 

@@ -98,7 +98,7 @@ The crossings of these ranges (slow and cold; fast and hot at the lowest supplie
 Performance
 -----------
 
-Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit aa6c88d (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS). The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
+Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit 565d1da (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS). The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
 
 .. list-table::
    :header-rows: 1
@@ -124,55 +124,61 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit a
      - extracted core
    * - Output power at 28 GHz into 50 ohm
      - at least -3 dBm
-     - +2.33 dBm
-     - +1.13 dBm
-     - +2.39 dBm
+     - +2.46 dBm
+     - +1.19 dBm
+     - +2.56 dBm
      - extracted core
    * - Output power at 30 GHz into 50 ohm
      - at least -3 dBm
      - +3.36 dBm
-     - +2.06 dBm
-     - +3.63 dBm
+     - +1.94 dBm
+     - +3.70 dBm
      - extracted core
    * - 7 GHz tone below the 28 GHz carrier
      - 25 dBc at tt, 20 dBc over mismatch
-     - 93.4 dBc, worst of 8 samples 84.4 dBc
+     - 96.1 dBc, worst of 8 samples 86.4 dBc
      - 
      - 
      - extracted core
    * - 14 GHz tone below the 28 GHz carrier
      - 25 dBc at tt, 20 dBc over mismatch
-     - 53.2 dBc, worst of 8 samples 52.5 dBc
+     - 53.1 dBc, worst of 8 samples 48.7 dBc
      - 
      - 
      - extracted core
    * - Power from both supplies, locked at 7.25 GHz
      - at most 50 mW at tt
-     - 33.1 mW
+     - 33.5 mW
      - 
      - 
      - extracted core
    * - Free-running output at code 0
      - at least 30.0 GHz
-     - 31.47 GHz
-     - 30.48 GHz
-     - 32.55 GHz
+     - 31.85 GHz
+     - 30.86 GHz
+     - 32.91 GHz
      - extracted core
    * - Free-running output at code 63
      - at most 28.0 GHz
-     - 26.36 GHz
-     - 25.31 GHz
-     - 27.54 GHz
+     - 26.38 GHz
+     - 25.33 GHz
+     - 27.56 GHz
      - extracted core
    * - Largest step between adjacent codes
      - at most 125 MHz
-     - 107.8 MHz
-     - 110.4 MHz
-     - 103.0 MHz
+     - 117.4 MHz
+     - 121.3 MHz
+     - 114.5 MHz
      - extracted core
+   * - Strongest output tone that is no harmonic of the oscillation, free-running at codes 0 and 63, with the tank rails between pair, bank and doubler
+     - at least 30 dB
+     - 58.4 dB
+     - 58.4 dB
+     - 58.4 dB
+     - schematic core with the drawn rails (58.4 dB is the measurement's floor)
    * - Start-up to 90% of the final swing after a 1 ns supply ramp, code 63
      - at most 20 ns
-     - 8.50 ns
+     - 8.25 ns
      - 12.25 ns
      - 6.25 ns
      - extracted core
@@ -184,9 +190,9 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit a
      - extracted core
    * - Smallest HBT margin beyond the saturation rule
      - at least 0 V
-     - 0.126 V
-     - 0.109 V
-     - 0.093 V
+     - 0.123 V
+     - 0.110 V
+     - 0.091 V
      - extracted core
    * - Calibration ends locked at 7.0, 7.25 and 7.5 GHz with plus and minus 9 mV of comparator offset
      - 6 of 6
@@ -196,9 +202,9 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit a
      - model
    * - Calibration review cases ending locked
      - none set
+     - 35 of 35
+     - 35 of 35
      - 34 of 35
-     - 34 of 35
-     - 30 of 35
      - model
    * - Model lock range against the transistors at the 7.25 GHz code
      - within 20%
@@ -208,15 +214,15 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit a
      - model, extracted core
    * - Transistor lock window at the output, 7.25 GHz code
      - at least 500 MHz (stretch)
-     - 1147 MHz
+     - 1258 MHz
      - 
      - 
      - extracted core
    * - Output phase noise at 1 MHz over the reference's, for a reference of -140 dBc/Hz (estimate)
      - at most 13 dB (stretch)
-     - 12.30 dB
-     - 12.27 dB
-     - 12.36 dB
+     - 12.28 dB
+     - 12.26 dB
+     - 12.33 dB
      - model, .noise of the doubler
    * - Comparator offset sigma, 30 mismatch samples
      - at most 3 mV
@@ -244,8 +250,8 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit a
      - schematic
    * - Output return loss, 28 to 30 GHz
      - at least 10 dB
-     - 24.7 dB
-     - 21.6 dB
+     - 24.8 dB
+     - 21.4 dB
      - 20.7 dB
      - extracted core, small-signal
    * - Output stage stability: smallest mu between 50 ohm ports, 1 to 100 GHz
@@ -257,7 +263,7 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit a
    * - Reference input return loss, 7.0 to 7.5 GHz
      - none set
      - 18.9 dB
-     - 18.0 dB
+     - 17.9 dB
      - 18.8 dB
      - extracted core, small-signal
    * - Logic bench failures and unknown outputs after reset
@@ -268,7 +274,7 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit a
      - logic, with the model
    * - Calibration logic routed: violations, worst setup and hold slack at the slow and fast corners with a 5% derate
      - 0, at least 0 ns, at least 0 ns
-     - 0, 6.03 ns, 0.117 ns
+     - 0, 6.23 ns, 0.101 ns
      -
      -
      - logic
@@ -301,7 +307,7 @@ The search ends on the first fall. After a rise it ends at the midpoint of the l
 Curves
 ------
 
-Each plot is made by ``make plots``, which runs the benches behind it through ``signoff sim`` on the extracted core and plots them with ``benches/plots.py``. The plots here come from ``make plots`` on commit aa6c88d, the commit of the sign-off run.
+Each plot is made by ``make plots``, which runs the benches behind it through ``signoff sim`` on the extracted core and plots them with ``benches/plots.py``. The plots here were drawn by ``benches/plots.py`` from the run folders of the clean-clone sign-off of commit 565d1da (``build/signoff/quadrupler``), which hold the same benches at the same corners as ``make plots``.
 
 .. figure:: tuning.png
 
@@ -337,8 +343,8 @@ Limitations and open items
 
 With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output at 28 GHz is -3.41 dBm, under the -3 dBm of the specification, and -2.84 dBm at 30 GHz. The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS the output is -2.97 dBm at 28 GHz.
 
-The calibration cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) can end unlocked. At fast_hot the bump's fall over four codes is only just larger than the fall threshold and a 9 mV offset together, so a reference three quarters of a code spacing or more below the 7.25 GHz code ends calibration unlocked with plus or minus 9 mV of offset (4 of the 10 review cases of that sweep).
+A calibration with an offset of minus the fall threshold (about 18 mV at fast_hot, six times the specification's sigma) can end unlocked, as the review case at 7.25 GHz does at fast_hot. The comparisons fall every four codes, so the fall that the search sees at the lock range's upper edge depends on where the edge lies between them. In the worst case it is about half of the bump four codes inside the edge plus the background's fall, which at fast_hot clears the fall threshold and a 9 mV offset by a few mV.
 
-The phase noise is an estimate, because ngspice has no periodic noise analysis: the linearised Adler equation with the model's parameters, the doubler's output noise from a .noise run at its quiescent point, and Leeson's formula for the free-running tank with the pair's noise taken equal to the tank's loss noise. The buffer's added noise is left out. The locked output follows the reference times four (12.04 dB) within the lock range of about 250 MHz at the tank, and the doubler adds the rest. The excess grows as the reference gets cleaner and would reach 13 dB for a reference below about -146 dBc/Hz at 1 MHz. The transistor lock window at the 7.25 GHz code, 1147 MHz at tt, meets the stretch row of 500 MHz.
+The phase noise is an estimate, because ngspice has no periodic noise analysis: the linearised Adler equation with the model's parameters, the doubler's output noise from a .noise run at its quiescent point, and Leeson's formula for the free-running tank with the pair's noise taken equal to the tank's loss noise. The buffer's added noise is left out. The locked output follows the reference times four (12.04 dB) within the lock range of about 280 MHz at the tank, and the doubler adds the rest. The excess grows as the reference gets cleaner and would reach 13 dB for a reference below about -146 dBc/Hz at 1 MHz. The transistor lock window at the 7.25 GHz code, 1258 MHz at tt, meets the stretch row of 500 MHz.
 
-Every figure in this datasheet comes from simulation. The buffer, detector and comparator have no layout, and their wire loads are estimates in their schematics. The drawn core is extracted with capacitance only, and the four coils are lumped models with a Q of 10.
+Every figure in this datasheet comes from simulation. The buffer, detector and comparator have no layout, and their wire loads are estimates in their schematics. The drawn core is extracted with capacitance only, and the four coils are lumped models with a Q of 10. The core's tank rails are inductors that the extraction cannot show: the extracted benches carry a series inductance fitted to the split bench, which runs the schematic core with the rails' segments between its blocks and finds no second oscillation at any corner.

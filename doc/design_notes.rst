@@ -46,7 +46,10 @@ Injection ratio near 0.19 with the lower pair in triode
    The lower pair was a quarter of the width it needed, so its gate-source voltage sat near 0.83 V with the drain near 0.53 V. The pair was widened and its bias replica was given the same current density, which brought the ratio to 0.29 at 0.3 V at the pins.
 
 Injection ratio at 0.15 V only half of that at 0.3 V
-   At 0.15 V peak differential the npn13G2 quad does not switch fully, and fast_hot missed the 0.15 ratio. The quad went to Nx 2 with its bases biased closer to vcc, the degeneration was reduced, and a narrower pair with 0.7 mA sinks was used. The half-drive ratio is now 0.59 to 0.61 of the full-drive one.
+   At 0.15 V peak differential the npn13G2 quad does not switch fully, and fast_hot missed the 0.15 ratio. The quad went to Nx 2 with its bases biased closer to vcc, the degeneration was reduced, and a narrower pair with 0.7 mA sinks was used (0.8 mA since the compact core, see below). The half-drive ratio is now 0.59 to 0.61 of the full-drive one.
+
+Calibration at fast_hot missing the bump's fall at 7.25 GHz
+   After the compact redraw, the calibration at fast_hot with plus and minus 9 mV of offset ended unlocked at 7.25 GHz (code 51, after a rise at code 40 and no fall). The comparisons fall on codes 40, 44, 48 and 52, and the lock range ended between 48 and 52. det fell 23.8 mV from 44 to 48 and 25.7 mV from 48 to 52, against the 27.1 mV that the fall threshold (18.1 mV) and 9 mV of offset need (the case's trace in the clean-clone run of commit 244e326). The two falls add up to about the bump four codes inside the edge plus twice the background's fall, so the worst alignment of the comparisons with the edge gives about half of that. The first core passed this case by its alignment alone. The doubler's sinks now carry 0.8 mA a side in place of 0.7 mA (8 units of 8 um in place of 7), which the lower pair's compression passes on to the injected current: the injection ratio at fast_hot rose from 0.264 to 0.289, every case of the specification ends locked at every corner, and the review cases end locked in 35, 35 and 34 of 35 at tt, slow_cold and fast_hot (``signoff sim signoff/quadrupler.toml calibration`` at each corner on commit 565d1da).
 
 Buffer
 ------

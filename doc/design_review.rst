@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit existed, in two rounds, and the first circuit was read in a third. The reviewers had the specification and the plan, worked concrete cases by hand, and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix taken into the plan or the design, and the test or run that covers it. A covering item named as *pending* is a part that is not built yet and stands in ``signoff/pending``. A bench or row named as covering a case ran in the clean-clone sign-off of commit aa6c88d (``bash .ci/run``, both configurations SIGNOFF PASS), unless the row names another run.
+The plan was reviewed by reading, before any circuit existed, in two rounds, and the first circuit was read in a third. The reviewers had the specification and the plan, worked concrete cases by hand, and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix taken into the plan or the design, and the test or run that covers it. A covering item named as *pending* is a part that is not built yet and stands in ``signoff/pending``. A bench or row named as covering a case ran in the clean-clone sign-off of commit 565d1da (``bash .ci/run``, both configurations SIGNOFF PASS), unless the row names another run.
 
 First round
 -----------

@@ -349,7 +349,7 @@ for {set k 0} {$k < 6} {incr k} {track X code_b$k [expr {-27.2 - 0.8 * $k}]}
 # bank: up to four unit MIMs a side and row, each group in its own run of rows, group 5 at the coil
 # end. The empty rows let the switches of groups 0 to 2, which are taller than their rows, each stand
 # beside a row of their own. A group's bottom plates join a Metal4 bus a side that spans only its own
-# rows, so the wiring on its switch nodes grows with its unit count like its MIMs do.
+# rows.
 set ybank -34.5
 set pitch 3.4
 set column 3.4

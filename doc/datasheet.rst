@@ -93,7 +93,7 @@ Operating conditions
      - 50 ohm
      -
 
-The crossings of these ranges (slow and cold; fast and hot at the lowest supplies; fast and hot with ``vcc`` high and ``vdd`` low; slow MOS with fast passives and HBTs, and the reverse at either end of ``vcc``; slow HBTs and passives in the heat at the lowest supplies) were run outside sign-off (``doc/crossings.rst``). Every row held there, except the output power at 28 GHz with slow HBTs and passives at 100 C and 1.43 V, which is -3.41 dBm (see Limitations).
+The crossings of these ranges (slow and cold; fast and hot at the lowest supplies; fast and hot with ``vcc`` high and ``vdd`` low; slow MOS with fast passives and HBTs, and the reverse at either end of ``vcc``; slow HBTs and passives in the heat at the lowest supplies) were run outside sign-off (``doc/crossings.rst``). Every row held there, except the output power with slow HBTs and passives at 100 C and 1.43 V, which is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz (see Limitations).
 
 Performance
 -----------
@@ -341,7 +341,7 @@ The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 147 um
 Limitations and open items
 --------------------------
 
-With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output at 28 GHz is -3.41 dBm, under the -3 dBm of the specification, and -2.84 dBm at 30 GHz. The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS the output is -2.97 dBm at 28 GHz.
+With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz, under the -3 dBm of the specification (``make crossings`` on commit 565d1da). The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS the output is -2.87 dBm at 28 GHz and -2.76 dBm at 30 GHz.
 
 A calibration with an offset of minus the fall threshold (about 18 mV at fast_hot, six times the specification's sigma) can end unlocked, as the review case at 7.25 GHz does at fast_hot. The comparisons fall every four codes, so the fall that the search sees at the lock range's upper edge depends on where the edge lies between them. In the worst case it is about half of the bump four codes inside the edge plus the background's fall, which at fast_hot clears the fall threshold and a 9 mV offset by a few mV.
 

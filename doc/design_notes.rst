@@ -88,7 +88,7 @@ Oscillator pulled and weakened by a series-tuned input
    The series coil presented a low resistance to emit at 28 to 30 GHz, which shunted the pair's tail current at twice the oscillation frequency. The free-running frequency fell by 1% at every code (30.35 to 30.05 GHz at code 0 at slow_cold, which needed the tank coil at 441 pH to keep the tuning row), and the free-running tank amplitude at fast_hot fell from 0.671 to 0.584 V at code 0 (the calibration bench's block runs, ``signoff sim signoff/quadrupler.toml calibration`` on commits 76243aa and 938a90f). The smaller amplitude shrank the detector's bump, and the calibration bench's review cases at fast_hot fell from 34 to 28 of 35. A review of the change also found that the series resonance, about 27.5 GHz at tt, fell to 24.75 GHz with slow HBTs at 100 C, where the stage carries 17 mA and its input capacitance grows, so that the output fell to -3.99 dBm at 28 GHz there. The coil now runs from the base to the stage's bias node instead (140 pH, ``base`` to ``bias_hbt``), which also feeds the base its bias in place of the 130 ohm rppd, and the input MIM is 7 um (about 75 fF). Together they step the emit swing up at the base (60 mV from 43 mV at tt) while emit sees about 50 ohm. The tank amplitude at fast_hot code 0 is 0.646 V in the block run of the clean-clone sign-off of commit aa6c88d, the free-running frequency rises by about 0.6% at code 0 and falls by about 0.3% at code 63 (free-running transients of the RF path at fast_hot, outside sign-off), and the tank coil is back at 450 pH. The review cases at fast_hot are 30 of 35 in that run: with the reference stepped three quarters of a code spacing and a whole spacing below the 7.25 GHz code, the bump falls by 26.8 and 24.1 mV at det from code 44 to code 48 (the model's steady-state equations with that run's parameters), against the 27.1 mV that the fall threshold and a 9 mV offset need, and the search ends at code 51, unlocked. The extra gain drove the cascode to 39 mV of headroom at fast_hot with the first cut's 118 ohm shunt, so R5 is now about 90 ohm (8 um by 2.5 um, which carries the 4.9 mA rms of the swing at fast_hot at 0.61 mA/um against the kit's 1.2) with a 10 um series MIM (about 152 fF). The reference HBT of the bias mirror lost its 16-times base resistor with the 130 ohm feed it matched.
 
 Output at the slow and hot crossing
-   With slow HBTs and passives at 100 C and 1.43 V (``cross_slow_hot``), the output at 28 GHz is -3.41 dBm (``make crossings`` on commit 80fd521), and the unmatched buffer before this work gave -3.88 dBm there. The kit's npn13G2 at wcs and 100 C reaches only about 230 GHz of ft at the stage's current, against about 290 GHz at tt, and its input at the base falls to about 117 ohm in parallel with 226 fF, against 222 ohm and 182 fF at slow_cold, so the base network loses its step-up (1.05 times emit at the base against 1.49 at slow_cold). The attempts, each run locked at 28 and 30 GHz at ``cross_slow_hot`` and the sign-off corners:
+   With slow HBTs and passives at 100 C and 1.43 V (``cross_slow_hot``), the output at 28 GHz is -3.41 dBm (``make crossings`` on commit 80fd521), and the unmatched buffer before this work gave -3.88 dBm there. On the compact core it is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz (``make crossings`` on commit 565d1da). The kit's npn13G2 at wcs and 100 C reaches only about 230 GHz of ft at the stage's current, against about 290 GHz at tt, and its input at the base falls to about 117 ohm in parallel with 226 fF, against 222 ohm and 182 fF at slow_cold, so the base network loses its step-up (1.05 times emit at the base against 1.49 at slow_cold). The attempts, each run locked at 28 and 30 GHz at ``cross_slow_hot`` and the sign-off corners:
 
    #. A 100, 115 and 125 pH base coil gave -4.39, -3.07 and -3.04 dBm, and 115 pH cost 2 dB at slow_cold.
    #. A 130 or 260 ohm rppd in parallel with the coil, to lower its Q, gave -4.44 and -4.04 dBm.

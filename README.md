@@ -16,27 +16,28 @@ The oscillator core (pair, bank and doubler) is drawn in Magic and simulated ext
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of commit aa6c88d with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of commit 565d1da with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells. The split bench runs the schematic core with the drawn rails' segment inductances between its blocks, since the extraction has none; its figure of 58.4 dB is the measurement's floor.
 
 | row | limit | tt | slow_cold | fast_hot | view | bench |
 |---|---|---|---|---|---|---|
 | locked at 7.0, 7.25 and 7.5 GHz (whole circuit) | 3 | 3 | 3 | 3 | extracted core | `whole` |
 | lock at both edges of the 250 MHz window, 7.0 GHz code | 2 edges | 2 | 2 | 2 | extracted core | `lock_window` |
-| output power at 28 GHz | at least -3 dBm | +2.33 dBm | +1.13 dBm | +2.39 dBm | extracted core | `whole` |
-| output power at 30 GHz | at least -3 dBm | +3.36 dBm | +2.06 dBm | +3.63 dBm | extracted core | `whole` |
-| output return loss, 28 to 30 GHz, small-signal | at least 10 dB (own row) | 24.7 dB | 21.6 dB | 20.7 dB | extracted core | `whole` |
-| reference input return loss, 7.0 to 7.5 GHz, small-signal | none set | 18.9 dB | 18.0 dB | 18.8 dB | extracted core | `whole` |
+| output power at 28 GHz | at least -3 dBm | +2.46 dBm | +1.19 dBm | +2.56 dBm | extracted core | `whole` |
+| output power at 30 GHz | at least -3 dBm | +3.36 dBm | +1.94 dBm | +3.70 dBm | extracted core | `whole` |
+| output return loss, 28 to 30 GHz, small-signal | at least 10 dB (own row) | 24.8 dB | 21.4 dB | 20.7 dB | extracted core | `whole` |
+| reference input return loss, 7.0 to 7.5 GHz, small-signal | none set | 18.9 dB | 17.9 dB | 18.8 dB | extracted core | `whole` |
 | output stage stability, smallest mu between 50 ohm ports over 1 to 100 GHz | at least 1 (own row) | 1.0002 (K at least 6.12) | 1.0002 (6.15) | 1.0002 (6.28) | schematic | `buffer_stability` |
-| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 93.4 dBc, worst of 8 samples 84.4 dBc (sample 7) | | | extracted core | `spurs` |
-| 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 53.2 dBc, worst of 8 samples 52.5 dBc (sample 2; the others up to 56.7 dBc) | | | extracted core | `spurs` |
-| power, both supplies, locked at 7.25 GHz | at most 50 mW at tt | 33.1 mW | | | extracted core | `whole` |
+| 7 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 96.1 dBc, worst of 8 samples 86.4 dBc (sample 1) | | | extracted core | `spurs` |
+| 14 GHz tone below the carrier | 25 dBc typical, 20 over mismatch | 53.1 dBc, worst of 8 samples 48.7 dBc (sample 7; the others up to 56.4 dBc) | | | extracted core | `spurs` |
+| power, both supplies, locked at 7.25 GHz | at most 50 mW at tt | 33.5 mW | | | extracted core | `whole` |
 | ratings exceeded in the locked runs | 0 | 0 | 0 | 0 | extracted core | `whole` |
-| smallest HBT margin beyond the saturation rule | at least 0 V (own row), 75 mV by design | 0.126 V | 0.109 V | 0.093 V | extracted core | `whole` |
+| smallest HBT margin beyond the saturation rule | at least 0 V (own row), 75 mV by design | 0.123 V | 0.110 V | 0.091 V | extracted core | `whole` |
 | reference amplitude at the pins | 0.3 V peak differential | 0.297 V | 0.309 V | 0.285 V | extracted core | `whole` |
-| free-running output at code 0 | at least 30.0 GHz (own row) | 31.47 GHz | 30.48 GHz | 32.55 GHz | extracted core | `tuning` |
-| free-running output at code 63 | at most 28.0 GHz (own row) | 26.36 GHz | 25.31 GHz | 27.54 GHz | extracted core | `tuning` |
-| largest step between adjacent codes | at most 125 MHz | 107.8 MHz | 110.4 MHz | 103.0 MHz | extracted core | `tuning` |
-| start-up of the RF path to 90% of the final swing, code 63 | at most 20 ns | 8.50 ns | 12.25 ns | 6.25 ns | extracted core | `startup` |
+| free-running output at code 0 | at least 30.0 GHz (own row) | 31.85 GHz | 30.86 GHz | 32.91 GHz | extracted core | `tuning` |
+| free-running output at code 63 | at most 28.0 GHz (own row) | 26.38 GHz | 25.33 GHz | 27.56 GHz | extracted core | `tuning` |
+| largest step between adjacent codes | at most 125 MHz | 117.4 MHz | 121.3 MHz | 114.5 MHz | extracted core | `tuning` |
+| strongest output tone that is no harmonic of the oscillation, free-running at codes 0 and 63, rails split between pair, bank and doubler | at least 30 dB (own row) | 58.4 dB | 58.4 dB | 58.4 dB | schematic core with the drawn rails | `split` |
+| start-up of the RF path to 90% of the final swing, code 63 | at most 20 ns | 8.25 ns | 12.25 ns | 6.25 ns | extracted core | `startup` |
 | start-up of the drawn core alone, code 63 | at most 20 ns | 8.50 ns | 12.75 ns | 6.25 ns | extracted core | `core_startup` |
 | comparator offset sigma, 30 mismatch samples | at most 3 mV | 2.45 mV | | | schematic | `comparator` |
 | comparator fall threshold | 15 to 25 mV (own row) | 17.45 mV | 16.30 mV | 18.08 mV | schematic | `comparator` |
@@ -46,15 +47,15 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | hold droop at the highest det, vdd 1.14 V, 400 ns | at most 1 mV (own row) | -0.002 mV | -0.0006 mV | -0.199 mV | schematic | `hold` |
 | core DRC errors and LVS | 0 and a match | 0, match | | | layout | `signoff/core.toml` |
 | calibration ends locked at 7.0, 7.25 and 7.5 GHz with plus and minus 9 mV of offset | 6 | 6 | 6 | 6 | model | `calibration` |
-| calibration review cases ending locked | none set | 34 of 35 | 34 of 35 | 30 of 35 | model | `calibration` |
+| calibration review cases ending locked | none set | 35 of 35 | 35 of 35 | 34 of 35 | model | `calibration` |
 | detector gain, per volt of differential tank amplitude | at least 0.37 at tt (own row) | 0.422 | 0.428 | 0.384 | schematic | `calibration` |
-| model lock range against the transistors at the 7.25 GHz code | within 20% | 11.8% (model 253.0 MHz, transistors 286.7 MHz at the reference) | | | model, extracted core | `model_agreement` |
-| transistor lock window at the output, 7.25 GHz code (stretch) | at least 500 MHz | 1147 MHz | | | extracted core | `model_agreement` |
-| output phase noise at 1 MHz over the reference's (stretch), an estimate for a reference of -140 dBc/Hz | at most 13 dB | 12.30 dB | 12.27 dB | 12.36 dB | model, .noise of the doubler | `phase_noise` |
+| model lock range against the transistors at the 7.25 GHz code | within 20% | 11.8% (model 277.5 MHz, transistors 314.5 MHz at the reference) | | | model, extracted core | `model_agreement` |
+| transistor lock window at the output, 7.25 GHz code (stretch) | at least 500 MHz | 1258 MHz | | | extracted core | `model_agreement` |
+| output phase noise at 1 MHz over the reference's (stretch), an estimate for a reference of -140 dBc/Hz | at most 13 dB | 12.28 dB | 12.26 dB | 12.33 dB | model, .noise of the doubler | `phase_noise` |
 | logic bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic and model | `logic` |
-| calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.03 ns, 0.117 ns | | | logic | `flow` |
+| calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.23 ns, 0.101 ns | | | logic | `flow` |
 
-Every row of the specification is met at every corner it names. Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The transistor rows also hold at the five corner crossings of `doc/crossings.rst` (`make crossings`, run on the extracted core of commit ba5429d, with an unmatched buffer and before the comparator's thresholds were made unequal). `whole` ran again on the matched output stage at those five and at two more crossings that put slow HBTs in the heat at 1.43 V (commit 80fd521). There the output at 28 GHz misses -3 dBm at `cross_slow_hot` (-3.41 dBm), which stands on the pending list, and meets it by 0.03 dB at `cross_fast_mos_low`. The calibration bench's review cases with an offset of minus the fall threshold (about 17 mV, six times the specification's sigma) end unlocked at 7.0 GHz at tt and slow_cold and at 7.25 GHz at fast_hot. At fast_hot the reference stepped three and four quarters of a code spacing below the 7.25 GHz code also ends unlocked with plus and minus 9 mV, because the bump's fall between codes 44 and 48 comes to 26.8 and 24.1 mV at det against the 27.1 mV that the fall threshold and a 9 mV offset need (the model's steady-state equations with the run's parameters). Those are listed misses. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (9 failures).
+Every row of the specification is met at every corner it names. Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The transistor rows also hold at the seven corner crossings of `doc/crossings.rst` (`make crossings` on commit 565d1da), but for the output power at `cross_slow_hot`, slow HBTs in the heat at 1.43 V: -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz against -3 dBm, which stand on the pending list. Of the calibration bench's review cases, one ends unlocked: at fast_hot, 7.25 GHz with an offset of minus the fall threshold (about 18 mV, six times the specification's sigma). It is a listed miss. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (9 failures).
 
 ## Sign-off
 
@@ -102,6 +103,7 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | bench | kind | what it prints |
 |---|---|---|
 | `tuning` | command | f_top_ghz and f_bottom_ghz (free-running output at codes 0 and 63, by transient) and max_step_mhz (small-signal resonance of all 64 codes, scaled onto those transients) |
+| `split` | command | tone_dbc: the strongest output tone that is no harmonic of the tank's oscillation, in dB under the carrier, from free-running runs of 12 ns at codes 0 and 63 of the RF path with `spice/core_split.spice` (the schematic core with the rails' segments between pair, bank and doubler) and the spiral alone, read over the last 4 ns |
 | `startup` | deck | settle_ns: the end of the last 0.25 ns window whose peak tank swing stays under 90% of the final swing, at code 63 after a 1 ns supply ramp and a 10 uA 10 ps kick |
 | `core_startup` | deck (`signoff/core.toml`) | settle_ns as `startup`, for the drawn core alone with its tank coil, loaded by the buffer and the detector |
 | `lock_window` | command | edges_locked at (f2 - 125 MHz) / 4 and (f2 + 125 MHz) / 4 for the 7.0 GHz code, and the source of the core netlist |
@@ -160,14 +162,14 @@ The run of `bash .ci/run` on a clean clone of commit aa6c88d, with an empty HOME
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics and the project's xschemrc |
-| `spice/` | the SPICE levels above the leaves (core, output stage, RF path, quadrupler) and the coil models |
-| `layout/` | the core's Magic script, the rppd marker fix and the PNG renderer |
+| `spice/` | the SPICE levels above the leaves (core, the core with its rails split, output stage, RF path, quadrupler) and the coil models |
+| `layout/` | the core's Magic script, its rail inductance estimate, the rppd marker fix and the PNG renderer |
 | `rtl/` | the calibration logic |
 | `model/` | the real-number model of the analog part |
 | `tb/` | the SystemVerilog testbenches of the logic and the model |
 | `flow/` | the OpenROAD flow's configuration, constraints and timing script |
 | `benches/` | sign-off benches (decks and command benches), the model's block runs and Icarus driver, the plots, the crossings' configuration and runner, and `blocks/`, the block benches used while designing |
-| `measure/` | lock, tone, resonance, rating, two-port and netlist-source measurements |
-| `tests/` | tests of the measurements, their cases and the planted faults |
+| `measure/` | lock, tone, spur, resonance, rating, two-port and netlist-source measurements |
+| `tests/` | tests of the measurements, the rail estimate, their cases and the planted faults |
 | `signoff/` | both configurations, the locked rows and the pending list |
-| `doc/` | datasheet, design review, design notes, the crossing runs and the plots |
+| `doc/` | datasheet, design review, design notes, the crossing runs (their results table generated by `benches/crossings.py`) and the plots |

@@ -139,23 +139,24 @@ The unit MIMs are 2.13, 2.00, 1.95, 1.90, 1.85 and 1.84 um wide for groups 0 to 
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit aa6c88d, with an empty HOME and a copy of the shared folder beside it, took 12.9 minutes of wall time and 58.0 core-minutes of CPU (user 57.1, sys 0.9) on this machine's 8 cores with no other load. On a machine with 2 cores it would need about 30 minutes. The last run before the output was matched, of commit 6b64804, took 25.5 minutes and 126.6 core-minutes. Every bench ran about twice as fast in the run of aa6c88d, the comparator's benches too, which the match did not touch, so most of the difference lies in the machine. A second run, of commit cec12d0 (the same circuits and benches, with only documents and a block bench used while designing changed), gave SIGNOFF PASS for both configurations with the same figures and took 13.9 minutes and 63.8 core-minutes (user 62.9, sys 0.9). A third run, of commit b03526f (the stability bench's sweeps built in a loop, the same decks), gave SIGNOFF PASS for both configurations in 15.9 minutes and 72.6 core-minutes (user 71.6, sys 1.0), with `time env HOME=$(mktemp -d) bash .ci/run` on a fresh clone. `signoff run signoff/core.toml` took about 1 minute. The table gives, from the run folders of the run of aa6c88d, the sum of the wall times of each bench's ngspice runs, and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit 4ee8cb7, with an empty HOME and a copy of the shared folder beside it, took 19.4 minutes of wall time and 86.1 core-minutes of CPU (user 85.0, sys 1.2) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS, with the same figures as the run of 565d1da that the tables above come from, which ran beside the crossings and took 18.7 minutes and 77.4 core-minutes. On a machine with 2 cores the run would need about 45 minutes. The earlier runs of the first core took 12.9 to 15.9 minutes and 58.0 to 72.6 core-minutes (commits aa6c88d, cec12d0 and b03526f). The compact core's run costs more: `whole` went from 15.5 to 23.4 minutes of ngspice time and `model_agreement` from 12.8 to 21.4 against the run of aa6c88d, and the new `split` bench adds 3.2. Why the RF runs got slower was not looked into. `signoff run signoff/core.toml` took about 1.5 minutes. The table gives, from the run folders of the run of 4ee8cb7, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|
-| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing, 3 locked transients of the whole circuit with ratings, and the small-signal return loss | 15.5 |
-| `model_agreement` | tt: the model's block runs, its lock edges by short runs of the model, 12 transistor probes of 30 ns | 12.8 |
-| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 7.9 |
-| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 7.7 |
-| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 6.8 |
-| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 5.0 |
-| `phase_noise` | 3 corners, each the model's block runs and a .noise run of the doubler | 4.9 |
-| `tuning` | 3 corners, each a 64-code sweep and 2 free-running transients | 2.7 |
-| `startup` | 3 corners | 2.4 |
-| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 1.4 |
+| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing, 3 locked transients of the whole circuit with ratings, and the small-signal return loss | 23.4 |
+| `model_agreement` | tt: the model's block runs, its lock edges by short runs of the model, 12 transistor probes of 30 ns | 21.4 |
+| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 12.6 |
+| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 11.1 |
+| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 8.1 |
+| `phase_noise` | 3 corners, each the model's block runs and a .noise run of the doubler | 6.9 |
+| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 6.6 |
+| `startup` | 3 corners | 4.9 |
+| `tuning` | 3 corners, each a 64-code sweep from code 0's operating point and 2 free-running transients | 3.8 |
+| `split` | 3 corners, each 2 free-running transients of 12 ns with the rails split | 3.2 |
+| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 2.2 |
 | `buffer_stability` | 3 corners, one small-signal sweep each | under 0.1 |
-| `flow` | once: the stock OpenROAD flow and two timing runs | 1.3 wall |
-| `logic` | once: ten calibrations and a reset test in Icarus, and again with the planted fault | 0.1 wall, and the planted fault's rerun was not timed |
+| `flow` | once: the stock OpenROAD flow and two timing runs | 2.1 wall |
+| `logic` | once: ten calibrations and a reset test in Icarus, and again with the planted fault | 0.2 wall, and the planted fault's rerun was not timed |
 
 ## Layout of the repository
 

@@ -15,11 +15,13 @@ k_halves l_p l_n 0.5
 
 * Tank coil: the spiral with the tank rails in series for benches of the extracted core, whose extraction shorts
 * the rails. A lumped series inductance stands for rails that are spread along the tank, so it is fitted to the
-* split bench at tt: with 20 pH a side the schematic core runs at the split bench's frequency at code 0 (38.584
-* against 38.599 GHz at the output) and 0.6% above it at code 63 (28.299 against 28.123 GHz), on the safe side
-* for tuning_bottom. The segments' plain sum, 49.4 pH a side, gave 36.372 and 26.670 GHz, 5 to 6% low, because
+* split bench at tt: with 20 pH a side the schematic core runs at the split bench's frequency at code 0 (38.577
+* against 38.591 GHz at the output) and 0.6% above it at code 63 (28.296 against 28.120 GHz), on the safe side
+* for tuning_bottom. The segments' plain sum, 49.4 pH a side, gave 36.365 and 26.667 GHz, 5 to 6% low, because
 * it also puts the doubler's segment, which carries only the doubler's collector capacitance, in series with the
-* bank. The resistance is that of the rails from the coil to the bank's capacitance centroid, at DC.
+* bank (signoff sim signoff/quadrupler.toml split --corner tt on commit 21cd570, with --at l_pair set to the
+* lumped value and the other segments near zero). The resistance is that of the rails from the coil to the
+* bank's capacitance centroid, at DC.
 * Benches that split the rails inside the core (spice/core_split.spice) take tank_spiral instead.
 * Keep the rail resistance at 1 mohm or more. ngspice raises a zero resistance to 1e-12 ohm, whose conductance
 * moved the free-running tank swing from 0.74 to 1.0 V.

@@ -84,10 +84,12 @@ def progress(text):
 
 # deck text
 
-def deck(here, title, body, control):
+def deck(here, title, body, control, circuit=None):
+    """A deck of the corner's circuit; circuit, lines of SPICE, stands in place of the project's levels if given."""
     levels = ["rf_path"] if here.top == "rf_path" else ["rf_path", "quadrupler"]
-    return "\n".join([f"* {title}", f'.include "{here.header}"', f'.include "{here.netlist}"',
-                      *(f'.include "{ROOT / "spice" / level}.spice"' for level in levels), OPTIONS, *body,
+    if circuit is None:
+        circuit = [f'.include "{ROOT / "spice" / level}.spice"' for level in levels]
+    return "\n".join([f"* {title}", f'.include "{here.header}"', f'.include "{here.netlist}"', *circuit, OPTIONS, *body,
                       ".control", *control, ".endc", ".end", ""])
 
 

@@ -42,8 +42,8 @@ def free_run(here, code, values):
     body = runs.sources(here, code) + ["* start-up kick", f"ikick {' '.join(here.tank)} pulse(0 10u 20p 1p 1p 10p 1)",
                                        f".tran {runs.STEP} {STOP} 0 {runs.STEP}", ".save " + " ".join(probes)]
     control = ["set wr_singlescale", "set wr_vecnames", "run", "wrdata out.txt " + " ".join(probes)]
-    text = "\n".join([f"* split rails, free-running at code {code}", f'.include "{here.header}"', f'.include "{here.netlist}"',
-                      f'.include "{CORE}"', split_path(values), runs.OPTIONS, *body, ".control", *control, ".endc", ".end", ""])
+    text = runs.deck(here, f"split rails, free-running at code {code}", body, control,
+                     circuit=[f'.include "{CORE}"', split_path(values)])
     folder, _ = runs.run(here, f"split_{code}", text)
 
     data = waveform.read(folder / "out.txt", probes)

@@ -139,7 +139,7 @@ The unit MIMs are 2.13, 2.00, 1.95, 1.90, 1.85 and 1.84 um wide for groups 0 to 
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit 4ee8cb7, with an empty HOME and a copy of the shared folder beside it, took 19.4 minutes of wall time and 86.1 core-minutes of CPU (user 85.0, sys 1.2) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS, with the same figures as the run of 565d1da that the tables above come from, which ran beside the crossings and took 18.7 minutes and 77.4 core-minutes. A last run, of commit 7316669 (one comment in `spice/coils.spice` changed), gave the same verdicts and figures in 20.7 minutes and 91.4 core-minutes (user 90.2, sys 1.1). On a machine with 2 cores the run would need about 45 minutes. The earlier runs of the first core took 12.9 to 15.9 minutes and 58.0 to 72.6 core-minutes (commits aa6c88d, cec12d0 and b03526f). The compact core's run costs more: `whole` went from 15.5 to 23.4 minutes of ngspice time and `model_agreement` from 12.8 to 21.4 against the run of aa6c88d, and the new `split` bench adds 3.2. Why the RF runs got slower was not looked into. `signoff run signoff/core.toml` took about 1.5 minutes. The table gives, from the run folders of the run of 4ee8cb7, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit 4ee8cb7, with an empty HOME and a copy of the shared folder beside it, took 19.4 minutes of wall time and 86.1 core-minutes of CPU (user 85.0, sys 1.2) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS, with the same figures as the run of 565d1da that the tables above come from, which ran beside the crossings and took 18.7 minutes and 77.4 core-minutes. A last run, of commit 7316669 (one comment in `spice/coils.spice` changed), gave the same verdicts and figures in 20.7 minutes and 91.4 core-minutes (user 90.2, sys 1.1), and a run of commit f7456f6 (the split bench's deck built by `runs.deck`, the same deck text) did so in 21.2 minutes and 96.5 core-minutes (user 95.2, sys 1.4). On a machine with 2 cores the run would need about 45 minutes. The earlier runs of the first core took 12.9 to 15.9 minutes and 58.0 to 72.6 core-minutes (commits aa6c88d, cec12d0 and b03526f). The compact core's run costs more: `whole` went from 15.5 to 23.4 minutes of ngspice time and `model_agreement` from 12.8 to 21.4 against the run of aa6c88d, and the new `split` bench adds 3.2. Why the RF runs got slower was not looked into. `signoff run signoff/core.toml` took about 1.5 minutes. The table gives, from the run folders of the run of 4ee8cb7, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|

@@ -63,6 +63,16 @@ crossings: CORES ?= 3
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py --cores $(CORES)
 
+# Run the drift bench at every corner with the worst WORST cases of each calibration end on the transistors, into
+# build/drift, and record the results in doc/drift_results.rst, failures too
+.PHONY: drift
+drift: WORST ?= 3
+drift: netlists layout
+	@start=$$(date +%s); status=0; \
+	signoff sim $(CONFIG) drift --at worst=$(WORST) -j 3 --out build/drift || status=$$?; \
+	$(PYTHON) benches/drift_table.py build/drift doc/drift_results.rst --minutes $$(( ($$(date +%s) - start) / 60 )) \
+		&& exit $$status
+
 # Run the calibration logic around the model into build/logic, with a trace of the 7.25 GHz case for plots
 .PHONY: logic
 logic:

@@ -37,9 +37,12 @@ def tank_hz(code, scale=1.0):
     return scale * TOP_HZ / (1 + CAPACITANCE_STEP * code) ** 0.5
 
 
-def parameters(reference_hz, offset_v=0.0, scale=1.0):
-    codes = [(tank_hz(k, scale), TOP_AMPLITUDE_V / (1 + CAPACITANCE_STEP * k)) for k in range(model_runs.CODES)]
-    return dict(BASE, reference_hz=reference_hz, offset_v=offset_v, codes=codes)
+def parameters(reference_hz, offset_v=0.0, scale=1.0, top_step_v=0.0, overrides=()):
+    """The synthetic tank's model; top_step_v raises the amplitude of codes 0 to 3 above the smooth curve, and
+    overrides replace scalars of BASE."""
+    codes = [(tank_hz(k, scale), TOP_AMPLITUDE_V / (1 + CAPACITANCE_STEP * k) + (top_step_v if k < 4 else 0.0))
+             for k in range(model_runs.CODES)]
+    return dict(BASE, reference_hz=reference_hz, offset_v=offset_v, codes=codes, **dict(overrides))
 
 
 def lock_half_range(tank):
@@ -65,6 +68,8 @@ class Case:
     locked: bool
     no_peak: bool
     scale: float = 1.0
+    top_step_v: float = 0.0
+    overrides: tuple = ()
     plusargs: tuple = ()
     trace: bool = False
 
@@ -85,9 +90,17 @@ CASES = [
     # Start is high through reset here, which must begin a calibration.
     Case("bump_from_code_0", tank_hz(3) / 2, 9e-3, 1, 3, True, False, plusargs=("+start_in_reset",)),
 
-    # Lock centre on code 63, codes 57 to 63 locked: a rise at (56, 60) or (59, 63) and the search reaches 63, so 61
+    # Lock centre on code 63, codes 57 to 63 locked: a rise at (56, 60) or (59, 63) and the search reaches 63, so 62
     # or 63.
     Case("bump_at_code_63", tank_hz(63) / 2, 0.0, 60, 63, True, False),
+
+    # Codes 0 to 3 raised by 20 mV of amplitude, so det falls by about 22 mV at (0, 4) with no lock there, as the
+    # steep top of a hot tank at a low digital supply can: the search must go on to the bump at 7.25 GHz.
+    Case("early_fall_above_bump", 7.25e9, 0.0, 23, 27, True, False, top_step_v=0.02),
+
+    # A fall threshold of 60 mV, so the bump's fall is never seen: the rise at (20, 24) and the search reaches 63,
+    # which must end two codes past the rise and not halfway to 63.
+    Case("fall_missed", 7.25e9, 0.0, 23, 27, True, False, overrides=(("threshold_fall_v", 60e-3),)),
 
     # No reference: every step is the background slope under the threshold.
     Case("no_reference", 0.0, 0.0, 63, 63, False, True),
@@ -125,7 +138,8 @@ def run_case(folder, case):
     """The calibration of one case, or the reason why its run gave no result."""
     model_runs.progress(f"case {case.name}")
     try:
-        return model_runs.calibrate(folder, case.name, parameters(case.reference_hz, case.offset_v, case.scale),
+        return model_runs.calibrate(folder, case.name, parameters(case.reference_hz, case.offset_v, case.scale, case.top_step_v,
+                                                                               case.overrides),
                                     plusargs=case.plusargs, trace=case.trace)
     except model_runs.RunError as error:
         return str(error).splitlines()[0]

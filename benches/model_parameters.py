@@ -378,20 +378,40 @@ def middle_code(frequencies):
     return resonance.nearest_code(2 * np.asarray(frequencies), 4 * MIDDLE_REFERENCE)
 
 
-def parameters(here):
+def sensing_parameters(sensed, comparator_run, swap_run):
+    """(model parameters, figures) of the detector, comparator and swap edges from their block runs."""
+    (offset, threshold), (swap, swap_misfit) = comparator_run, swap_run
+    values = {"detector_gain": sensed["detector_gain"], "detector_level_v": sensed["detector_level_v"],
+              "detector_tau_s": sensed["detector_tau_s"], "threshold_rise_v": threshold[0], "threshold_fall_v": threshold[1],
+              "swap_rise_share": swap["rise"], "swap_fall_share": swap["fall"]}
+    return values, {"comparator_offset_v": offset, "swap_misfit_v": swap_misfit, **sensed}
+
+
+def sensing(here):
+    """(model parameters, figures) of the detector, comparator and swap edges at this corner, from their block runs."""
+    runs.progress(f"block runs at {here.name}: detector, comparator and swap edges")
+    return sensing_parameters(*runs.side_by_side(lambda function, *arguments: function(*arguments),
+                                                 [(detector, here), (comparator, here), (swap_edges, here)]))
+
+
+def parameters(here, tank_only=False, curve=None):
     """(the model's parameters at this corner, the figures measured on the way).
 
     The parameters hold every name of the model file but the reference and the offset, and 'codes', a list of
-    (tank frequency, amplitude) for each code."""
+    (tank frequency, amplitude) for each code. With tank_only they hold the injection ratio, the Q and the codes
+    alone, and the detector, comparator and swap runs are left out. A given small-signal curve stands in for this
+    corner's own, and the transients here scale it."""
     if here.top != "rf_path":
         raise ValueError("the block runs use the RF path without the comparator")
     last = runs.CODES - 1
 
-    runs.progress(f"block runs at {here.name}: tuning curve, codes 0 and {last}, detector, comparator and swap edges")
-    curve, top, bottom, sensed, (offset, threshold), (swap, swap_misfit) = runs.side_by_side(
-        lambda function, *arguments: function(*arguments),
-        [(runs.tuning_curve, here), (free_running, here, 0), (free_running, here, last), (detector, here), (comparator, here),
-         (swap_edges, here)])
+    given = curve
+    blocks = [(lambda: given,) if given is not None else (runs.tuning_curve, here), (free_running, here, 0), (free_running, here, last)]
+    if not tank_only:
+        blocks += [(detector, here), (comparator, here), (swap_edges, here)]
+    runs.progress(f"block runs at {here.name}: " + ("" if given is not None else "tuning curve, ") + f"codes 0 and {last}"
+                  + ("" if tank_only else ", detector, comparator and swap edges"))
+    curve, top, bottom, *sensing = runs.side_by_side(lambda function, *arguments: function(*arguments), blocks)
     ends = {0: top, last: bottom}
     guess = middle_code(frequencies_over_codes(curve, {code: run[0] for code, run in ends.items()}))
     middle = guess if guess not in ends else runs.CODES // 2
@@ -408,15 +428,13 @@ def parameters(here):
 
     frequencies = frequencies_over_codes(curve, {code: run[0] for code, run in measured.items()})
     amplitudes = amplitudes_over_codes(frequencies, {code: run[1] for code, run in measured.items()})
-    values = {"injection_ratio": tank["injection_ratio"], "tank_q": tank["tank_q"], "detector_gain": sensed["detector_gain"],
-              "detector_level_v": sensed["detector_level_v"], "detector_tau_s": sensed["detector_tau_s"],
-              "threshold_rise_v": threshold[0], "threshold_fall_v": threshold[1],
-              "swap_rise_share": swap["rise"], "swap_fall_share": swap["fall"],
-              "codes": list(zip(frequencies, amplitudes))}
-
+    values = {"injection_ratio": tank["injection_ratio"], "tank_q": tank["tank_q"], "codes": list(zip(frequencies, amplitudes))}
     figures = {"middle_code": middle, "injected_current_a": injected, "ref_pin_v": pins, **tank,
-               "coil_only_half_range_hz": frequency * tank["injection_ratio"] / (2 * tank["coil_q"]),
-               "comparator_offset_v": offset, "swap_misfit_v": swap_misfit, **sensed}
+               "coil_only_half_range_hz": frequency * tank["injection_ratio"] / (2 * tank["coil_q"])}
+    if not tank_only:
+        sensed_values, sensed_figures = sensing_parameters(*sensing)
+        values.update(sensed_values)
+        figures.update(sensed_figures)
     for label, code in (("top", 0), ("middle", middle), ("bottom", last)):
         figures[f"free_tank_ghz_{label}"] = measured[code][0] / 1e9
         figures[f"free_amplitude_v_{label}"] = measured[code][1]

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = 64
+STATES = 4
 SCALARS = ("reference_hz", "injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s",
            "offset_v", "threshold_rise_v", "threshold_fall_v", "swap_rise_share", "swap_fall_share")
 # Set by each case rather than by the corner's block runs
@@ -17,6 +18,7 @@ CALIBRATION_NAMES = ("finished", "end_code", "done", "no_peak", "locked", "last_
                      "comparisons", "calibration_us", "timing_errors", "end_errors", "restart_errors", "unknown_outputs",
                      "det_end_v")
 RESET_NAMES = ("finished", "runs", "unknown_outputs")
+DRIFT_NAMES = ("drift_states", "drift_margin", "drift_unlocked_ns", "drift_slips")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
@@ -75,26 +77,44 @@ def compile_bench(folder, testbench):
     return image
 
 
-def model_text(parameters, corner_only=False):
-    """The model's parameter file for a dict of scalars and 64 (tank_hz, amplitude_v) codes.
-
-    With corner_only it holds the corner's part alone, without the reference and the offset that each case sets."""
-    names = [name for name in SCALARS if not (corner_only and name in CASE_SCALARS)]
-    missing = [name for name in names if name not in parameters]
-    unknown = sorted(set(parameters) - set(names) - {"codes"})
-    if missing or unknown:
-        raise ValueError(f"model parameters missing {missing}, unknown {unknown}")
-    codes = list(parameters.get("codes", ()))
+def checked_codes(codes):
+    """64 (tank_hz, amplitude_v) pairs, each positive and finite."""
+    codes = list(codes)
     if len(codes) != CODES:
         raise ValueError(f"{len(codes)} codes given, {CODES} needed")
     for k, (tank, amplitude) in enumerate(codes):
         if not (math.isfinite(tank) and math.isfinite(amplitude) and tank > 0 and amplitude > 0):
             raise ValueError(f"code {k} has no positive frequency and amplitude")
+    return codes
+
+
+def model_text(parameters, corner_only=False):
+    """The model's parameter file for a dict of scalars and 64 (tank_hz, amplitude_v) codes.
+
+    With corner_only it holds the corner's part alone, without the reference and the offset that each case sets.
+    An optional 'states' lists drift states, each a dict of injection_ratio, tank_q and codes, that the tank passes
+    through in turn as the model's drift input goes from 0 to their count."""
+    names = [name for name in SCALARS if not (corner_only and name in CASE_SCALARS)]
+    missing = [name for name in names if name not in parameters]
+    unknown = sorted(set(parameters) - set(names) - {"codes", "states"})
+    if missing or unknown:
+        raise ValueError(f"model parameters missing {missing}, unknown {unknown}")
+    codes = checked_codes(parameters.get("codes", ()))
+    states = list(parameters.get("states", ()))
+    if len(states) > STATES:
+        raise ValueError(f"{len(states)} drift states given, the model holds {STATES}")
 
     lines = ["# quadrupler_model parameters (SI units)"]
     lines += [f"{name} {float(parameters[name]):.9g}" for name in names]
     lines.append("# code K TANK_HZ AMPLITUDE_V")
     lines += [f"code {k} {float(tank):.9g} {float(amplitude):.9g}" for k, (tank, amplitude) in enumerate(codes)]
+    for number, state in enumerate(states, 1):
+        if set(state) != {"injection_ratio", "tank_q", "codes"} or min(state["injection_ratio"], state["tank_q"]) <= 0:
+            raise ValueError(f"drift state {number} needs a positive injection_ratio and tank_q, and codes")
+        lines.append(f"# drift state {number}: state S INJECTION_RATIO TANK_Q, state_code S K TANK_HZ AMPLITUDE_V")
+        lines.append(f"state {number} {float(state['injection_ratio']):.9g} {float(state['tank_q']):.9g}")
+        lines += [f"state_code {number} {k} {float(tank):.9g} {float(amplitude):.9g}"
+                  for k, (tank, amplitude) in enumerate(checked_codes(state["codes"]))]
     return "\n".join(lines) + "\n"
 
 
@@ -158,6 +178,42 @@ def calibrate(folder, name, parameters, plusargs=(), trace=False):
         rises=values["rises"], falls=values["falls"], comparisons=values["comparisons"],
         calibration_us=values["calibration_us"], timing_errors=values["timing_errors"],
         end_errors=values["end_errors"], restart_errors=values["restart_errors"], unknown_outputs=values["unknown_outputs"], det_end_v=values["det_end_v"])
+
+
+@dataclass
+class Drift:
+    calibration: Calibration
+    margins: list
+    margin: float
+    unlocked_ns: float
+    slips: int
+
+    @property
+    def locked(self):
+        """Locked when calibration ends and at every instant of the drift."""
+        return self.calibration.locked and self.unlocked_ns == 0 and self.slips == 0 and self.margin > 0
+
+
+def drift(folder, name, parameters, steps):
+    """Calibrate the model of one parameter set, then move its tank through the drift states with the code held.
+
+    margins holds the margin to the lock edge, as a fraction of the half-range, at the end of calibration and at each
+    state; margin is the smallest one at any step of the drift."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    states = len(parameters.get("states", ()))
+    if states < 1 or steps < 1:
+        raise ValueError("a drift run needs at least one drift state and one step")
+    model = folder / f"{name}.model"
+    model.write_text(model_text(parameters))
+    text = simulate(folder, "cal_tb", [f"+model={model.name}", f"+drift_steps={steps}"], name)
+    values = parse(text, CALIBRATION_NAMES + DRIFT_NAMES + tuple(f"margin_state_{k}" for k in range(states + 1)))
+    if values["drift_states"] != states:
+        raise RunError(f"the model read {values['drift_states']} drift states of {states}")
+    calibration = Calibration(**{field: values[field] for field in CALIBRATION_NAMES if field != "finished"})
+    calibration.done, calibration.no_peak, calibration.locked = (values[flag] == 1 for flag in ("done", "no_peak", "locked"))
+    return Drift(calibration, [values[f"margin_state_{k}"] for k in range(states + 1)], values["drift_margin"],
+                 values["drift_unlocked_ns"], values["drift_slips"])
 
 
 def reset_test(folder, seed=1):

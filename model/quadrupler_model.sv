@@ -7,6 +7,7 @@ module quadrupler_model (
     input  logic       strobe,
     input  logic       swap,
     input  logic       shift,
+    input  real        drift,
     output logic       decision
 );
 
@@ -16,6 +17,7 @@ module quadrupler_model (
     localparam real SETTLE_NS = 2.0;
     localparam real PI = 3.14159265358979;
     localparam int CODES = 64;
+    localparam int STATES = 4;
 
     // Parameters from the +model file
     real reference_hz, injection_ratio, tank_q;
@@ -25,12 +27,20 @@ module quadrupler_model (
     real tank_hz[CODES];
     real amplitude_v[CODES];
 
+    // Drift states of the same part at other temperatures and supplies; state 0 is the one above
+    int  drift_states;
+    real state_ratio[1:STATES], state_q[1:STATES];
+    real state_hz[1:STATES][CODES], state_amplitude_v[1:STATES][CODES];
+
     // State that a bench can read
     logic injecting;
     real  free_amplitude;
     real  filter_step;
     real  detuning;
     real  omega_lock;
+    real  rho;
+    real  margin;
+    int   slips;
     real  phase;
     real  amplitude;
     real  det;
@@ -42,10 +52,12 @@ module quadrupler_model (
     // Read the parameter file
     initial begin : read_parameters
         string path, line, name;
-        int file, k, found, index, code_count;
-        real value, frequency, level;
+        int file, k, found, index, code_count, state;
+        real value, frequency, level, ratio, q;
         bit [10:0] seen;
         bit code_seen[CODES];
+        bit state_seen[1:STATES];
+        int state_codes[1:STATES];
 
         ready = 1'b0;
         if (!$value$plusargs("model=%s", path))
@@ -56,6 +68,11 @@ module quadrupler_model (
 
         seen = '0;
         code_count = 0;
+        drift_states = 0;
+        for (int s = 1; s <= STATES; s++) begin
+            state_seen[s] = 1'b0;
+            state_codes[s] = 0;
+        end
         while ($fgets(line, file)) begin
             for (int i = 0; i < line.len(); i++)
                 if (line[i] == "#") begin
@@ -73,6 +90,27 @@ module quadrupler_model (
                 amplitude_v[k] = level;
                 code_seen[k] = 1'b1;
                 code_count++;
+                continue;
+            end
+
+            // A drift state's injection ratio and Q, then its codes
+            if (name == "state") begin
+                found = $sscanf(line, "%s %d %f %f", name, state, ratio, q);
+                if (found != 4 || state < 1 || state > STATES || state_seen[state] || state != drift_states + 1)
+                    $fatal(1, "quadrupler_model: bad state line '%s'", line);
+                state_ratio[state] = ratio;
+                state_q[state] = q;
+                state_seen[state] = 1'b1;
+                drift_states = state;
+                continue;
+            end
+            if (name == "state_code") begin
+                found = $sscanf(line, "%s %d %d %f %f", name, state, k, frequency, level);
+                if (found != 5 || state < 1 || state > drift_states || k != state_codes[state] || frequency <= 0 || level <= 0)
+                    $fatal(1, "quadrupler_model: bad state code line '%s'", line);
+                state_hz[state][k] = frequency;
+                state_amplitude_v[state][k] = level;
+                state_codes[state]++;
                 continue;
             end
 
@@ -102,8 +140,13 @@ module quadrupler_model (
                    $countones(seen), code_count, CODES, path);
         if (tank_q <= 0 || detector_tau_s <= 0)
             $fatal(1, "quadrupler_model: tank_q and detector_tau_s must be positive");
+        for (int s = 1; s <= drift_states; s++)
+            if (state_codes[s] != CODES || state_q[s] <= 0 || state_ratio[s] <= 0)
+                $fatal(1, "quadrupler_model: drift state %0d has %0d of %0d codes or no positive ratio and Q",
+                       s, state_codes[s], CODES);
 
         phase = 0.0;
+        slips = 0;
         filter_step = STEP_S / detector_tau_s;
         det = detector_level_v + detector_gain * amplitude_v[0];
         held = det;
@@ -111,14 +154,41 @@ module quadrupler_model (
         ready = 1'b1;
     end
 
-    // Detuning, lock range and free-running amplitude of the code
-    always @(code or ready) if (ready) begin : tank
-        real tank;
-        tank = tank_hz[code];
+    // A state's figures; state 0 is the file's main part
+    function automatic real state_tank(input int state, input int k);
+        return state == 0 ? tank_hz[k] : state_hz[state][k];
+    endfunction
+
+    function automatic real state_amplitude(input int state, input int k);
+        return state == 0 ? amplitude_v[k] : state_amplitude_v[state][k];
+    endfunction
+
+    function automatic real state_rho(input int state);
+        return state == 0 ? injection_ratio : state_ratio[state];
+    endfunction
+
+    function automatic real state_quality(input int state);
+        return state == 0 ? tank_q : state_q[state];
+    endfunction
+
+    // Detuning, lock range and free-running amplitude of the code. drift moves the tank linearly from state
+    // floor(drift) to the next one, so 1.5 lies halfway between states 1 and 2.
+    always @(code or ready or drift) if (ready) begin : tank
+        real tank, quality, fraction;
+        int  below, above;
+        if (!(drift >= 0.0 && drift <= drift_states))
+            $fatal(1, "quadrupler_model: drift %f outside the file's %0d states", drift, drift_states);
+        below = $floor(drift);
+        above = below < drift_states ? below + 1 : below;
+        fraction = drift - below;
+        tank = (1.0 - fraction) * state_tank(below, code) + fraction * state_tank(above, code);
+        rho = (1.0 - fraction) * state_rho(below) + fraction * state_rho(above);
+        quality = (1.0 - fraction) * state_quality(below) + fraction * state_quality(above);
         injecting = reference_hz > 0;
         detuning = injecting ? 2.0 * PI * (2.0 * reference_hz - tank) : 0.0;
-        omega_lock = injecting ? 2.0 * PI * tank * injection_ratio / (2.0 * tank_q) : 0.0;
-        free_amplitude = amplitude_v[code];
+        omega_lock = injecting ? 2.0 * PI * tank * rho / (2.0 * quality) : 0.0;
+        margin = injecting ? 1.0 - (detuning < 0 ? -detuning : detuning) / omega_lock : 0.0;
+        free_amplitude = (1.0 - fraction) * state_amplitude(below, code) + fraction * state_amplitude(above, code);
     end
 
     // Locked by Adler's condition |detuning| < omega_lock, under which the phase stops slipping
@@ -130,12 +200,18 @@ module quadrupler_model (
         // Adler's equation
         if (injecting) begin
             phase = phase + STEP_S * (detuning - omega_lock * $sin(phase));
-            if (phase > PI) phase = phase - 2.0 * PI;
-            if (phase < -PI) phase = phase + 2.0 * PI;
+            if (phase > PI) begin
+                phase = phase - 2.0 * PI;
+                slips++;
+            end
+            if (phase < -PI) begin
+                phase = phase + 2.0 * PI;
+                slips++;
+            end
         end
 
         // Tank amplitude, which beats at the slip rate out of lock
-        amplitude = injecting ? free_amplitude * (1.0 + injection_ratio * $cos(phase)) : free_amplitude;
+        amplitude = injecting ? free_amplitude * (1.0 + rho * $cos(phase)) : free_amplitude;
 
         // Detector and its first-order filter
         det = det + (detector_level_v + detector_gain * amplitude - det) * filter_step;

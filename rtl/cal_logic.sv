@@ -29,6 +29,8 @@ module cal_logic (
     logic [3:0] votes;
     logic       have_rise;
     logic [5:0] rise_code;
+    logic       have_early_fall;
+    logic [5:0] early_fall_code;
     logic [2:0] start_sync;
 
     // Synchronise start and find its rising edge
@@ -52,16 +54,25 @@ module cal_logic (
     logic [1:0] next_index;
     assign next_index = strobe_index + 2'd1;
 
-    // Midpoints in 7 bits
-    logic [5:0] latest_rise;
-    logic [6:0] fall_sum, top_sum;
+    // A fall ends the search only after a rise. At the top codes the free-running amplitude can fall by more than the
+    // fall threshold over four codes when hot at a low digital supply, so a fall before any rise is kept and the
+    // search goes on. If no rise follows, the first such fall marks a bump above code 0.
+    logic [5:0] latest_rise, latest_early_fall;
     assign latest_rise = rise ? code : rise_code;
-    assign fall_sum = (have_rise ? {1'b0, rise_code} : 7'd0) + {1'b0, lower_code};
-    assign top_sum = {1'b0, latest_rise} + {1'b0, TOP};
+    assign latest_early_fall = have_early_fall ? early_fall_code : lower_code;
 
-    logic [5:0] fall_midpoint, top_midpoint;
+    // End codes in 7 bits. A search that reaches code 63 after a rise has missed the bump's fall, which can stay under
+    // the fall threshold and the offset where the lock edge lies between compared codes. It ends two codes past the
+    // last rise, where a fall at the next pair would have put it, and not halfway to code 63.
+    logic [6:0] fall_sum, rise_sum, early_sum;
+    assign fall_sum = {1'b0, rise_code} + {1'b0, lower_code};
+    assign rise_sum = {1'b0, latest_rise} + 7'd2;
+    assign early_sum = {1'b0, latest_early_fall};
+
+    logic [5:0] fall_midpoint, past_rise, early_midpoint;
     assign fall_midpoint = 6'(fall_sum >> 1);
-    assign top_midpoint = 6'(top_sum >> 1);
+    assign past_rise = rise_sum[6] ? TOP : rise_sum[5:0];
+    assign early_midpoint = 6'(early_sum >> 1);
 
     // Sequence the comparisons
     always_ff @(posedge clk or negedge rst_n) begin
@@ -75,6 +86,8 @@ module cal_logic (
             votes <= '0;
             have_rise <= 1'b0;
             rise_code <= '0;
+            have_early_fall <= 1'b0;
+            early_fall_code <= '0;
             start_sync <= '0;
             code <= '0;
             sample <= 1'b0;
@@ -91,6 +104,7 @@ module cal_logic (
                 count <= '0;
                 upper <= 1'b0;
                 have_rise <= 1'b0;
+                have_early_fall <= 1'b0;
                 code <= '0;
                 sample <= 1'b0;
                 strobe <= 1'b0;
@@ -165,18 +179,27 @@ module cal_logic (
                                         have_rise <= 1'b1;
                                         rise_code <= code;
                                     end
+                                    if (fall && !have_rise && !have_early_fall) begin
+                                        have_early_fall <= 1'b1;
+                                        early_fall_code <= lower_code;
+                                    end
 
-                                    // End on a fall, at code 63, or go on to the next pair
-                                    if (fall) begin
+                                    // End on a fall after a rise, at code 63, or go on to the next pair
+                                    if (fall && have_rise) begin
                                         state <= FINISHED;
                                         code <= fall_midpoint;
                                         swap <= 1'b0;
                                         done <= 1'b1;
                                     end else if (code == TOP) begin
                                         state <= FINISHED;
-                                        code <= (have_rise | rise) ? top_midpoint : TOP;
+                                        if (have_rise | rise)
+                                            code <= past_rise;
+                                        else if (have_early_fall | fall)
+                                            code <= early_midpoint;
+                                        else
+                                            code <= TOP;
                                         swap <= 1'b0;
-                                        no_peak <= ~(have_rise | rise);
+                                        no_peak <= ~(have_rise | rise | have_early_fall | fall);
                                         done <= 1'b1;
                                     end else if (code == LAST_LOWER + 6'd1) begin
                                         state <= DWELL;

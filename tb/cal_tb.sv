@@ -8,6 +8,7 @@ module cal_tb;
     localparam real EPSILON_NS = 0.001;
     localparam int RESET_CLOCKS = 4;
     localparam int HOLD_CLOCKS = 16;
+    localparam real DRIFT_SETTLE_NS = 50.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -15,6 +16,7 @@ module cal_tb;
     logic       decision;
     logic [5:0] code;
     logic       sample, strobe, swap, shift, done, no_peak;
+    real        drift = 0.0;
 
     cal_logic dut (.*);
 
@@ -25,7 +27,7 @@ module cal_tb;
 
     quadrupler_model model (
         .code(code_pin), .sample(sample_pin), .strobe(strobe_pin), .swap(swap_pin), .shift(shift_pin),
-        .decision(decision)
+        .drift(drift), .decision(decision)
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -121,8 +123,47 @@ module cal_tb;
     always @(posedge clk) if (trace != 0)
         $fdisplay(trace, "%0.1f %0d %0.6f %0.6f %b %b", $realtime, code, model.det, model.held, decision, model.locked);
 
+    // Watch the lock while the tank drifts
+    logic drifting = 1'b0;
+    real  drift_margin;
+    real  unlocked_ns = 0.0;
+    real  unlock_start_ns;
+    real  state_margin[0:4];
+    int   slips_before;
+
+    always @(model.margin) if (drifting && model.margin < drift_margin)
+        drift_margin = model.margin;
+
+    always @(negedge model.locked) if (drifting)
+        unlock_start_ns = $realtime;
+
+    always @(posedge model.locked) if (drifting)
+        unlocked_ns += $realtime - unlock_start_ns;
+
+    // Move the tank through each drift state in turn, in small steps, each slow against the lock's settling
+    task automatic drift_loop(input int states, input int steps);
+        drifting = 1'b1;
+        slips_before = model.slips;
+        if (!model.locked)
+            unlock_start_ns = $realtime;
+        state_margin[0] = model.margin;
+        drift_margin = model.margin;
+        for (int leg = 1; leg <= states; leg++) begin
+            for (int k = 1; k <= steps; k++)
+                #1 drift = leg - 1 + real'(k) / steps;
+            #(DRIFT_SETTLE_NS);
+            state_margin[leg] = model.margin;
+        end
+        if (!model.locked)
+            unlocked_ns += $realtime - unlock_start_ns;
+        drifting = 1'b0;
+    endtask
+
     // Reset, start and wait for done
     int  max_clocks = 4000;
+    int  drift_steps = 0;
+    logic locked_at_end;
+    real det_end_v;
     int  clocks = 0;
     int  end_errors = 0;
     int  restart_errors = 0;
@@ -131,6 +172,7 @@ module cal_tb;
 
     initial begin
         void'($value$plusargs("clocks=%d", max_clocks));
+        void'($value$plusargs("drift_steps=%d", drift_steps));
         // Assert reset after power-up, so that its falling edge resets the logic at once
         #1 rst_n = 1'b0;
 
@@ -177,12 +219,18 @@ module cal_tb;
                 restart_errors++;
         end
 
+        // Drift the calibrated part with its code held
+        locked_at_end = model.locked;
+        det_end_v = model.det;
+        if (drift_steps > 0)
+            drift_loop(model.drift_states, drift_steps);
+
         unknown_outputs = $countones(unknown_bits);
         $display("finished = %0d", done === 1'b1);
         $display("end_code = %0d", end_code);
         $display("done = %b", done);
         $display("no_peak = %b", no_peak);
-        $display("locked = %b", model.locked);
+        $display("locked = %b", locked_at_end);
         $display("last_rise = %0d", last_rise);
         $display("first_fall = %0d", first_fall);
         $display("rises = %0d", rises);
@@ -193,7 +241,15 @@ module cal_tb;
         $display("end_errors = %0d", end_errors);
         $display("restart_errors = %0d", restart_errors);
         $display("unknown_outputs = %0d", unknown_outputs);
-        $display("det_end_v = %0.6f", model.det);
+        $display("det_end_v = %0.6f", det_end_v);
+        if (drift_steps > 0) begin
+            $display("drift_states = %0d", model.drift_states);
+            for (int state = 0; state <= model.drift_states; state++)
+                $display("margin_state_%0d = %0.5f", state, state_margin[state]);
+            $display("drift_margin = %0.5f", drift_margin);
+            $display("drift_unlocked_ns = %0.3f", unlocked_ns);
+            $display("drift_slips = %0d", model.slips - slips_before);
+        end
         if (trace != 0)
             $fclose(trace);
         $finish;

@@ -7,6 +7,7 @@ module model_tb;
 
     logic [5:0] code = '0;
     logic       sample = 1'b0, strobe = 1'b0, swap = 1'b0, shift = 1'b0;
+    real        drift = 0.0;
     logic       decision;
 
     quadrupler_model model (.*);

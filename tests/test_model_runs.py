@@ -285,8 +285,9 @@ def test_trace_follows_the_code(tmp_path):
     codes = [int(row[1]) for row in rows]
     times = [float(row[0]) for row in rows]
     assert times == sorted(times) and times[1] - times[0] == pytest.approx(10.0)
-    assert set(codes) == {0, 4, 8, 2}
-    assert codes.index(4) < codes.index(8) < codes.index(2)
+    # The fall at (4, 8) comes with no rise before it, so the search goes on to code 63 and then ends on 2
+    assert set(codes) == set(range(0, 61, 4)) | {59, 63, 2}
+    assert codes.index(4) < codes.index(8) < codes.index(63) < codes.index(2) and codes[-1] == 2
 
 
 # lock edges bisected by runs of the model

@@ -1,0 +1,204 @@
+"""The part at the ends of its temperature and supply ranges, and calibrated cases drifting between them"""
+
+import concurrent.futures
+import dataclasses
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import calibration_cases
+import model_parameters
+import model_runs
+import runs
+from measure import ngspice
+
+# The specification's temperature range and RF and digital supply ranges
+COLD_C, HOT_C = -20.0, 100.0
+LOW_SUPPLIES = (1.43, 1.14)
+HIGH_SUPPLIES = (1.58, 1.26)
+STATES = {
+    "cold_low": (COLD_C, *LOW_SUPPLIES),
+    "cold_high": (COLD_C, *HIGH_SUPPLIES),
+    "hot_low": (HOT_C, *LOW_SUPPLIES),
+    "hot_high": (HOT_C, *HIGH_SUPPLIES),
+}
+# Where each state's small-signal curve comes from
+SHAPE_FROM = {"cold_low": "cold_low", "cold_high": "cold_high", "hot_low": "cold_low", "hot_high": "cold_high"}
+# Around the rectangle of temperature and supply, each state next to the one before
+LOOP = ("cold_low", "hot_low", "hot_high", "cold_high")
+
+GRID_START, GRID_STOP, GRID_STEP = 7.0e9, 7.5e9, 25e6
+GRID_OFFSETS = (-9e-3, 0.0, 9e-3)
+WORKERS = 3
+# Steps of 1 ns between neighbouring states, so each leg of the loop takes 250 ns against the lock's 1 to 3 ns
+DRIFT_STEPS = 250
+
+# Vbe of one npn13G2 at 10 uA falls by 1.21 to 1.23 mV for each degree in the kit's models; the window catches a
+# state at the corner's temperature, a slope of twice or half that, and the ends exchanged
+VBE_CURRENT = "10u"
+VBE_SLOPE_MV_PER_C = (-1.7, -0.8)
+
+
+def state_header(text, temp, vdd, vdd_dig):
+    """The corner's header with its temperature and both supplies replaced; each must stand on a line of its own once."""
+    patterns = {"temp": (r"^\.temp\s+\S+\s*$", f".temp {temp:g}"),
+                "vdd": (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}"),
+                "vdd_dig": (r"^\.param\s+vdd_dig\s*=\s*\S+\s*$", f".param vdd_dig={vdd_dig:g}")}
+    for name, (pattern, line) in patterns.items():
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise ValueError(f"the header sets {name} on {count} lines, not one")
+    return text
+
+
+def state_corner(here, label, temp, vdd, vdd_dig):
+    """The corner's process at another temperature and supply, with a run folder and header of its own."""
+    folder = here.folder / label
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(state_header(here.header.read_text(), temp, vdd, vdd_dig))
+    return runs.Corner(f"{here.name}_{label}", vdd, vdd_dig, folder, header, here.netlist, here.top)
+
+
+def vbe_mv(here):
+    """Base-emitter voltage in mV of one diode-connected npn13G2 at 10 uA under the corner's header."""
+    text = "\n".join(["* Vbe at 10 uA", f'.include "{here.header}"', f"ibias 0 base {VBE_CURRENT}",
+                      "xq base base 0 0 npn13G2 Nx=1", ".control", "op", "print v(base)", ".endc", ".end", ""])
+    _, log = runs.run(here, "vbe", text)
+    match = re.search(r"^v\(base\)\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise ngspice.SimulationError(f"the Vbe run at {here.name} printed no v(base)")
+    return float(match[1]) * 1e3
+
+
+def temperature_check(here):
+    """Figures that show each state's temperature in place of the corner's: Vbe from the corner's own header, from a
+    state header at the corner's own temperature and supplies, and at both ends of the temperature range."""
+    own = re.search(r"^\.temp\s+(\S+)", here.header.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not own:
+        raise ValueError(f"{here.header} sets no temperature")
+    corner_temp = float(own[1])
+    same = state_corner(here, "state_same", corner_temp, here.vdd, here.vdd_dig)
+    cold = state_corner(here, "state_vbe_cold", COLD_C, here.vdd, here.vdd_dig)
+    hot = state_corner(here, "state_vbe_hot", HOT_C, here.vdd, here.vdd_dig)
+    corner_mv, same_mv, cold_mv, hot_mv = (vbe_mv(place) for place in (here, same, cold, hot))
+    return {"vbe_corner_mv": corner_mv, "vbe_same_mv": same_mv, "vbe_cold_mv": cold_mv, "vbe_hot_mv": hot_mv,
+            "vbe_slope_mv_per_c": temperature_slope(corner_mv, same_mv, cold_mv, hot_mv)}
+
+
+def temperature_slope(corner_mv, same_mv, cold_mv, hot_mv):
+    """Vbe's slope in mV/C between the cold and hot state headers, once it shows their temperature simulated."""
+    if abs(same_mv - corner_mv) > 1e-3:
+        raise ValueError(f"a state header at the corner's own temperature moves Vbe from {corner_mv:.4f} to {same_mv:.4f} mV")
+    slope = (hot_mv - cold_mv) / (HOT_C - COLD_C)
+    if not VBE_SLOPE_MV_PER_C[0] < slope < VBE_SLOPE_MV_PER_C[1]:
+        raise ValueError(f"Vbe moves {slope:.3f} mV/C between the state headers, so their temperature is not the one simulated")
+    return slope
+
+
+def ends(states):
+    """(highest, lowest): the labels of the states whose tank runs highest and lowest, on the mean over the codes."""
+    mean = {label: sum(tank for tank, _ in values["codes"]) / len(values["codes"]) for label, values in states.items()}
+    ordered = sorted(mean, key=mean.get)
+    if mean[ordered[-1]] == mean[ordered[0]]:
+        raise ValueError("the states' tanks do not move with temperature or supply")
+    return ordered[-1], ordered[0]
+
+
+def loop_from(label):
+    """The other states in order around the loop from one state, and back to it."""
+    if label not in LOOP:
+        raise ValueError(f"no state {label}")
+    at = LOOP.index(label)
+    return list(LOOP[at + 1:] + LOOP[:at + 1])
+
+
+def grid_cases():
+    """References from 7.0 to 7.5 GHz in 25 MHz steps at each grid offset."""
+    count = round((GRID_STOP - GRID_START) / GRID_STEP) + 1
+    return [calibration_cases.Case(f"grid_{(GRID_START + k * GRID_STEP) / 1e6:.0f}mhz_{offset * 1e3:+g}mv",
+                                   GRID_START + k * GRID_STEP, offset)
+            for k in range(count) for offset in GRID_OFFSETS]
+
+
+def within_offset(case):
+    """Whether the case's offset lies within the specification's three sigma."""
+    return abs(case.offset_v) <= calibration_cases.OFFSET_V * (1 + 1e-9)
+
+
+def cases(parameters):
+    """The specification's six cases, the review cases and the grid, each pair of reference and offset once."""
+    kept, seen = [], set()
+    for case in calibration_cases.main_cases() + calibration_cases.review_cases(parameters) + grid_cases():
+        key = (round(case.reference_hz), round(case.offset_v * 1e6))
+        if key not in seen:
+            seen.add(key)
+            kept.append(dataclasses.replace(case, trace=False))
+    return kept
+
+
+@dataclass
+class Outcome:
+    end: str
+    case: calibration_cases.Case
+    result: model_runs.Drift
+    path: list
+
+    @property
+    def worst_state(self):
+        """The state where the margin is smallest, and the margin there."""
+        margins = self.result.margins[1:]
+        k = min(range(len(margins)), key=margins.__getitem__)
+        return self.path[k], margins[k]
+
+
+def drift_parameters(states, near, case):
+    """The near state's model with the case's reference and offset, and the loop's states as drift states."""
+    path = loop_from(near)
+    drift_states = [{"injection_ratio": states[label]["injection_ratio"], "tank_q": states[label]["tank_q"],
+                     "codes": states[label]["codes"]} for label in path]
+    return dict(states[near], reference_hz=case.reference_hz, offset_v=case.offset_v, states=drift_states), path
+
+
+def run(folder, states, near_ends, steps=DRIFT_STEPS):
+    """Calibrate every case at each near end and drift it around the loop; each worker has its own run folder."""
+    jobs = [(near, case) for near in near_ends for case in cases(states[near])]
+
+    def one(index):
+        done = []
+        for near, case in jobs[index::WORKERS]:
+            model_runs.progress(f"drift case {near} {case.name}")
+            parameters, path = drift_parameters(states, near, case)
+            result = model_runs.drift(Path(folder) / f"worker{index}", f"{near}_{case.name}", parameters, steps)
+            done.append(Outcome(near, case, result, path))
+        return done
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        shares = list(pool.map(one, range(WORKERS)))
+    return [shares[i % WORKERS][i // WORKERS] for i in range(len(jobs))]
+
+
+def worst(outcomes, count=1):
+    """The outcomes with the smallest drift margin, count of them for each near end, smallest first."""
+    chosen = []
+    for near in dict.fromkeys(outcome.end for outcome in outcomes):
+        own = sorted((outcome for outcome in outcomes if outcome.end == near), key=lambda outcome: outcome.result.margin)
+        chosen += own[:count]
+    return sorted(chosen, key=lambda outcome: outcome.result.margin)
+
+
+def state_tanks(here):
+    """{label: (the state's corner, its tank parameters, their figures)} for every state of the corner's process.
+
+    Each hot state takes the shape of its tank over the codes from the small-signal curve of the cold state at the
+    same supply, scaled by its own transients. At 100 C every code's operating point needs dynamic gmin stepping, as
+    the device models' internal nodes cannot be preset, and the curve then costs ten times as long."""
+    places = {label: state_corner(here, f"state_{label}", *STATES[label]) for label in STATES}
+    shaped = sorted(set(SHAPE_FROM.values()))
+    runs.progress(f"small-signal tuning curves at {', '.join(shaped)}")
+    curves = dict(zip(shaped, runs.side_by_side(runs.tuning_curve, [(places[label],) for label in shaped])))
+    tanks = {}
+    for label in STATES:
+        values, figures = model_parameters.parameters(places[label], tank_only=True, curve=curves[SHAPE_FROM[label]])
+        tanks[label] = places[label], values, figures
+    return tanks

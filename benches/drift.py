@@ -11,9 +11,11 @@ LOCKED_STOP = 10e-9
 LOCKED_SPAN = 5e-9
 
 here = runs.corner()
-worst_count = int(os.environ.get("SIGNOFF_WORST", "1"))
-if worst_count < 1:
-    raise SystemExit("SIGNOFF_WORST must be at least 1")
+# signoff sim --at worst=N sets how many of the worst cases of each calibration end run on the transistors
+worst_count = float(os.environ.get("SIGNOFF_WORST", "1"))
+if worst_count < 1 or worst_count != int(worst_count):
+    raise SystemExit(f"SIGNOFF_WORST must be a whole number of at least 1, not {worst_count:g}")
+worst_count = int(worst_count)
 
 # Show that each state's header sets the temperature that is simulated
 runs.progress(f"drift at {here.name}: Vbe under the corner's header and the state headers")

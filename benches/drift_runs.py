@@ -179,11 +179,17 @@ def run(folder, states, near_ends, steps=DRIFT_STEPS):
 
 
 def worst(outcomes, count=1):
-    """The outcomes with the smallest drift margin, count of them for each near end, smallest first."""
+    """The outcomes with the smallest drift margin, count of them for each near end, smallest first. Outcomes that
+    would repeat a transistor run (the same code, reference and worst state) count once."""
     chosen = []
     for near in dict.fromkeys(outcome.end for outcome in outcomes):
-        own = sorted((outcome for outcome in outcomes if outcome.end == near), key=lambda outcome: outcome.result.margin)
-        chosen += own[:count]
+        own, runs_seen = [], set()
+        for outcome in sorted((outcome for outcome in outcomes if outcome.end == near), key=lambda outcome: outcome.result.margin):
+            key = (outcome.result.calibration.end_code, outcome.case.reference_hz, outcome.worst_state[0])
+            if key not in runs_seen and len(own) < count:
+                runs_seen.add(key)
+                own.append(outcome)
+        chosen += own
     return sorted(chosen, key=lambda outcome: outcome.result.margin)
 
 

@@ -297,12 +297,45 @@ Hold ``rst_n`` low while the supplies and the reference come up, then raise ``st
 #. Raise ``sample`` for four clocks, so that the hold capacitor follows det, and let it fall to hold the sample.
 #. One clock later, move the code up by four and wait 64 clocks.
 #. Strobe four times, three clocks apart, and read each decision one clock after its strobe: ``shift`` high with ``swap`` high and low, then ``shift`` low with ``swap`` low and high. ``swap`` rises with ``start`` and stays high between comparisons, because each swap edge pulls the held sample towards det and a falling edge pulls less than a rising one. ``shift`` high compares det with the held sample raised by the rise threshold (3.3 to 4.4 mV), and ``shift`` low with the held sample lowered by the fall threshold (16.3 to 18.1 mV). ``swap`` exchanges the latch inputs, which reverses the sign of the comparator's offset.
-#. Count a rise when both decisions at ``shift`` high are 1, and a fall when both at ``shift`` low are 0. Any other outcome is flat. A rise therefore needs det to move up by more than the rise threshold plus the offset's magnitude, and a fall needs it to move down by more than the fall threshold plus that magnitude, whatever the offset's sign. The fall threshold is the larger because the free-running amplitude falls with the code, by 12.5 to 13.0 mV at det over the first four codes.
+#. Count a rise when both decisions at ``shift`` high are 1, and a fall when both at ``shift`` low are 0. Any other outcome is flat. A rise therefore needs det to move up by more than the rise threshold plus the offset's magnitude, and a fall needs it to move down by more than the fall threshold plus that magnitude, whatever the offset's sign. The fall threshold is the larger because the free-running amplitude falls with the code, most over the first four codes: by 14.0 to 14.8 mV at det at the three corners, and up to about 17 mV at 100 C with the supplies at their lowest.
 #. Sample at the new code and go on with the next pair, through (56, 60) and then (59, 63).
 
-The search ends on the first fall. After a rise it ends at the midpoint of the latest rise (the upper code of its pair) and the code before the fall (the lower code of the falling pair). A fall with no rise before it means that the bump began at or above code 0, and the search ends at the midpoint of code 0 and the code before that fall. A search that reaches code 63 after a rise ends at the midpoint of that rise and 63. One that reaches code 63 with neither ends there and raises ``no_peak``. Sums and midpoints are taken in 7 bits, so no code wraps. At the end ``done`` rises, the code holds, and ``sample``, ``strobe``, ``swap`` and ``shift`` stay low until the next ``start``.
+The search ends on the first fall after a rise, at the midpoint of the latest rise (the upper code of its pair) and the code before the fall (the lower code of the falling pair). A fall with no rise before it does not end the search, because when hot at a low digital supply the free-running amplitude can fall by more than the fall threshold over the top four codes. The first such fall is kept, and if no rise follows by code 63 it means that the bump began at or above code 0: the search then ends at the midpoint of code 0 and the code before that fall. A search that reaches code 63 after a rise has missed the bump's fall, which can stay under the fall threshold and the offset where the lock edge lies between compared codes, and it ends two codes past the latest rise (at most 63), where a fall at the next pair would have put it. One that reaches code 63 with neither a rise nor a fall ends there and raises ``no_peak``. Sums are taken in 7 bits, so no code wraps. At the end ``done`` rises, the code holds, and ``sample``, ``strobe``, ``swap`` and ``shift`` stay low until the next ``start``.
 
 ``strobe`` rises only after ``sample`` has fallen, each decision is read 10 ns after its strobe, and ``shift`` and ``swap`` change only while ``strobe`` and ``sample`` are low, one clock before the next strobe. A full search of 16 comparisons takes about 14.4 us.
+
+Mission mode
+------------
+
+After power-up, hold ``rst_n`` low until the supplies and the reference are up, raise ``start`` and wait for ``done`` (at most about 14.4 us). Then leave the logic alone: the code holds, and the output stays locked while the temperature moves anywhere within -20 to 100 C and the supplies anywhere within their ranges. No tracking runs in mission mode, so the code never changes while the clock is in use and no step of it can disturb the output's phase. Calibrate again (``start`` low, then high) only if the reference frequency changes. The output is not locked during a calibration.
+
+From the temperature and supply end where the tank runs highest (-20 C, ``vcc`` 1.58 V, ``vdd`` 1.26 V) to the one where it runs lowest (100 C, 1.43 V, 1.14 V), the free-running output falls by 130 to 165 MHz at code 0 and by 82 to 105 MHz at code 63, depending on the process corner, while the lock's half-window at the output is 512 to 588 MHz. Calibration's own centring error adds to this drift. The drift bench (``drift``) checks the sum on the model at each process corner. It calibrates each case at both of those ends, with the tank, detector and comparator taken from block runs there, and then moves the tank with the code held around all four ends of the temperature and supply ranges and back, checking Adler's lock condition and the phase at every step. The cases are the specification's six, the calibration bench's review cases, and 7.0 to 7.5 GHz in 25 MHz steps at -9, 0 and +9 mV of offset. The worst case of each calibration end then runs on the transistors of the RF path, 10 ns at the temperature and supply of its smallest margin with the code calibrated at the near end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process corner
+     - Cases locked at every instant (model)
+     - Smallest margin to the lock edge, fraction of the half-window
+     - Its case
+     - Worst case on the transistors
+   * - tt
+     - 176 of 176
+     - 0.614
+     - 7.0 GHz, no offset, calibrated cold at 1.58 V, at 100 C and 1.58 V
+     - locked, 212.9 MHz from free running (0.425 of the half-window)
+   * - slow_cold
+     - 176 of 176
+     - 0.377
+     - 7.45 GHz, -9 mV, calibrated hot at 1.43 V, at -20 C and 1.58 V
+     - locked, 364.5 MHz from free running (0.625)
+   * - fast_hot
+     - 176 of 176
+     - 0.577
+     - 7.125 GHz, -9 mV, calibrated hot at 1.43 V, at 100 C and 1.58 V
+     - locked, 209.6 MHz from free running (0.411)
+
+Calibration at conditions between those two ends was not run, and the drift from there to any end is shorter. The figures come from ``make drift`` (``doc/drift_results.rst``), which runs the three worst cases of each end on the transistors, and CI runs the worst of each. On the transistors the worst cases lie within 0.04 of the model's margin from the lock edge. Of the review cases with an offset of minus a threshold (5.4 to 6 times the specification's sigma), two end unlocked at calibration itself at fast_hot's process, 100 C and the lowest supplies, as listed misses.
 
 Curves
 ------

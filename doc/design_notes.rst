@@ -237,3 +237,13 @@ Unknown outputs counted where there were none
 
 Swap edges pulling the held sample
    Each swap edge moves the hold node a share of the way to det, 0.110 for a rising edge and 0.036 for a falling one at tt (0.077 and 0.034 at slow_cold, 0.152 and 0.045 at fast_hot), from the block run ``swap_edges`` of ``signoff sim signoff/quadrupler.toml calibration`` at each corner. With swap low, high, low and high in each comparison, a fall's strobes saw the held sample 2.1 to 3.9 mV lower, and with the pull in the model the calibration at tt ended unlocked at 7.0 GHz with +9 mV of offset, while only 25 of 35 review cases ended locked at fast_hot. The logic now keeps swap high between comparisons and strobes with swap high, low, low and high, so each comparison has two swap edges, a fall at shift high and a rise at shift low, and a fall's strobes see 0.5 to 0.9 mV (hand runs of the detector and comparator). Every calibration case then ends on the code it ended on before but four review cases, which move by two codes and stay locked.
+
+Search ended on a fall of the free-running amplitude
+   The drift bench's first run at tt calibrated the model at 100 C with the supplies at 1.43 and 1.14 V, where the free-running amplitude at the top codes is largest and the fall threshold smallest: det fell by 16.9 mV from code 0 to code 4 against a fall threshold of 16.2 mV. With no offset, the first comparison then read a fall, and the search ended on code 0, unlocked, at 7.075, 7.425 and 7.475 GHz (ten such cases at fast_hot's process). With an offset the effective threshold is larger, so the specification's cases never showed it. A fall before any rise no longer ends the search: the first one is kept, and it sets the end code only if no rise follows by code 63, as for a bump above code 0. The logic bench's case ``early_fall_above_bump`` raises codes 0 to 3 so that det falls by about 22 mV at (0, 4), and ends on code 0 with the former rule.
+
+Search that missed the bump's fall
+   With that fixed, the drift bench at tt ended one case at code 49, unlocked: 7.025 GHz with +9 mV of offset at 100 C and the lowest supplies. The rise came at code 36, and the bump's fall, at its smallest where the lock edge lies between two compared codes, stayed under the fall threshold and the offset. The search went on to code 63 and ended halfway between 36 and 63. The same case had ended on code 40 in the bench's first run, whose tank lay 0.5 MHz away, so it sat on the edge of the threshold. A search that reaches code 63 after a rise now ends two codes past the latest rise, where a fall at the next pair would have put it. The logic bench's case ``fall_missed`` sets a 60 mV fall threshold, so no fall is ever seen, and ends on code 43 with the former rule and on 26 with the new one.
+
+Tuning curve at 100 C ten times slower
+   Each code's operating point in the small-signal tuning sweep starts from code 0's node voltages, which at -20 and 27 C converge at once. At 100 C every code needed dynamic gmin stepping, because the Verilog-A devices' internal nodes cannot be preset, and the sweep took 52 s in place of 5 s. The drift bench's hot states take the shape of their curve from the cold state at the same supply, scaled by their own transients at codes 0, the middle and 63. Against each hot state's own sweep, in the drift bench's first run at tt, no code moved by more than 54 ppm (1.5 MHz at the output).
+

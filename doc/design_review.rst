@@ -164,7 +164,7 @@ The first circuit was read as a whole: its netlists, its benches, one locked wav
 Fourth round
 ------------
 
-The plan's second stage was read by one reviewer who had no part in it, working cases by hand. All its findings are below: the tank rails, the output match, mission mode, the CPU budget and the drawn detector and comparator. Those on mission mode and the drawn blocks are covered by parts that are not built yet. The matched output stage was then read by another reviewer who had no part in the change, who ran ngspice decks of its own: the output stage alone as a two-port over 1 to 100 GHz at the three corners and four crossings, its return loss over 135 combinations of process, passives, temperature and supply, and the whole circuit locked at corners outside the project's crossings. Where the fix changed the circuit, the row or run in the last column ran on the changed circuit.
+The plan's second stage was read by one reviewer who had no part in it, working cases by hand. All its findings are below: the tank rails, the output match, mission mode, the CPU budget and the drawn detector and comparator. Those on the drawn blocks are covered by parts that are not built yet, and those on mission mode by the drift bench. The matched output stage was then read by another reviewer who had no part in the change, who ran ngspice decks of its own: the output stage alone as a two-port over 1 to 100 GHz at the three corners and four crossings, its return loss over 135 combinations of process, passives, temperature and supply, and the whole circuit locked at corners outside the project's crossings. Where the fix changed the circuit, the row or run in the last column ran on the changed circuit.
 
 .. list-table::
    :header-rows: 1
@@ -196,12 +196,12 @@ The plan's second stage was read by one reviewer who had no part in it, working 
      - Row ``rail_tone`` at every corner, from ``split`` (the first core failed it at every corner); rows ``tuning_top``, ``tuning_bottom`` and ``step`` with the rails in the tank model; the core's LVS fault ``core_open_cross``; ``make crossings``.
    * - A one-code dither guard moves only after its own probes unlock the output. At tt, with a 50 mV bump and a 9 mV offset, a move needs a rise over 12.3 mV while the inward rise two codes from an edge is 5.6 to 9.8 mV. On the cooling side the outward probe leaves lock from 0.83 of the half-range while the guard first moves at 0.935, and each probe moves the output's phase by 20 to 37 degrees.
      - serious
-     - No dither guard. The lock over drift is to be proven on the model across calibration's centring error and the full drift, with centring improved or a tracking scheme shown to keep the output locked at every instant where a case fails.
-     - *pending* (``mission_drift``): the model's drift bench at every corner and its worst cases on the transistors.
+     - No dither guard and no tracking. The drift bench calibrates the model at the temperature and supply ends where the tank runs highest and lowest and drifts it around all four ends with the code held, checking the lock at every step. Where it found cases that calibration left unlocked, the search's end rules were mended (fifth round).
+     - Rows ``drift_lock`` and ``drift_hold`` (model, every corner) and ``drift_transistors`` (the worst case of each calibration end on the RF path), from ``drift``; ``make drift``.
    * - One 2^16-cycle interval at the model's 20 ps step is 3.3e7 steps, so the planned drift ramps would take 1.5 to 2 hours, and 9 to 18 more locked runs of the whole circuit would come on top of today's CI.
      - serious
-     - The model is to take long steps while code, sample and strobe are idle, the transistor drift runs to use the RF path with 10 ns runs and only the worst cases, and the full set to be a recorded make target.
-     - The README's clean-clone CI time, under 150 core-minutes; *pending* (``mission_drift``) for the drift runs themselves.
+     - With the code held, no ramp of the model needs more than a few microseconds: each case drifts around the four ends in steps of 1 ns, 250 to a leg, slow against the lock's settling of 1 to 3 ns, so long steps were not needed. The transistor runs use the RF path for 10 ns and only the worst case of each calibration end, and ``make drift`` runs three of each.
+     - The README's clean-clone CI time, under 150 core-minutes.
    * - The detector's and the comparator's planted faults patch only their xschem files. Once the blocks are drawn, their rows simulate the unpatched extraction, so neither fault would fail.
      - serious
      - Each such fault is to patch the schematic and the Magic script and rebuild both, so that LVS still matches and the extraction carries the slip.
@@ -220,5 +220,5 @@ The plan's second stage was read by one reviewer who had no part in it, working 
      - Row ``rail_tone``; the segment sweep in the design notes (Layout).
    * - A code change across 31 and 32 switches six bits at once, and 50 ps of skew between them moves the tank by about 31 codes for that time.
      - minor
-     - A scheme that changes the code while locked must keep its steps away from such boundaries or show the phase excursion.
-     - *pending* (``mission_drift``).
+     - Nothing changes the code while locked: mission mode holds the calibrated code, and the drift bench shows that this keeps the lock.
+     - Rows ``drift_lock`` and ``drift_hold``.

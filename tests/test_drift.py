@@ -105,10 +105,11 @@ def test_cases_hold_each_reference_and_offset_once_and_every_main_case():
     assert not any(case.trace for case in kept)
 
 
-def outcome(end, margin, margins=(0.9, 0.8, 0.7, 0.6, 0.9)):
-    calibration = model_runs.Calibration(26, True, False, True, 24, 28, 1, 1, 7, 7.0, 0, 0, 0, 0, 0.5)
+def outcome(end, margin, margins=(0.9, 0.8, 0.7, 0.6, 0.9), code=26, reference_hz=None):
+    calibration = model_runs.Calibration(code, True, False, True, 24, 28, 1, 1, 7, 7.0, 0, 0, 0, 0, 0.5)
     result = model_runs.Drift(calibration, list(margins), margin, 0.0, 0)
-    return drift_runs.Outcome(end, calibration_cases.Case(f"{end}_{margin}", 7.25e9, 0.0), result, drift_runs.loop_from(end))
+    case = calibration_cases.Case(f"{end}_{margin}", reference_hz or 7e9 + margin * 1e9, 0.0)
+    return drift_runs.Outcome(end, case, result, drift_runs.loop_from(end))
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -119,6 +120,13 @@ def test_worst_takes_the_smallest_margin_of_each_end(reverse):
     chosen = drift_runs.worst(outcomes)
     assert [(one.end, one.result.margin) for one in chosen] == [("cold_high", 0.3), ("hot_low", 0.4)]
     assert len(drift_runs.worst(outcomes, 2)) == 4
+
+
+def test_worst_counts_a_repeated_transistor_run_once():
+    same = [outcome("cold_high", 0.3, reference_hz=7.25e9), outcome("cold_high", 0.3, reference_hz=7.25e9),
+            outcome("cold_high", 0.5, reference_hz=7.25e9, code=27)]
+    chosen = drift_runs.worst(same, 2)
+    assert [(one.result.calibration.end_code, one.result.margin) for one in chosen] == [(26, 0.3), (27, 0.5)]
 
 
 @pytest.mark.parametrize("margins, state", [((0.9, 0.8, 0.5, 0.6, 0.9), "hot_low"), ((0.9, 0.5, 0.8, 0.6, 0.9), "cold_low")])

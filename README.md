@@ -62,7 +62,7 @@ Every row of the specification is met at every corner it names. Both stretch row
 
 ## Mission mode
 
-After calibration the code holds and nothing tracks: the output stays locked while the temperature and the supplies drift anywhere within their ranges. The drift bench proves it on the model at each process corner for 176 cases (the specification's six, the review cases within 3 sigma of offset, and 7.0 to 7.5 GHz in 25 MHz steps at -9, 0 and +9 mV), each calibrated at -20 C with both supplies high and at 100 C with both low, where the tank runs highest and lowest, and then drifted with its code held around all four ends of the ranges. Calibration at conditions between those ends was not run; the drift from there to any end is shorter. The smallest margin to the lock edge is 0.377 of the half-window, at slow_cold's process for 7.45 GHz with -9 mV calibrated hot at the lowest supplies and then cold at the highest. On the transistors that case lies 364.5 MHz from its code's free-running output, 0.625 of the half-window, and locks. The figures come from `make drift` on commit 4704756 (`doc/drift_results.rst`), and CI's `drift` bench gives the same on the model and runs the worst case of each end. The datasheet's section Mission mode says what you do after power-up.
+After calibration the code holds and nothing tracks: the output stays locked while the temperature and the supplies drift anywhere within their ranges. The drift bench proves it on the model at each process corner for 176 cases (the specification's six, the review cases within 3 sigma of offset, and 7.0 to 7.5 GHz in 25 MHz steps at -9, 0 and +9 mV), each calibrated at -20 C with both supplies high and at 100 C with both low, where the tank runs highest and lowest, and then drifted with its code held around all four ends of the ranges. Calibration at conditions between those ends was not run; the drift from there to any end is shorter. The smallest margin to the lock edge is 0.377 of the half-window, at slow_cold's process for 7.45 GHz with -9 mV calibrated hot at the lowest supplies and then cold at the highest. On the transistors that case lies 364.5 MHz from its code's free-running output, 0.625 of the half-window, and locks. The figures come from `make drift` on commit 7100365 (`doc/drift_results.rst`), and CI's `drift` bench gives the same on the model and runs the worst case of each end. The datasheet's section Mission mode says what you do after power-up.
 
 ## Sign-off
 

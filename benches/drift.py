@@ -11,8 +11,8 @@ LOCKED_STOP = 10e-9
 LOCKED_SPAN = 5e-9
 
 here = runs.corner()
-# signoff sim --at worst=N sets how many of the worst cases of each calibration end run on the transistors
-worst_count = float(os.environ.get("SIGNOFF_WORST", "1"))
+# signoff sim --at worst=N sets how many of the worst cases run on the transistors
+worst_count = float(os.environ.get("SIGNOFF_WORST", "2"))
 if worst_count < 1 or worst_count != int(worst_count):
     raise SystemExit(f"SIGNOFF_WORST must be a whole number of at least 1, not {worst_count:g}")
 worst_count = int(worst_count)
@@ -32,18 +32,20 @@ for label, (_, values, figures) in tanks.items():
     runs.report(f"{label}_bottom_ghz", 2 * codes[-1][0] / 1e9)
     runs.report(f"{label}_half_window_mhz", 2 * figures["lock_half_range_hz"] / 1e6)
 
-# Calibrate at the states where the tank runs highest and lowest, with their own detector and comparator
-highest, lowest = drift_runs.ends(states)
-runs.progress(f"calibration ends {highest} and {lowest}")
-for label in (highest, lowest):
+# Calibrate each case where the tank at its code runs highest and where it runs lowest, with the detector and
+# comparator of those states
+near_states = drift_runs.calibration_states(states)
+runs.progress(f"calibration at {', '.join(near_states)}")
+for label in near_states:
     values, _ = model_parameters.sensing(places[label])
     states[label].update(values)
+first = next(iter(states))
 for label in drift_runs.STATES:
-    first, last = (2 * (states[label]["codes"][k][0] - states[highest]["codes"][k][0]) / 1e6 for k in (0, -1))
-    runs.progress(f"{label}: output {first:+.1f} MHz at code 0 and {last:+.1f} MHz at code 63 from {highest}")
+    shifts = " ".join(f"{2 * (states[label]['codes'][k][0] - states[first]['codes'][k][0]) / 1e6:+.0f}" for k in range(0, 64, 9))
+    runs.progress(f"{label}: output at codes 0, 9 ... 63 from {first}: {shifts} MHz")
 
 # Drift every case around the loop of states with its code held
-outcomes = drift_runs.run(here.folder / "cases", states, (highest, lowest))
+outcomes = drift_runs.run(here.folder / "cases", states, near_states)
 for outcome in outcomes:
     result, state = outcome.result, outcome.worst_state
     print(f"# {outcome.end} {outcome.case.name}: code {result.calibration.end_code}, margin "
@@ -68,6 +70,12 @@ runs.report("beyond_cases", len(beyond))
 runs.report("beyond_locked", sum(outcome.result.locked for outcome in beyond))
 runs.report("margin_min", smallest.result.margin)
 runs.report("calibrated_margin_min", min(outcome.result.margins[0] for outcome in within))
+
+# Bound the margin between grid references where the end code changes
+between, (end, offset, lower, upper, lower_code, upper_code) = drift_runs.between_grid(outcomes, states)
+runs.progress(f"between grid references: smallest margin {between:.3f}, {end} {offset * 1e3:+g} mV, codes {lower_code} and "
+              f"{upper_code} between {lower / 1e9:.4f} and {upper / 1e9:.4f} GHz")
+runs.report("between_margin_min", between)
 
 # The worst cases on the RF path at the state of their smallest margin, with the code calibrated at the near end
 chosen = drift_runs.worst(within, worst_count)

@@ -12,26 +12,30 @@ import model_runs
 import runs
 from measure import ngspice
 
-# The specification's temperature range and RF and digital supply ranges
-COLD_C, HOT_C = -20.0, 100.0
+# The specification's temperature range and RF and digital supply ranges. In free-running runs at tt the tank ran
+# highest between 40 and 70 C at some codes, 4.5 to 6.4 MHz above its frequency at 100 C, so the loop passes 50 C.
+COLD_C, MID_C, HOT_C = -20.0, 50.0, 100.0
 LOW_SUPPLIES = (1.43, 1.14)
 HIGH_SUPPLIES = (1.58, 1.26)
 STATES = {
     "cold_low": (COLD_C, *LOW_SUPPLIES),
     "cold_high": (COLD_C, *HIGH_SUPPLIES),
+    "mid_low": (MID_C, *LOW_SUPPLIES),
+    "mid_high": (MID_C, *HIGH_SUPPLIES),
     "hot_low": (HOT_C, *LOW_SUPPLIES),
     "hot_high": (HOT_C, *HIGH_SUPPLIES),
 }
 # Where each state's small-signal curve comes from
-SHAPE_FROM = {"cold_low": "cold_low", "cold_high": "cold_high", "hot_low": "cold_low", "hot_high": "cold_high"}
+SHAPE_FROM = {"cold_low": "cold_low", "cold_high": "cold_high", "mid_low": "cold_low", "mid_high": "cold_high",
+              "hot_low": "cold_low", "hot_high": "cold_high"}
 # Around the rectangle of temperature and supply, each state next to the one before
-LOOP = ("cold_low", "hot_low", "hot_high", "cold_high")
+LOOP = ("cold_low", "mid_low", "hot_low", "hot_high", "mid_high", "cold_high")
 
 GRID_START, GRID_STOP, GRID_STEP = 7.0e9, 7.5e9, 25e6
 GRID_OFFSETS = (-9e-3, 0.0, 9e-3)
 WORKERS = 3
-# Steps of 1 ns between neighbouring states, so each leg of the loop takes 250 ns against the lock's 1 to 3 ns
-DRIFT_STEPS = 250
+# Steps of 1 ns between neighbouring states, so each leg of the loop takes 150 ns against the lock's 1 to 3 ns
+DRIFT_STEPS = 150
 
 # Vbe of one npn13G2 at 10 uA falls by 1.21 to 1.23 mV for each degree in the kit's models; the window catches a
 # state at the corner's temperature, a slope of twice or half that, and the ends exchanged
@@ -96,13 +100,28 @@ def temperature_slope(corner_mv, same_mv, cold_mv, hot_mv):
     return slope
 
 
-def ends(states):
-    """(highest, lowest): the labels of the states whose tank runs highest and lowest, on the mean over the codes."""
-    mean = {label: sum(tank for tank, _ in values["codes"]) / len(values["codes"]) for label, values in states.items()}
-    ordered = sorted(mean, key=mean.get)
-    if mean[ordered[-1]] == mean[ordered[0]]:
-        raise ValueError("the states' tanks do not move with temperature or supply")
+def expected_code(states, reference_hz):
+    """The code whose tank, averaged over the states, lies nearest twice the reference."""
+    mean = [sum(values["codes"][k][0] for values in states.values()) / len(states) for k in range(model_runs.CODES)]
+    return min(range(model_runs.CODES), key=lambda k: abs(mean[k] - 2 * reference_hz))
+
+
+def ends(states, code):
+    """(highest, lowest): the labels of the states whose tank runs highest and lowest at one code.
+
+    The temperature and supply move the tank by different amounts at different codes, at fast_hot's process even in
+    opposite directions, so the ends are found for each code."""
+    ordered = sorted(states, key=lambda label: states[label]["codes"][code][0])
+    if states[ordered[-1]]["codes"][code][0] == states[ordered[0]]["codes"][code][0]:
+        raise ValueError(f"the states' tanks do not move with temperature or supply at code {code}")
     return ordered[-1], ordered[0]
+
+
+def calibration_states(states):
+    """Every state that is an end at some code between the 7.0 and the 7.5 GHz code, in the states' order."""
+    first, last = (expected_code(states, reference) for reference in (GRID_STOP, GRID_START))
+    found = {label for code in range(first, last + 1) for label in ends(states, code)}
+    return [label for label in states if label in found]
 
 
 def loop_from(label):
@@ -160,13 +179,24 @@ def drift_parameters(states, near, case):
     return dict(states[near], reference_hz=case.reference_hz, offset_v=case.offset_v, states=drift_states), path
 
 
-def run(folder, states, near_ends, steps=DRIFT_STEPS):
-    """Calibrate every case at each near end and drift it around the loop; each worker has its own run folder."""
-    jobs = [(near, case) for near in near_ends for case in cases(states[near])]
+def jobs(states, near_states):
+    """(near state, case) for every case at both ends of its expected code, each case list from its near state's own
+    thresholds and codes."""
+    chosen = []
+    for near in near_states:
+        for case in cases(states[near]):
+            if near in ends(states, expected_code(states, case.reference_hz)):
+                chosen.append((near, case))
+    return chosen
+
+
+def run(folder, states, near_states, steps=DRIFT_STEPS):
+    """Calibrate every case at both ends of its code and drift it around the loop; each worker has its own run folder."""
+    jobs_here = jobs(states, near_states)
 
     def one(index):
         done = []
-        for near, case in jobs[index::WORKERS]:
+        for near, case in jobs_here[index::WORKERS]:
             model_runs.progress(f"drift case {near} {case.name}")
             parameters, path = drift_parameters(states, near, case)
             result = model_runs.drift(Path(folder) / f"worker{index}", f"{near}_{case.name}", parameters, steps)
@@ -175,36 +205,69 @@ def run(folder, states, near_ends, steps=DRIFT_STEPS):
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         shares = list(pool.map(one, range(WORKERS)))
-    return [shares[i % WORKERS][i // WORKERS] for i in range(len(jobs))]
+    return [shares[i % WORKERS][i // WORKERS] for i in range(len(jobs_here))]
 
 
-def worst(outcomes, count=1):
-    """The outcomes with the smallest drift margin, count of them for each near end, smallest first. Outcomes that
-    would repeat a transistor run (the same code, reference and worst state) count once."""
-    chosen = []
-    for near in dict.fromkeys(outcome.end for outcome in outcomes):
-        own, runs_seen = [], set()
-        for outcome in sorted((outcome for outcome in outcomes if outcome.end == near), key=lambda outcome: outcome.result.margin):
-            key = (outcome.result.calibration.end_code, outcome.case.reference_hz, outcome.worst_state[0])
-            if key not in runs_seen and len(own) < count:
-                runs_seen.add(key)
-                own.append(outcome)
-        chosen += own
-    return sorted(chosen, key=lambda outcome: outcome.result.margin)
+def worst(outcomes, count=2):
+    """The count outcomes with the smallest drift margin, smallest first. Outcomes that would repeat a transistor run
+    (the same code, reference and worst state) count once."""
+    chosen, runs_seen = [], set()
+    for outcome in sorted(outcomes, key=lambda outcome: outcome.result.margin):
+        key = (outcome.result.calibration.end_code, outcome.case.reference_hz, outcome.worst_state[0])
+        if key not in runs_seen and len(chosen) < count:
+            runs_seen.add(key)
+            chosen.append(outcome)
+    return chosen
+
+
+def adler_margin(state, code, reference_hz):
+    """Margin to the lock edge, as a fraction of the half-range, of one code at one state by Adler's condition."""
+    tank_hz = state["codes"][code][0]
+    half = tank_hz * state["injection_ratio"] / (2 * state["tank_q"])
+    return 1 - abs(2 * reference_hz - tank_hz) / half
+
+
+def between_grid(outcomes, states):
+    """(smallest margin, its interval) for references between neighbouring grid references whose end codes differ,
+    where both were calibrated at the same state.
+
+    Where the code changes between two grid references, the reference at which it changes is not known, so each code is
+    taken at the other reference too, the interval's far end for it, and checked at every state. The margin of one code
+    is linear in the reference at each state, so the ends of the interval bound it. Codes other than the two
+    neighbours' are not covered. interval is (end, offset, lower reference, upper reference, their codes)."""
+    grid = {round(case.reference_hz) for case in grid_cases()}
+    codes = {}
+    for outcome in outcomes:
+        if round(outcome.case.reference_hz) in grid and outcome.case.offset_v in GRID_OFFSETS:
+            codes.setdefault((outcome.end, outcome.case.offset_v), {})[outcome.case.reference_hz] = outcome.result.calibration.end_code
+    worst = (float("inf"), None)
+    for (end, offset), found in codes.items():
+        references = sorted(found)
+        for lower, upper in zip(references, references[1:]):
+            if found[lower] == found[upper] or abs(upper - lower - GRID_STEP) > 1.0:
+                continue
+            margin = min(min(adler_margin(state, found[lower], upper), adler_margin(state, found[upper], lower))
+                         for state in states.values())
+            if margin < worst[0]:
+                worst = (margin, (end, offset, lower, upper, found[lower], found[upper]))
+    if worst[1] is None:
+        raise ValueError("no end code changes between the grid's references")
+    return worst
 
 
 def state_tanks(here):
     """{label: (the state's corner, its tank parameters, their figures)} for every state of the corner's process.
 
-    Each hot state takes the shape of its tank over the codes from the small-signal curve of the cold state at the
-    same supply, scaled by its own transients. At 100 C every code's operating point needs dynamic gmin stepping, as
-    the device models' internal nodes cannot be preset, and the curve then costs ten times as long."""
+    Each warmer state takes the shape of its tank over the codes from the small-signal curve of the cold state at the
+    same supply, scaled by five transients of its own. At 100 C every code's operating point needs dynamic gmin
+    stepping, as the device models' internal nodes cannot be preset, and the curve then costs ten times as long.
+    With three transients the curve's shape left up to 1100 ppm at codes 43 to 45 at -20 C."""
     places = {label: state_corner(here, f"state_{label}", *STATES[label]) for label in STATES}
     shaped = sorted(set(SHAPE_FROM.values()))
     runs.progress(f"small-signal tuning curves at {', '.join(shaped)}")
     curves = dict(zip(shaped, runs.side_by_side(runs.tuning_curve, [(places[label],) for label in shaped])))
     tanks = {}
     for label in STATES:
-        values, figures = model_parameters.parameters(places[label], tank_only=True, curve=curves[SHAPE_FROM[label]])
+        values, figures = model_parameters.parameters(places[label], tank_only=True, curve=curves[SHAPE_FROM[label]], quarters=True)
         tanks[label] = places[label], values, figures
     return tanks

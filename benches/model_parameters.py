@@ -394,13 +394,14 @@ def sensing(here):
                                                  [(detector, here), (comparator, here), (swap_edges, here)]))
 
 
-def parameters(here, tank_only=False, curve=None):
+def parameters(here, tank_only=False, curve=None, quarters=False):
     """(the model's parameters at this corner, the figures measured on the way).
 
     The parameters hold every name of the model file but the reference and the offset, and 'codes', a list of
     (tank frequency, amplitude) for each code. With tank_only they hold the injection ratio, the Q and the codes
     alone, and the detector, comparator and swap runs are left out. A given small-signal curve stands in for this
-    corner's own, and the transients here scale it."""
+    corner's own, and the transients here scale it. With quarters, two more transients, halfway from the middle code
+    to each end, scale the curve too, and the amplitudes still come from codes 0, the middle and 63."""
     if here.top != "rf_path":
         raise ValueError("the block runs use the RF path without the comparator")
     last = runs.CODES - 1
@@ -416,17 +417,19 @@ def parameters(here, tank_only=False, curve=None):
     guess = middle_code(frequencies_over_codes(curve, {code: run[0] for code, run in ends.items()}))
     middle = guess if guess not in ends else runs.CODES // 2
 
-    runs.progress(f"free-running tank and injected current at code {middle}")
-    (frequency, amplitude), (injected, pins) = runs.side_by_side(
+    extra = sorted({middle // 2, (middle + last) // 2} - {0, middle, last}) if quarters else []
+    runs.progress(f"free-running tank and injected current at code {middle}" + "".join(f", free-running at code {code}" for code in extra))
+    (frequency, amplitude), (injected, pins), *more = runs.side_by_side(
         lambda function, *arguments: function(*arguments),
-        [(free_running, here, middle), (injected_current, here, middle, MIDDLE_REFERENCE)])
+        [(free_running, here, middle), (injected_current, here, middle, MIDDLE_REFERENCE)] + [(free_running, here, code) for code in extra])
     measured = {**ends, middle: (frequency, amplitude)}
+    anchored = {**{code: run[0] for code, run in measured.items()}, **{code: run[0] for code, run in zip(extra, more)}}
 
     runs.progress(f"tank loads at code {middle}, {frequency / 1e9:.4f} GHz, {amplitude:.4f} V")
     coil, loads = tank_admittances(here, middle, frequency, amplitude)
     tank = tank_figures(injected, frequency, amplitude, coil, loads)
 
-    frequencies = frequencies_over_codes(curve, {code: run[0] for code, run in measured.items()})
+    frequencies = frequencies_over_codes(curve, anchored)
     amplitudes = amplitudes_over_codes(frequencies, {code: run[1] for code, run in measured.items()})
     values = {"injection_ratio": tank["injection_ratio"], "tank_q": tank["tank_q"], "codes": list(zip(frequencies, amplitudes))}
     figures = {"middle_code": middle, "injected_current_a": injected, "ref_pin_v": pins, **tank,

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = 64
-STATES = 4
+STATES = 6
 SCALARS = ("reference_hz", "injection_ratio", "tank_q", "detector_gain", "detector_level_v", "detector_tau_s",
            "offset_v", "threshold_rise_v", "threshold_fall_v", "swap_rise_share", "swap_fall_share")
 # Set by each case rather than by the corner's block runs

@@ -17,7 +17,7 @@ module quadrupler_model (
     localparam real SETTLE_NS = 2.0;
     localparam real PI = 3.14159265358979;
     localparam int CODES = 64;
-    localparam int STATES = 4;
+    localparam int STATES = 6;
 
     // Parameters from the +model file
     real reference_hz, injection_ratio, tank_q;

@@ -128,7 +128,7 @@ module cal_tb;
     real  drift_margin;
     real  unlocked_ns = 0.0;
     real  unlock_start_ns;
-    real  state_margin[0:4];
+    real  state_margin[0:8];
     int   slips_before;
 
     always @(model.margin) if (drifting && model.margin < drift_margin)

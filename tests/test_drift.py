@@ -63,25 +63,55 @@ def test_temperature_judgement_refuses_a_wrong_temperature(corner, same, cold, h
 
 # ends, loop and cases
 
-def tank(offset_hz):
-    return {"codes": [(15e9 - 40e6 * k + offset_hz, 0.5) for k in range(model_runs.CODES)]}
+def tank(offset_hz, tilt_hz=0.0):
+    """A tank 40 MHz a code apart, moved by offset_hz at code 0 and by offset_hz + tilt_hz at code 63."""
+    return {"codes": [(15e9 - 40e6 * k + offset_hz + tilt_hz * k / 63, 0.5) for k in range(model_runs.CODES)]}
 
 
 @pytest.mark.parametrize("order", [("a", "b", "c", "d"), ("d", "c", "b", "a")])
-def test_ends_are_the_highest_and_lowest_tanks_in_either_order(order):
-    offsets = {"a": 10e6, "b": -150e6, "c": 40e6, "d": -90e6}
-    states = {label: tank(offsets[label]) for label in order}
-    assert drift_runs.ends(states) == ("c", "b")
+def test_ends_are_the_highest_and_lowest_tanks_at_the_code_in_either_order(order):
+    # c runs highest at code 0, but a tilt makes b the highest and c the lowest at code 63
+    tanks = {"a": tank(10e6), "b": tank(-150e6, 300e6), "c": tank(40e6, -250e6), "d": tank(-90e6)}
+    states = {label: tanks[label] for label in order}
+    assert drift_runs.ends(states, 0) == ("c", "b")
+    assert drift_runs.ends(states, 63) == ("b", "c")
 
 
 def test_ends_refuse_states_that_do_not_move():
     with pytest.raises(ValueError):
-        drift_runs.ends({"a": tank(0), "b": tank(0)})
+        drift_runs.ends({"a": tank(0), "b": tank(0)}, 10)
+
+
+def test_expected_code_is_nearest_twice_the_reference_on_the_mean_tank():
+    states = {"a": tank(20e6), "b": tank(-20e6)}
+    assert drift_runs.expected_code(states, (15e9 - 40e6 * 30) / 2) == 30
+    assert drift_runs.expected_code(states, (15e9 - 40e6 * 30 + 15e6) / 2) == 30
+    assert drift_runs.expected_code(states, (15e9 - 40e6 * 30 + 25e6) / 2) == 29
+
+
+def test_calibration_states_are_the_ends_over_the_band_codes():
+    # Over the codes of 7.0 to 7.5 GHz (about 0 to 25 on this tank) b is highest and c lowest throughout, and a and d
+    # are never an end
+    states = {"a": tank(0), "b": tank(60e6), "c": tank(-60e6), "d": tank(10e6)}
+    assert drift_runs.calibration_states(states) == ["b", "c"]
+
+
+def test_jobs_calibrate_each_case_at_both_ends_of_its_code():
+    parameters = logic.parameters(7.25e9)
+    base = [tank_hz for tank_hz, _ in parameters["codes"]]
+    states = {label: dict(parameters, codes=[(tank_hz + shift, 0.2) for tank_hz in base])
+              for label, shift in (("cold_low", 30e6), ("hot_low", -30e6), ("hot_high", 0.0))}
+    chosen = drift_runs.jobs(states, ["cold_low", "hot_low", "hot_high"])
+    assert {near for near, _ in chosen} == {"cold_low", "hot_low"}
+    # The code-step review cases follow each state's own codes, so only the others are shared
+    names = [case.name for _, case in chosen if not case.name.startswith("code")]
+    assert len(names) > 60 and all(names.count(name) == 2 for name in names)
 
 
 def test_loop_visits_every_other_state_and_returns():
-    assert drift_runs.loop_from("cold_high") == ["cold_low", "hot_low", "hot_high", "cold_high"]
-    assert drift_runs.loop_from("hot_low") == ["hot_high", "cold_high", "cold_low", "hot_low"]
+    assert drift_runs.loop_from("cold_high") == ["cold_low", "mid_low", "hot_low", "hot_high", "mid_high", "cold_high"]
+    assert drift_runs.loop_from("hot_low") == ["hot_high", "mid_high", "cold_high", "cold_low", "mid_low", "hot_low"]
+    assert sorted(drift_runs.LOOP) == sorted(drift_runs.STATES) == sorted(drift_runs.SHAPE_FROM)
     with pytest.raises(ValueError):
         drift_runs.loop_from("nokit")
 
@@ -105,21 +135,65 @@ def test_cases_hold_each_reference_and_offset_once_and_every_main_case():
     assert not any(case.trace for case in kept)
 
 
-def outcome(end, margin, margins=(0.9, 0.8, 0.7, 0.6, 0.9), code=26, reference_hz=None):
+def outcome(end, margin, margins=(0.9, 0.8, 0.7, 0.6, 0.7, 0.8, 0.9), code=26, reference_hz=None):
     calibration = model_runs.Calibration(code, True, False, True, 24, 28, 1, 1, 7, 7.0, 0, 0, 0, 0, 0.5)
     result = model_runs.Drift(calibration, list(margins), margin, 0.0, 0)
     case = calibration_cases.Case(f"{end}_{margin}", reference_hz or 7e9 + margin * 1e9, 0.0)
     return drift_runs.Outcome(end, case, result, drift_runs.loop_from(end))
 
 
+def flat_state(tank_hz, rho=0.3, q=10.0):
+    return {"injection_ratio": rho, "tank_q": q, "codes": [(tank_hz - 100e6 * k, 0.5) for k in range(model_runs.CODES)]}
+
+
+@pytest.mark.parametrize("reference_hz, expected", [(7.5e9, 1.0), (7.5e9 + 0.5 * 225e6 / 2, 0.5), (7.5e9 - 0.5 * 225e6 / 2, 0.5),
+                                                    (7.5e9 + 225e6, -1.0)])
+def test_adler_margin_is_one_at_the_centre_and_zero_at_the_edge(reference_hz, expected):
+    # 15 GHz tank, half-range 15e9 * 0.3 / 20 = 225 MHz at the tank, so 112.5 MHz at the reference
+    assert drift_runs.adler_margin(flat_state(15e9), 0, reference_hz) == pytest.approx(expected, abs=1e-9)
+
+
+def grid_outcome(end, reference_hz, offset_v, code):
+    calibration = model_runs.Calibration(code, True, False, True, 24, 28, 1, 1, 7, 7.0, 0, 0, 0, 0, 0.5)
+    case = calibration_cases.Case(f"grid_{reference_hz}", reference_hz, offset_v)
+    return drift_runs.Outcome(end, case, model_runs.Drift(calibration, [0.9], 0.9, 0.0, 0), drift_runs.loop_from(end))
+
+
 @pytest.mark.parametrize("reverse", [False, True])
-def test_worst_takes_the_smallest_margin_of_each_end(reverse):
+def test_between_grid_takes_each_code_at_the_other_reference(reverse):
+    # Codes 100 MHz apart at the tank: code 0 at 15.0 GHz and code 1 at 14.9 GHz, the reference 25 MHz apart
+    states = {"a": flat_state(15e9), "b": flat_state(15e9 - 20e6)}
+    outcomes = [grid_outcome("cold_high", 7.5e9, 0.0, 0), grid_outcome("cold_high", 7.475e9, 0.0, 1),
+                grid_outcome("cold_high", 7.45e9, 0.0, 1)]
+    if reverse:
+        outcomes.reverse()
+        states = dict(reversed(list(states.items())))
+    margin, interval = drift_runs.between_grid(outcomes, states)
+    # Code 1 at 7.5 GHz in state b: detuning 2 * 7.5e9 - 14.88e9 = 120 MHz against a half-range of 223.2 MHz
+    assert margin == pytest.approx(1 - 120e6 / (14.88e9 * 0.3 / 20), rel=1e-6)
+    assert interval == ("cold_high", 0.0, 7.475e9, 7.5e9, 1, 0)
+
+
+def test_between_grid_skips_references_that_are_not_neighbours():
+    states = {"a": flat_state(15e9)}
+    outcomes = [grid_outcome("cold_high", 7.5e9, 0.0, 0), grid_outcome("cold_high", 7.45e9, 0.0, 1),
+                grid_outcome("cold_high", 7.425e9, 0.0, 2)]
+    assert drift_runs.between_grid(outcomes, states)[1] == ("cold_high", 0.0, 7.425e9, 7.45e9, 2, 1)
+
+
+def test_between_grid_refuses_a_grid_with_no_change_of_code():
+    states = {"a": flat_state(15e9)}
+    with pytest.raises(ValueError):
+        drift_runs.between_grid([grid_outcome("cold_high", 7.5e9, 0.0, 0), grid_outcome("cold_high", 7.475e9, 0.0, 0)], states)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_takes_the_smallest_margins_over_every_end(reverse):
     outcomes = [outcome("cold_high", 0.5), outcome("cold_high", 0.3), outcome("hot_low", 0.7), outcome("hot_low", 0.4)]
     if reverse:
         outcomes.reverse()
-    chosen = drift_runs.worst(outcomes)
-    assert [(one.end, one.result.margin) for one in chosen] == [("cold_high", 0.3), ("hot_low", 0.4)]
-    assert len(drift_runs.worst(outcomes, 2)) == 4
+    assert [(one.end, one.result.margin) for one in drift_runs.worst(outcomes)] == [("cold_high", 0.3), ("hot_low", 0.4)]
+    assert [one.result.margin for one in drift_runs.worst(outcomes, 3)] == [0.3, 0.4, 0.5]
 
 
 def test_worst_counts_a_repeated_transistor_run_once():
@@ -129,7 +203,8 @@ def test_worst_counts_a_repeated_transistor_run_once():
     assert [(one.result.calibration.end_code, one.result.margin) for one in chosen] == [(26, 0.3), (27, 0.5)]
 
 
-@pytest.mark.parametrize("margins, state", [((0.9, 0.8, 0.5, 0.6, 0.9), "hot_low"), ((0.9, 0.5, 0.8, 0.6, 0.9), "cold_low")])
+@pytest.mark.parametrize("margins, state", [((0.9, 0.8, 0.7, 0.5, 0.6, 0.7, 0.9), "hot_low"),
+                                            ((0.9, 0.5, 0.8, 0.7, 0.6, 0.7, 0.9), "cold_low")])
 def test_worst_state_is_where_the_margin_is_smallest(margins, state):
     assert outcome("cold_high", 0.5, margins).worst_state == (state, 0.5)
 

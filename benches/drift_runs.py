@@ -37,7 +37,7 @@ WORKERS = 3
 # Steps of 1 ns between neighbouring states, so each leg of the loop takes 150 ns against the lock's 1 to 3 ns
 DRIFT_STEPS = 150
 
-# Vbe of one npn13G2 at 10 uA falls by 1.21 to 1.23 mV for each degree in the kit's models; the window catches a
+# Vbe of one npn13G2 at 10 uA falls by 1.18 to 1.23 mV for each degree in the kit's models; the window catches a
 # state at the corner's temperature, a slope of twice or half that, and the ends exchanged
 VBE_CURRENT = "10u"
 VBE_SLOPE_MV_PER_C = (-1.7, -0.8)

@@ -307,9 +307,9 @@ The search ends on the first fall after a rise, at the midpoint of the latest ri
 Mission mode
 ------------
 
-After power-up, hold ``rst_n`` low until the supplies and the reference are up, raise ``start`` and wait for ``done`` (at most about 14.4 us). Then leave the logic alone: the code holds, and the output stays locked while the temperature moves anywhere within -20 to 100 C and the supplies anywhere within their ranges. No tracking runs in mission mode, so the code never changes while the clock is in use and no step of it can disturb the output's phase. Calibrate again (``start`` low, then high) only if the reference frequency changes. The output is not locked during a calibration.
+After power-up, hold ``rst_n`` low until the supplies and the reference are up, raise ``start`` and wait for ``done`` (at most about 14.4 us). Then leave the logic alone: the code holds, and the output stays locked while the temperature moves within -20 to 100 C and the supplies within their ranges. No tracking runs in mission mode, so the code never changes while the clock is in use and no step of it can disturb the output's phase. Calibrate again (``start`` low, then high) only if the reference frequency changes. The output is not locked during a calibration.
 
-From the temperature and supply end where the tank runs highest (-20 C, ``vcc`` 1.58 V, ``vdd`` 1.26 V) to the one where it runs lowest (100 C, 1.43 V, 1.14 V), the free-running output falls by 130 to 165 MHz at code 0 and by 82 to 105 MHz at code 63, depending on the process corner, while the lock's half-window at the output is 512 to 588 MHz. Calibration's own centring error adds to this drift. The drift bench (``drift``) checks the sum on the model at each process corner. It calibrates each case at both of those ends, with the tank, detector and comparator taken from block runs there, and then moves the tank with the code held around all four ends of the temperature and supply ranges and back, checking Adler's lock condition and the phase at every step. The cases are the specification's six, the calibration bench's review cases, and 7.0 to 7.5 GHz in 25 MHz steps at -9, 0 and +9 mV of offset. The worst case of each calibration end then runs on the transistors of the RF path, 10 ns at the temperature and supply of its smallest margin with the code calibrated at the near end.
+Temperature and supply move the free-running output by different amounts at different codes. Between -20 C with both supplies high (``vcc`` 1.58 V, ``vdd`` 1.26 V) and 100 C with both low (1.43 V, 1.14 V) it falls by 150 MHz at code 0 and by 89 MHz at code 63 at tt, while at fast_hot's process the tank at -20 C runs below the tank at 50 C at some codes and above it at others. The lock's half-window at the output is 512 to 588 MHz. Calibration's own centring error adds to the drift, so the drift bench (``drift``) checks the sum on the model at each process corner. It takes the tank at six states of the corner's process (-20, 50 and 100 C, each with both supplies low or both high), calibrates each case at the two states where the tank at its code runs highest and lowest, with the detector and comparator of that state, and then moves the tank with the code held around all six states, checking Adler's lock condition and the phase at every step. The cases are the specification's six, the calibration bench's review cases, and 7.0 to 7.5 GHz in 25 MHz steps at -9, 0 and +9 mV of offset. The two cases of smallest margin then run on the transistors of the RF path, 10 ns at the temperature and supplies of their smallest margin with the code calibrated at the near state.
 
 .. list-table::
    :header-rows: 1
@@ -318,24 +318,24 @@ From the temperature and supply end where the tank runs highest (-20 C, ``vcc`` 
      - Cases locked at every instant (model)
      - Smallest margin to the lock edge, fraction of the half-window
      - Its case
-     - Worst case on the transistors
+     - That case on the transistors
    * - tt
      - 176 of 176
-     - 0.614
-     - 7.0 GHz, no offset, calibrated cold at 1.58 V, at 100 C and 1.58 V
-     - locked, 212.9 MHz from free running (0.425 of the half-window)
+     - 0.611
+     - 7.425 GHz, no offset, calibrated at 100 C with the supplies low, at 50 C with them high
+     - locked, 219.6 MHz from free running (0.395 of the half-window)
    * - slow_cold
      - 176 of 176
-     - 0.377
-     - 7.45 GHz, -9 mV, calibrated hot at 1.43 V, at -20 C and 1.58 V
+     - 0.374
+     - 7.45 GHz, -9 mV, calibrated at 100 C with the supplies low, at -20 C with them high
      - locked, 364.5 MHz from free running (0.625)
    * - fast_hot
      - 176 of 176
-     - 0.577
-     - 7.125 GHz, -9 mV, calibrated hot at 1.43 V, at 100 C and 1.58 V
-     - locked, 209.6 MHz from free running (0.411)
+     - 0.488
+     - 7.05 GHz, -9 mV, calibrated at 100 C with the supplies high, at -20 C with them high
+     - locked, 258.0 MHz from free running (0.512)
 
-Calibration at conditions between those two ends was not run, and the drift from there to any end is shorter. The figures come from ``make drift`` (``doc/drift_results.rst``), which runs the three worst cases of each end on the transistors, and CI runs the worst of each. On the transistors the worst cases lie within 0.04 of the model's margin from the lock edge. Of the review cases with an offset of minus a threshold (5.4 to 6 times the specification's sigma), two end unlocked at calibration itself at fast_hot's process, 100 C and the lowest supplies, as listed misses.
+Between two grid references whose calibrated codes differ, the reference at which the code changes is not known. Taking each of the two codes at the other reference as well bounds the margin there from below: 0.202 at slow_cold, for 7.425 to 7.45 GHz at +9 mV, and more at the other corners. Calibration at conditions other than the six states was not run. The figures come from ``make drift`` (``doc/drift_results.rst``), which runs the six worst cases of each corner on the transistors; CI runs the two worst. Of the review cases with an offset of minus a threshold (5.4 to 6 times the specification's sigma), one ends unlocked at calibration itself at fast_hot's process, as a listed miss.
 
 Curves
 ------

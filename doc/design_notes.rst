@@ -245,5 +245,8 @@ Search that missed the bump's fall
    With that fixed, the drift bench at tt ended one case at code 49, unlocked: 7.025 GHz with +9 mV of offset at 100 C and the lowest supplies. The rise came at code 36, and the bump's fall, at its smallest where the lock edge lies between two compared codes, stayed under the fall threshold and the offset. The search went on to code 63 and ended halfway between 36 and 63. The same case had ended on code 40 in the bench's first run, whose tank lay 0.5 MHz away, so it sat on the edge of the threshold. A search that reaches code 63 after a rise now ends two codes past the latest rise, where a fall at the next pair would have put it. The logic bench's case ``fall_missed`` sets a 60 mV fall threshold, so no fall is ever seen, and ends on code 43 with the former rule and on 26 with the new one.
 
 Tuning curve at 100 C ten times slower
-   Each code's operating point in the small-signal tuning sweep starts from code 0's node voltages, which at -20 and 27 C converge at once. At 100 C every code needed dynamic gmin stepping, because the Verilog-A devices' internal nodes cannot be preset, and the sweep took 52 s in place of 5 s. The drift bench's hot states take the shape of their curve from the cold state at the same supply, scaled by their own transients at codes 0, the middle and 63. Against each hot state's own sweep, in the drift bench's first run at tt, no code moved by more than 54 ppm (1.5 MHz at the output).
+   Each code's operating point in the small-signal tuning sweep starts from code 0's node voltages, which at -20 and 27 C converge at once. At 100 C every code needed dynamic gmin stepping, because the Verilog-A devices' internal nodes cannot be preset, and the sweep took 52 s in place of 5 s. The drift bench's warmer states take the shape of their curve from the cold state at the same supply, scaled by their own transients. Against each hot state's own sweep, in the drift bench's first run at tt with transients at codes 0, the middle and 63, no code moved by more than 54 ppm (1.5 MHz at the output). The cold curve itself needs more: a review found it 15 to 17 MHz high at codes 43 to 45 at -20 C through those three codes, so every state now takes two more transients, halfway from the middle code to each end.
+
+Calibration ends chosen on the mean tank
+   The drift bench first calibrated every case at the two states whose tank, averaged over the codes, ran highest and lowest. With states at 50 C added, that choice at fast_hot's process fell on 50 C with the supplies high and -20 C with them low, leaving out 100 C with the supplies low, where the search is hardest and where two review cases had ended unlocked. The temperature moves the tank by different amounts, and at that process in opposite directions, at different codes (-20 C runs 92 MHz under 50 C at code 20 and 46 MHz over it at code 60). Each case is now calibrated at the two states where the tank at its expected code runs highest and lowest, so a corner calibrates at two to six states.
 

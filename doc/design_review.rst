@@ -222,3 +222,41 @@ The plan's second stage was read by one reviewer who had no part in it, working 
      - minor
      - Nothing changes the code while locked: mission mode holds the calibrated code, and the drift bench shows that this keeps the lock.
      - Rows ``drift_lock`` and ``drift_hold``.
+
+Fifth round
+-----------
+
+Mission mode was built as the fourth round asked: no tracking, and a drift bench on the model with its worst cases on the transistors. Its first runs found two faults in the calibration's search, and the built bench was then read by one reviewer who had no part in it, who ran the logic, the model and free-running decks of the RF path in a scratch copy. The reviewer found no case within the specification where the search's new end rules end unlocked, over 600 references between the grid's points at -9 to +9 mV at every corner. The rows in the last column ran on the changed bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At 100 C with the supplies at their lowest, the free-running amplitude at det falls by 16.9 mV from code 0 to code 4 at tt's process against a fall threshold of 16.2 mV. With no offset the first comparison reads a fall, and the search ends on code 0, unlocked (7.075, 7.425 and 7.475 GHz at tt, ten references at fast_hot).
+     - serious (found by the drift bench)
+     - A fall before any rise no longer ends the search. The first one is kept and sets the end code only if no rise follows by code 63.
+     - Logic bench case ``early_fall_above_bump``; rows ``drift_lock`` and ``drift_hold``.
+   * - At tt's process, 100 C and the lowest supplies, 7.025 GHz with +9 mV: the bump's fall, smallest where the lock edge lies between compared codes, stays under the fall threshold and the offset. The search runs on to code 63 and ends halfway between the rise at 36 and 63, on code 49, unlocked.
+     - serious (found by the drift bench)
+     - A search that reaches code 63 after a rise ends two codes past the latest rise.
+     - Logic bench case ``fall_missed``; rows ``drift_lock`` and ``drift_hold``.
+   * - The tank is not monotonic in temperature: at tt it runs highest between 40 and 70 C at codes 12, 26 and 28, 4.5 to 6.4 MHz above its frequency at 100 C and 10 to 12 MHz above a straight line from -20 to 100 C. A loop through the four ends of the ranges misses it, by 0.02 to 0.04 of the half-range (cold_high, 7.25 GHz, code 26: 0.714 printed, 0.693 at 60 C).
+     - minor
+     - The loop passes through 50 C at both supplies, with the injection and Q measured there.
+     - Rows ``drift_lock`` and ``drift_hold`` over six states.
+   * - The 25 MHz grid misses the worst reference, where the end code changes between grid points: at slow_cold, calibrated at 100 C with the supplies low, 7.444 GHz with plus or minus 9 mV ends on code 6 with a drift margin of 0.336, against the 0.377 printed for 7.45 GHz.
+     - minor
+     - The bench bounds the margin between neighbouring grid references whose codes differ, each code taken at the other reference too (between_margin_min, 0.202 at slow_cold). It covers the two neighbours' codes only.
+     - ``drift.between_margin_min``, printed.
+   * - The model's tank at the drift states was less exact than at the corners: at -20 C the curve through codes 0, the middle and 63 lay 15 to 17 MHz high at codes 43 to 45 (about 1100 ppm), and a hot state that borrowed the cold curve's shape lay up to 7.7 MHz off.
+     - minor
+     - Each state scales the curve by five transients, at codes 0 and 63, the middle code and halfway from it to each end.
+     - The transistor runs of the worst cases, whose offsets from the free-running output lie close to the model's margins (``doc/drift_results.rst``).
+   * - Calibration ends chosen on the tank's mean over the codes: at fast_hot's process the tank at -20 C runs 92 MHz under the tank at 50 C at code 20 and 46 MHz over it at code 60, so the two ends on the mean left out the states where some codes run highest or lowest.
+     - minor (found while building)
+     - Each case is calibrated at the two states where the tank at its expected code runs highest and lowest, each with its own detector and comparator.
+     - Rows ``drift_lock`` and ``drift_hold``.

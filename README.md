@@ -52,9 +52,9 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | model lock range against the transistors at the 7.25 GHz code | within 20% | 11.8% (model 277.5 MHz, transistors 314.5 MHz at the reference) | | | model, extracted core | `model_agreement` |
 | transistor lock window at the output, 7.25 GHz code (stretch) | at least 500 MHz | 1258 MHz | | | extracted core | `model_agreement` |
 | output phase noise at 1 MHz over the reference's (stretch), an estimate for a reference of -140 dBc/Hz | at most 13 dB | 12.28 dB | 12.26 dB | 12.33 dB | model, .noise of the doubler | `phase_noise` |
-| calibrated cases locked at every instant of a drift over -20 to 100 C and both supply ranges, code held, within the specification's offset | all (own row) | 176 of 176, smallest margin 0.614 | 176 of 176, 0.377 | 176 of 176, 0.577 | model | `drift` |
+| calibrated cases locked at every instant of a drift over -20 to 100 C and both supply ranges, code held, within the specification's offset | all (own row) | 176 of 176, smallest margin 0.611 | 176 of 176, 0.374 | 176 of 176, 0.488 | model | `drift` |
 | calibrated cases that lose lock during the drift, review cases beyond 3 sigma included | 0 (own row) | 0 | 0 | 0 | model | `drift` |
-| worst drift case of each calibration end locked on the transistors, 10 ns | 2 (own row) | 2 | 2 | 2 | extracted core | `drift` |
+| the two cases of smallest drift margin locked on the transistors, 10 ns at the state of that margin | 2 (own row) | 2 | 2 | 2 | extracted core | `drift` |
 | logic bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic and model | `logic` |
 | calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.23 ns, 0.101 ns | | | logic | `flow` |
 
@@ -62,7 +62,7 @@ Every row of the specification is met at every corner it names. Both stretch row
 
 ## Mission mode
 
-After calibration the code holds and nothing tracks: the output stays locked while the temperature and the supplies drift anywhere within their ranges. The drift bench proves it on the model at each process corner for 176 cases (the specification's six, the review cases within 3 sigma of offset, and 7.0 to 7.5 GHz in 25 MHz steps at -9, 0 and +9 mV), each calibrated at -20 C with both supplies high and at 100 C with both low, where the tank runs highest and lowest, and then drifted with its code held around all four ends of the ranges. Calibration at conditions between those ends was not run; the drift from there to any end is shorter. The smallest margin to the lock edge is 0.377 of the half-window, at slow_cold's process for 7.45 GHz with -9 mV calibrated hot at the lowest supplies and then cold at the highest. On the transistors that case lies 364.5 MHz from its code's free-running output, 0.625 of the half-window, and locks. The figures come from `make drift` on commit 7100365 (`doc/drift_results.rst`), and CI's `drift` bench gives the same on the model and runs the worst case of each end. The datasheet's section Mission mode says what you do after power-up.
+After calibration the code holds and nothing tracks: the output stays locked while the temperature and the supplies drift within their ranges. The drift bench shows it on the model at each process corner for 176 cases (the specification's six, the review cases within 3 sigma of offset, and 7.0 to 7.5 GHz in 25 MHz steps at -9, 0 and +9 mV). The tank, its injection and Q are taken at six states of the corner's process: -20, 50 and 100 C, each with both supplies at their lowest or both at their highest. Each case is calibrated at the two states where the tank at its code runs highest and lowest, with the detector and comparator of that state, and then drifted with its code held around all six states. The smallest margin to the lock edge is 0.374 of the half-window, at slow_cold's process for 7.45 GHz with -9 mV, calibrated at 100 C with the supplies low and drifted to -20 C with them high. On the transistors that case lies 364.5 MHz from its code's free-running output, 0.625 of the half-window, and locks. Calibration at conditions other than those states was not run. The figures come from `make drift` on commit 84c9418 (`doc/drift_results.rst`), and CI's `drift` bench gives the same on the model and runs the two worst cases of each corner on the transistors. The datasheet's section Mission mode says what you do after power-up.
 
 ## Sign-off
 
@@ -83,7 +83,7 @@ You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Py
 | `make plots` | runs the benches behind the datasheet's curves and plots them into `doc/` |
 | `make core-png` | renders the drawn core into `doc/core.png`, which is committed as generated |
 | `make crossings` | runs the shortest benches at the corner crossings, outside CI (`doc/crossings.rst`) |
-| `make drift` | runs the drift bench at every corner with the three worst cases of each calibration end on the transistors, and writes `doc/drift_results.rst` |
+| `make drift` | runs the drift bench at every corner with its six worst cases on the transistors, and writes `doc/drift_results.rst` |
 | `bash .ci/run` | what CI runs: installs, prints the pending list, runs `make test` |
 
 ## Blocks
@@ -125,7 +125,7 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `lock` | command | the whole circuit at 7.25 GHz alone, for `make lock` |
 | `calibration` | command | the model's parameters from block runs of the RF path, the detector and the comparator at the corner (the swap edges' pull on the held sample among them), then the model calibrated with the logic in Icarus: locked_cases (7.0, 7.25 and 7.5 GHz at plus and minus 9 mV of offset), each case's bump and end codes, and the review cases (zero and small offsets, minus each threshold, 7.40 to 7.50 GHz, the reference stepped across one code spacing) with review_locked |
 | `model_agreement` | command, tt | the model's lock edges at the 7.25 GHz code, bisected by runs of the model, against a transistor search of the RF path with 30 ns probes run side by side: lock_range_error_pct and window_mhz |
-| `drift` | command | the model's tank at -20 and 100 C with both supplies at their lowest and highest (the corner's process), calibrated at the end where the tank runs highest and the one where it runs lowest and drifted with its code held around all four ends: cases, locked_cases, unlocked_cases, lost_cases, margin_min (fraction of the half-window) and the beyond-3-sigma review cases; then the worst case of each end on the RF path at the state of its smallest margin (locked_count, and each one's offset from the code's free-running output there); first, Vbe of an npn13G2 under the corner's header and the state headers (vbe_slope_mv_per_c), which shows each state's own temperature simulated |
+| `drift` | command | first Vbe of an npn13G2 under the corner's header and under state headers with another temperature (vbe_slope_mv_per_c), which shows each state's own temperature simulated; the tank at -20, 50 and 100 C with both supplies low or high (the corner's process, five transients a state scaling the cold small-signal curve); every case calibrated at the states where the tank at its code runs highest and lowest and drifted with its code held around all six: cases, locked_cases, unlocked_cases, lost_cases, margin_min and the beyond-3-sigma review cases, and between_margin_min, a bound on the margin between grid references where the end code changes; then the two worst cases on the RF path at the state of their smallest margin (locked_count, and each one's offset from the code's free-running output there) |
 | `logic` | command, no corners | failures of the self-checking bench of the logic around the model over twelve cases, and unknown_outputs of the reset test |
 | `flow` | command, no corners | route_violations, setup_slack_ns and hold_slack_ns of the logic through the stock OpenROAD flow, timed at the slow and fast corners alone with a 5% derate |
 | `phase_noise` | command | excess_db: the output's phase noise at 1 MHz over the reference's, an estimate on the linearised Adler equation with the model's parameters, the doubler's noise from .noise and Leeson's free-running noise, for a reference of -140 dBc/Hz; and reference_at_limit_dbc_hz, the reference at which it would reach 13 dB |

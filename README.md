@@ -62,7 +62,7 @@ Every row of the specification is met at every corner it names. Both stretch row
 
 ## Mission mode
 
-After calibration the code holds and nothing tracks: the output stays locked while the temperature and the supplies drift within their ranges. The drift bench shows it on the model at each process corner for 176 cases (the specification's six, the review cases within 3 sigma of offset, and 7.0 to 7.5 GHz in 25 MHz steps at -9, 0 and +9 mV). The tank, its injection and Q are taken at six states of the corner's process: -20, 50 and 100 C, each with both supplies at their lowest or both at their highest. Each case is calibrated at the two states where the tank at its code runs highest and lowest, with the detector and comparator of that state, and then drifted with its code held around all six states. The smallest margin to the lock edge is 0.374 of the half-window, at slow_cold's process for 7.45 GHz with -9 mV, calibrated at 100 C with the supplies low and drifted to -20 C with them high. On the transistors that case lies 364.5 MHz from its code's free-running output, 0.625 of the half-window, and locks. Calibration at conditions other than those states was not run. The figures come from `make drift` on commit 84c9418 (`doc/drift_results.rst`), and CI's `drift` bench gives the same on the model and runs the two worst cases of each corner on the transistors. The datasheet's section Mission mode says what you do after power-up.
+After calibration the code holds and nothing tracks: the output stays locked while the temperature and the supplies drift within their ranges. The drift bench shows it on the model at each process corner for 176 cases (the specification's six, the review cases within 3 sigma of offset, and 7.0 to 7.5 GHz in 25 MHz steps at -9, 0 and +9 mV). The tank, its injection and Q are taken at six states of the corner's process: -20, 50 and 100 C, each with both supplies at their lowest or both at their highest. Each case is calibrated at the two states where the tank at its code runs highest and lowest, with the detector and comparator of that state, and then drifted with its code held around all six states. The smallest margin to the lock edge is 0.374 of the half-window, at slow_cold's process for 7.45 GHz with -9 mV, calibrated at 100 C with the supplies low and drifted to -20 C with them high. On the transistors that case lies 364.5 MHz from its code's free-running output, 0.625 of the half-window, and locks. Calibration at conditions other than those states was not run. The figures come from `make drift` on commit 4f2c691 (`doc/drift_results.rst`), and CI's `drift` bench gives the same on the model and runs the two worst cases of each corner on the transistors. The datasheet's section Mission mode says what you do after power-up.
 
 ## Sign-off
 

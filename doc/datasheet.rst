@@ -98,7 +98,7 @@ The crossings of these ranges (slow and cold; fast and hot at the lowest supplie
 Performance
 -----------
 
-Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit 565d1da (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS). The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
+Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit e5ffd45 (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS). The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit 5
      - none set
      - 35 of 35
      - 35 of 35
-     - 34 of 35
+     - 35 of 35
      - model
    * - Model lock range against the transistors at the 7.25 GHz code
      - within 20%
@@ -274,7 +274,7 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit 5
      - logic, with the model
    * - Calibration logic routed: violations, worst setup and hold slack at the slow and fast corners with a 5% derate
      - 0, at least 0 ns, at least 0 ns
-     - 0, 6.23 ns, 0.101 ns
+     - 0, 6.11 ns, 0.098 ns
      -
      -
      - logic
@@ -297,7 +297,7 @@ Hold ``rst_n`` low while the supplies and the reference come up, then raise ``st
 #. Raise ``sample`` for four clocks, so that the hold capacitor follows det, and let it fall to hold the sample.
 #. One clock later, move the code up by four and wait 64 clocks.
 #. Strobe four times, three clocks apart, and read each decision one clock after its strobe: ``shift`` high with ``swap`` high and low, then ``shift`` low with ``swap`` low and high. ``swap`` rises with ``start`` and stays high between comparisons, because each swap edge pulls the held sample towards det and a falling edge pulls less than a rising one. ``shift`` high compares det with the held sample raised by the rise threshold (3.3 to 4.4 mV), and ``shift`` low with the held sample lowered by the fall threshold (16.3 to 18.1 mV). ``swap`` exchanges the latch inputs, which reverses the sign of the comparator's offset.
-#. Count a rise when both decisions at ``shift`` high are 1, and a fall when both at ``shift`` low are 0. Any other outcome is flat. A rise therefore needs det to move up by more than the rise threshold plus the offset's magnitude, and a fall needs it to move down by more than the fall threshold plus that magnitude, whatever the offset's sign. The fall threshold is the larger because the free-running amplitude falls with the code, most over the first four codes: by 14.0 to 14.8 mV at det at the three corners, and up to about 17 mV at 100 C with the supplies at their lowest.
+#. Count a rise when both decisions at ``shift`` high are 1, and a fall when both at ``shift`` low are 0. Any other outcome is flat. A rise therefore needs det to move up by more than the rise threshold plus the offset's magnitude, and a fall needs it to move down by more than the fall threshold plus that magnitude, whatever the offset's sign. The fall threshold is the larger because the free-running amplitude falls with the code, most over the first four codes: by 16.6 to 17.5 mV at det at the three corners (the calibration bench's model parameters), as much as the fall threshold or more, which is why a fall before any rise does not end the search.
 #. Sample at the new code and go on with the next pair, through (56, 60) and then (59, 63).
 
 The search ends on the first fall after a rise, at the midpoint of the latest rise (the upper code of its pair) and the code before the fall (the lower code of the falling pair). A fall with no rise before it does not end the search, because when hot at a low digital supply the free-running amplitude can fall by more than the fall threshold over the top four codes. The first such fall is kept, and if no rise follows by code 63 it means that the bump began at or above code 0: the search then ends at the midpoint of code 0 and the code before that fall. A search that reaches code 63 after a rise has missed the bump's fall, which can stay under the fall threshold and the offset where the lock edge lies between compared codes, and it ends two codes past the latest rise (at most 63), where a fall at the next pair would have put it. One that reaches code 63 with neither a rise nor a fall ends there and raises ``no_peak``. Sums are taken in 7 bits, so no code wraps. At the end ``done`` rises, the code holds, and ``sample``, ``strobe``, ``swap`` and ``shift`` stay low until the next ``start``.
@@ -376,7 +376,7 @@ Limitations and open items
 
 With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz, under the -3 dBm of the specification (``make crossings`` on commit 565d1da). The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS the output is -2.87 dBm at 28 GHz and -2.76 dBm at 30 GHz.
 
-A calibration with an offset of minus the fall threshold (about 18 mV at fast_hot, six times the specification's sigma) can end unlocked, as the review case at 7.25 GHz does at fast_hot. The comparisons fall every four codes, so the fall that the search sees at the lock range's upper edge depends on where the edge lies between them. In the worst case it is about half of the bump four codes inside the edge plus the background's fall, which at fast_hot clears the fall threshold and a 9 mV offset by a few mV.
+A calibration with an offset of minus the fall threshold (16.4 mV at fast_hot's process, 100 C and the lowest supplies, 5.5 times the specification's sigma) can end unlocked, as the drift bench's review case at 7.25 GHz does there. The offset then adds the fall threshold to the rise threshold as well, so a rise needs det to climb by about 20 mV over four codes, more than the bump gives, and the search sees no bump. Every such case at the three sign-off corners ends locked.
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis: the linearised Adler equation with the model's parameters, the doubler's output noise from a .noise run at its quiescent point, and Leeson's formula for the free-running tank with the pair's noise taken equal to the tank's loss noise. The buffer's added noise is left out. The locked output follows the reference times four (12.04 dB) within the lock range of about 280 MHz at the tank, and the doubler adds the rest. The excess grows as the reference gets cleaner and would reach 13 dB for a reference below about -146 dBc/Hz at 1 MHz. The transistor lock window at the 7.25 GHz code, 1258 MHz at tt, meets the stretch row of 500 MHz.
 

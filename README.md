@@ -16,7 +16,7 @@ The oscillator core (pair, bank and doubler) is drawn in Magic and simulated ext
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of commit 565d1da with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells. The split bench runs the schematic core with the drawn rails' segment inductances between its blocks, since the extraction has none; its figure of 58.4 dB is the measurement's floor.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of commit e5ffd45 with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells. The split bench runs the schematic core with the drawn rails' segment inductances between its blocks, since the extraction has none; its figure of 58.4 dB is the measurement's floor.
 
 | row | limit | tt | slow_cold | fast_hot | view | bench |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | hold droop at the highest det, vdd 1.14 V, 400 ns | at most 1 mV (own row) | -0.002 mV | -0.0006 mV | -0.199 mV | schematic | `hold` |
 | core DRC errors and LVS | 0 and a match | 0, match | | | layout | `signoff/core.toml` |
 | calibration ends locked at 7.0, 7.25 and 7.5 GHz with plus and minus 9 mV of offset | 6 | 6 | 6 | 6 | model | `calibration` |
-| calibration review cases ending locked | none set | 35 of 35 | 35 of 35 | 34 of 35 | model | `calibration` |
+| calibration review cases ending locked | none set | 35 of 35 | 35 of 35 | 35 of 35 | model | `calibration` |
 | detector gain, per volt of differential tank amplitude | at least 0.37 at tt (own row) | 0.422 | 0.428 | 0.384 | schematic | `calibration` |
 | model lock range against the transistors at the 7.25 GHz code | within 20% | 11.8% (model 277.5 MHz, transistors 314.5 MHz at the reference) | | | model, extracted core | `model_agreement` |
 | transistor lock window at the output, 7.25 GHz code (stretch) | at least 500 MHz | 1258 MHz | | | extracted core | `model_agreement` |
@@ -56,9 +56,9 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | calibrated cases that lose lock during the drift, review cases beyond 3 sigma included | 0 (own row) | 0 | 0 | 0 | model | `drift` |
 | the two cases of smallest drift margin locked on the transistors, 10 ns at the state of that margin | 2 (own row) | 2 | 2 | 2 | extracted core | `drift` |
 | logic bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic and model | `logic` |
-| calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.23 ns, 0.101 ns | | | logic | `flow` |
+| calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.11 ns, 0.098 ns | | | logic | `flow` |
 
-Every row of the specification is met at every corner it names. Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The transistor rows also hold at the seven corner crossings of `doc/crossings.rst` (`make crossings` on commit 565d1da), but for the output power at `cross_slow_hot`, slow HBTs in the heat at 1.43 V: -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz against -3 dBm, which stand on the pending list. Of the calibration bench's review cases, one ends unlocked: at fast_hot, 7.25 GHz with an offset of minus the fall threshold (about 18 mV, six times the specification's sigma). It is a listed miss. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (9 failures).
+Every row of the specification is met at every corner it names. Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The transistor rows also hold at the seven corner crossings of `doc/crossings.rst` (`make crossings` on commit 565d1da), but for the output power at `cross_slow_hot`, slow HBTs in the heat at 1.43 V: -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz against -3 dBm, which stand on the pending list. Every review case of the calibration bench ends locked. Of the drift bench's review cases beyond 3 sigma of offset, one ends unlocked at calibration itself: 7.25 GHz with an offset of minus the fall threshold (16.4 mV) at fast_hot's process, 100 C and the lowest supplies. It is a listed miss. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (11 failures).
 
 ## Mission mode
 
@@ -148,24 +148,25 @@ The unit MIMs are 2.13, 2.00, 1.95, 1.90, 1.85 and 1.84 um wide for groups 0 to 
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit 4ee8cb7, with an empty HOME and a copy of the shared folder beside it, took 19.4 minutes of wall time and 86.1 core-minutes of CPU (user 85.0, sys 1.2) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS, with the same figures as the run of 565d1da that the tables above come from, which ran beside the crossings and took 18.7 minutes and 77.4 core-minutes. A last run, of commit 7316669 (one comment in `spice/coils.spice` changed), gave the same verdicts and figures in 20.7 minutes and 91.4 core-minutes (user 90.2, sys 1.1), and a run of commit f7456f6 (the split bench's deck built by `runs.deck`, the same deck text) did so in 21.2 minutes and 96.5 core-minutes (user 95.2, sys 1.4). On a machine with 2 cores the run would need about 45 minutes. The earlier runs of the first core took 12.9 to 15.9 minutes and 58.0 to 72.6 core-minutes (commits aa6c88d, cec12d0 and b03526f). The compact core's run costs more: `whole` went from 15.5 to 23.4 minutes of ngspice time and `model_agreement` from 12.8 to 21.4 against the run of aa6c88d, and the new `split` bench adds 3.2. Why the RF runs got slower was not looked into. `signoff run signoff/core.toml` took about 1.5 minutes. The table gives, from the run folders of the run of 4ee8cb7, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit e5ffd45, with an empty HOME and a copy of the shared folder beside it, took 14.3 minutes of wall time and 88.0 core-minutes of CPU (user 86.9, sys 1.1) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS. The earlier runs without the drift bench took 19.4 to 21.2 minutes and 86.1 to 96.5 core-minutes (commits 4ee8cb7, 7316669 and f7456f6) with the same benches otherwise. The benches that did not change also ran faster here (`whole` 17.2 against 23.4 minutes of ngspice time in the run of 4ee8cb7), which was not looked into. The drift bench alone took 466, 416 and 570 s of CPU at tt, slow_cold and fast_hot when run on its own through `signoff sim` (commit 3f9e7a7, the same bench). On a machine with 2 cores the run would need about 45 minutes. `signoff run signoff/core.toml` took about 1.5 minutes. The table gives, from the run folders of the run of e5ffd45, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|
-| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing, 3 locked transients of the whole circuit with ratings, and the small-signal return loss | 23.4 |
-| `model_agreement` | tt: the model's block runs, its lock edges by short runs of the model, 12 transistor probes of 30 ns | 21.4 |
-| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 12.6 |
-| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 11.1 |
-| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 8.1 |
-| `phase_noise` | 3 corners, each the model's block runs and a .noise run of the doubler | 6.9 |
-| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 6.6 |
-| `startup` | 3 corners | 4.9 |
-| `tuning` | 3 corners, each a 64-code sweep from code 0's operating point and 2 free-running transients | 3.8 |
-| `split` | 3 corners, each 2 free-running transients of 12 ns with the rails split | 3.2 |
-| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 2.2 |
+| `drift` | 3 corners, each a Vbe check, the tank at 6 states (2 small-signal sweeps, 5 free-running transients, the injected current and the loads a state), the detector and comparator at 2 to 6 states, about 180 calibrations of the model with their drift in Icarus, and 2 locked and 2 free-running transients of the RF path | 20.6 of ngspice; 4.3, 3.9 and 5.2 wall |
+| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing, 3 locked transients of the whole circuit with ratings, and the small-signal return loss | 17.2 |
+| `model_agreement` | tt: the model's block runs, its lock edges by short runs of the model, 12 transistor probes of 30 ns | 16.2 |
+| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 8.9 |
+| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 8.3 |
+| `phase_noise` | 3 corners, each the model's block runs and a .noise run of the doubler | 5.4 |
+| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 5.4 |
+| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 5.2 |
+| `startup` | 3 corners | 3.3 |
+| `tuning` | 3 corners, each a 64-code sweep from code 0's operating point and 2 free-running transients | 2.6 |
+| `split` | 3 corners, each 2 free-running transients of 12 ns with the rails split | 2.0 |
+| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 1.9 |
 | `buffer_stability` | 3 corners, one small-signal sweep each | under 0.1 |
-| `flow` | once: the stock OpenROAD flow and two timing runs | 2.1 wall |
-| `logic` | once: ten calibrations and a reset test in Icarus, and again with the planted fault | 0.2 wall, and the planted fault's rerun was not timed |
+| `flow` | once: the stock OpenROAD flow and two timing runs | about 2 wall |
+| `logic` | once: twelve calibrations and a reset test in Icarus, and again with the planted fault | under 0.5 wall |
 
 ## Layout of the repository
 

@@ -387,11 +387,14 @@ def sensing_parameters(sensed, comparator_run, swap_run):
     return values, {"comparator_offset_v": offset, "swap_misfit_v": swap_misfit, **sensed}
 
 
+SENSING_RUNS = (detector, comparator, swap_edges)
+
+
 def sensing(here):
     """(model parameters, figures) of the detector, comparator and swap edges at this corner, from their block runs."""
     runs.progress(f"block runs at {here.name}: detector, comparator and swap edges")
     return sensing_parameters(*runs.side_by_side(lambda function, *arguments: function(*arguments),
-                                                 [(detector, here), (comparator, here), (swap_edges, here)]))
+                                                 [(run, here) for run in SENSING_RUNS]))
 
 
 def parameters(here, tank_only=False, curve=None, quarters=False):
@@ -409,7 +412,7 @@ def parameters(here, tank_only=False, curve=None, quarters=False):
     given = curve
     blocks = [(lambda: given,) if given is not None else (runs.tuning_curve, here), (free_running, here, 0), (free_running, here, last)]
     if not tank_only:
-        blocks += [(detector, here), (comparator, here), (swap_edges, here)]
+        blocks += [(run, here) for run in SENSING_RUNS]
     runs.progress(f"block runs at {here.name}: " + ("" if given is not None else "tuning curve, ") + f"codes 0 and {last}"
                   + ("" if tank_only else ", detector, comparator and swap edges"))
     curve, top, bottom, *sensing = runs.side_by_side(lambda function, *arguments: function(*arguments), blocks)

@@ -171,13 +171,14 @@ def calibrate(folder, name, parameters, plusargs=(), trace=False):
     arguments = [f"+model={model.name}"] + list(plusargs)
     if trace:
         arguments.append(f"+trace={name}.trace")
-    values = parse(simulate(folder, "cal_tb", arguments, name), CALIBRATION_NAMES)
-    return Calibration(
-        end_code=values["end_code"], done=values["done"] == 1, no_peak=values["no_peak"] == 1,
-        locked=values["locked"] == 1, last_rise=values["last_rise"], first_fall=values["first_fall"],
-        rises=values["rises"], falls=values["falls"], comparisons=values["comparisons"],
-        calibration_us=values["calibration_us"], timing_errors=values["timing_errors"],
-        end_errors=values["end_errors"], restart_errors=values["restart_errors"], unknown_outputs=values["unknown_outputs"], det_end_v=values["det_end_v"])
+    return calibration_from(parse(simulate(folder, "cal_tb", arguments, name), CALIBRATION_NAMES))
+
+
+def calibration_from(values):
+    """The calibration that cal_tb printed, its flags as booleans."""
+    flags = ("done", "no_peak", "locked")
+    return Calibration(**{name: values[name] == 1 if name in flags else values[name]
+                          for name in CALIBRATION_NAMES if name != "finished"})
 
 
 @dataclass
@@ -210,9 +211,7 @@ def drift(folder, name, parameters, steps):
     values = parse(text, CALIBRATION_NAMES + DRIFT_NAMES + tuple(f"margin_state_{k}" for k in range(states + 1)))
     if values["drift_states"] != states:
         raise RunError(f"the model read {values['drift_states']} drift states of {states}")
-    calibration = Calibration(**{field: values[field] for field in CALIBRATION_NAMES if field != "finished"})
-    calibration.done, calibration.no_peak, calibration.locked = (values[flag] == 1 for flag in ("done", "no_peak", "locked"))
-    return Drift(calibration, [values[f"margin_state_{k}"] for k in range(states + 1)], values["drift_margin"],
+    return Drift(calibration_from(values), [values[f"margin_state_{k}"] for k in range(states + 1)], values["drift_margin"],
                  values["drift_unlocked_ns"], values["drift_slips"])
 
 

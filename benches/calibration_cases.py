@@ -1,6 +1,5 @@
 """Calibration cases of the model with parameters from one corner's block runs"""
 
-import concurrent.futures
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -51,18 +50,12 @@ def run(folder, parameters, cases):
     """Calibrate every case, each worker in its own run folder; a run that gives no result raises."""
     folder = Path(folder)
 
-    def one(index):
-        results = []
-        for case in cases[index::WORKERS]:
-            model_runs.progress(f"calibration case {case.name}")
-            results.append(model_runs.calibrate(folder / f"worker{index}", case.name,
-                                                dict(parameters, reference_hz=case.reference_hz, offset_v=case.offset_v),
-                                                trace=case.trace))
-        return results
+    def one(worker, case):
+        model_runs.progress(f"calibration case {case.name}")
+        return model_runs.calibrate(folder / f"worker{worker}", case.name,
+                                    dict(parameters, reference_hz=case.reference_hz, offset_v=case.offset_v), trace=case.trace)
 
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        shares = list(pool.map(one, range(WORKERS)))
-    return [shares[i % WORKERS][i // WORKERS] for i in range(len(cases))]
+    return model_runs.in_workers(cases, one, WORKERS)
 
 
 def describe(case, result):

@@ -94,7 +94,7 @@ def on_transistors(outcome):
 checked = runs.side_by_side(on_transistors, [(outcome,) for outcome in chosen])
 for k, (outcome, (locked, free)) in enumerate(zip(chosen, checked)):
     far, margin = outcome.worst_state
-    half = 2 * states[far]["codes"][locked.code][0] * states[far]["injection_ratio"] / (2 * states[far]["tank_q"])
+    half = 2 * model_parameters.half_range(states[far], locked.code)
     offset = 4 * outcome.case.reference_hz - free
     runs.progress(f"worst {k}: {outcome.end} {outcome.case.name} at {far}, code {locked.code}, "
                   f"reference {outcome.case.reference_hz / 1e9:.4f} GHz")

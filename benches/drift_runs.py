@@ -1,6 +1,5 @@
 """The part at the ends of its temperature and supply ranges, and calibrated cases drifting between them"""
 
-import concurrent.futures
 import dataclasses
 import re
 from dataclasses import dataclass
@@ -192,20 +191,14 @@ def jobs(states, near_states):
 
 def run(folder, states, near_states, steps=DRIFT_STEPS):
     """Calibrate every case at both ends of its code and drift it around the loop; each worker has its own run folder."""
-    jobs_here = jobs(states, near_states)
+    def one(worker, job):
+        near, case = job
+        model_runs.progress(f"drift case {near} {case.name}")
+        parameters, path = drift_parameters(states, near, case)
+        result = model_runs.drift(Path(folder) / f"worker{worker}", f"{near}_{case.name}", parameters, steps)
+        return Outcome(near, case, result, path)
 
-    def one(index):
-        done = []
-        for near, case in jobs_here[index::WORKERS]:
-            model_runs.progress(f"drift case {near} {case.name}")
-            parameters, path = drift_parameters(states, near, case)
-            result = model_runs.drift(Path(folder) / f"worker{index}", f"{near}_{case.name}", parameters, steps)
-            done.append(Outcome(near, case, result, path))
-        return done
-
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        shares = list(pool.map(one, range(WORKERS)))
-    return [shares[i % WORKERS][i // WORKERS] for i in range(len(jobs_here))]
+    return model_runs.in_workers(jobs(states, near_states), one, WORKERS)
 
 
 def worst(outcomes, count=2):
@@ -223,8 +216,7 @@ def worst(outcomes, count=2):
 def adler_margin(state, code, reference_hz):
     """Margin to the lock edge, as a fraction of the half-range, of one code at one state by Adler's condition."""
     tank_hz = state["codes"][code][0]
-    half = tank_hz * state["injection_ratio"] / (2 * state["tank_q"])
-    return 1 - abs(2 * reference_hz - tank_hz) / half
+    return 1 - abs(2 * reference_hz - tank_hz) / model_parameters.half_range(state, code)
 
 
 def between_grid(outcomes, states):

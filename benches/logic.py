@@ -1,6 +1,5 @@
 """Self-checking bench of the calibration logic around the real-number model, and its reset test"""
 
-import concurrent.futures
 import os
 import sys
 from dataclasses import dataclass
@@ -150,12 +149,7 @@ def main():
     folders = [top / f"worker{i}" for i in range(WORKERS)]
 
     # Calibrate every case, each worker in its own folder
-    def worker(index):
-        return [run_case(folders[index], case) for case in CASES[index::WORKERS]]
-
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        shares = list(pool.map(worker, range(WORKERS)))
-    results = [shares[i % WORKERS][i // WORKERS] for i in range(len(CASES))]
+    results = model_runs.in_workers(CASES, lambda worker, case: run_case(folders[worker], case), WORKERS)
 
     model_runs.progress("reset test")
     unknown_outputs = model_runs.reset_test(folders[0], RESET_SEED)

@@ -113,10 +113,15 @@ def swap_share(gaps, pulls):
     return share
 
 
+def half_range(values, code):
+    """Adler's lock half-range at the tank, in Hz, at a code of the model's parameters."""
+    return values["codes"][code][0] * values["injection_ratio"] / (2 * values["tank_q"])
+
+
 def adler_edges(values, code):
     """(low, high) lock edges in reference frequency at a code, from Adler's equation with the model's parameters."""
     tank_hz, _ = values["codes"][code]
-    half = tank_hz * values["injection_ratio"] / (2 * values["tank_q"])
+    half = half_range(values, code)
     if not math.isfinite(half) or half <= 0:
         raise ValueError(f"the model parameters give no lock range at code {code}")
     return (tank_hz - half) / 2, (tank_hz + half) / 2

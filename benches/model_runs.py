@@ -1,5 +1,6 @@
 """Runs of the calibration logic around the real-number model in Icarus Verilog"""
 
+import concurrent.futures
 import math
 import re
 import subprocess
@@ -223,6 +224,19 @@ def reset_test(folder, seed=1):
 
 def progress(text):
     print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def in_workers(items, function, workers):
+    """function(worker, item) for every item, worker k taking items k, k + workers, ... in turn, each in its own
+    thread, and the results in the items' order."""
+    items = list(items)
+
+    def share(worker):
+        return [function(worker, item) for item in items[worker::workers]]
+
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        shares = list(pool.map(share, range(workers)))
+    return [shares[i % workers][i // workers] for i in range(len(items))]
 
 
 MODEL_NAMES = ("finished", "locked", "det_mean_v")

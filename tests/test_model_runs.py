@@ -309,3 +309,10 @@ def test_lock_edges_refuse_a_model_without_lock(tmp_path):
     parameters.pop("offset_v")
     with pytest.raises(model_runs.RunError):
         model_runs.lock_edges(tmp_path, parameters, 5, steps=4)
+
+
+@pytest.mark.parametrize("count", [0, 1, 7])
+def test_in_workers_keeps_the_order_and_splits_by_stride(count):
+    seen = model_runs.in_workers(range(count), lambda worker, item: (worker, item * 10), 3)
+    assert [value for _, value in seen] == [item * 10 for item in range(count)]
+    assert all(worker == item % 3 for item, (worker, _) in enumerate(seen))

@@ -148,7 +148,7 @@ The unit MIMs are 2.13, 2.00, 1.95, 1.90, 1.85 and 1.84 um wide for groups 0 to 
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit e5ffd45, with an empty HOME and a copy of the shared folder beside it, took 14.3 minutes of wall time and 88.0 core-minutes of CPU (user 86.9, sys 1.1) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS. The earlier runs without the drift bench took 19.4 to 21.2 minutes and 86.1 to 96.5 core-minutes (commits 4ee8cb7, 7316669 and f7456f6) with the same benches otherwise. The benches that did not change also ran faster here (`whole` 17.2 against 23.4 minutes of ngspice time in the run of 4ee8cb7), which was not looked into. The drift bench alone took 466, 416 and 570 s of CPU at tt, slow_cold and fast_hot when run on its own through `signoff sim` (commit 3f9e7a7, the same bench). A last run, of commit 591089c (two refactors of the bench code and one row's description), gave the same verdicts and figures in 14.0 minutes and 86.4 core-minutes (user 85.3, sys 1.1). On a machine with 2 cores the run would need about 45 minutes. `signoff run signoff/core.toml` took about 1.5 minutes. The table gives, from the run folders of the run of e5ffd45, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit e5ffd45, with an empty HOME and a copy of the shared folder beside it, took 14.3 minutes of wall time and 88.0 core-minutes of CPU (user 86.9, sys 1.1) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS. The earlier runs without the drift bench took 19.4 to 21.2 minutes and 86.1 to 96.5 core-minutes (commits 4ee8cb7, 7316669 and f7456f6) with the same benches otherwise. The benches that did not change also ran faster here (`whole` 17.2 against 23.4 minutes of ngspice time in the run of 4ee8cb7), which was not looked into. The drift bench alone took 466, 416 and 570 s of CPU at tt, slow_cold and fast_hot when run on its own through `signoff sim` (commit 3f9e7a7, the same bench). A last run, of commit 591089c (two refactors of the bench code and one row's description), gave the same verdicts and figures in 14.0 minutes and 86.4 core-minutes (user 85.3, sys 1.1), and so did a run of commit e04dda8 (the worker split and the lock half-range shared between benches) in 14.4 minutes and 88.6 core-minutes (user 87.6, sys 1.1). On a machine with 2 cores the run would need about 45 minutes. `signoff run signoff/core.toml` took about 1.5 minutes. The table gives, from the run folders of the run of e5ffd45, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|

@@ -119,6 +119,7 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `buffer_stability` | command | mu_min, the smaller of Edwards and Sinsky's load and source mu of the output stage between 50 ohm ports at emit and out over 1 to 100 GHz, k_min (Rollett) and s12_max_db |
 | `spurs` | command | ref_dbc and second_dbc: the 7 and 14 GHz tones below the 28 GHz carrier at 7.0 GHz, and the source of the core netlist |
 | `comparator` | deck | offset_mv, threshold_fall_mv and threshold_rise_mv: det moved through the detector by a successive-approximation search of six strobes for each of three trip points (shift low under both values of swap, and shift high), each after its own sample |
+| `comparator_sequence` | deck | offset_mv in the calibration logic's own sequence at 100 MHz, with det held at `det_v` through the detector: each trial samples det for four clocks, steps it a clock later, dwells 64 clocks and strobes four times three clocks apart; two searches of seven trials find the trip points of the third and fourth strobes (shift low, swap low and high), and the offset is half their difference. The row `comparator_offset_levels` runs it at 0.235 V, the lowest det that calibration compares at any corner (slow_cold, code 63), and at 0.425 V, the top of det's range (fast_hot, code 0) |
 | `comparator_polarity` | deck | polarity_errors: decisions at det 20 mV above and below the held sample, under both values of swap and shift |
 | `comparator_range` | deck | range_errors: decisions 20 mV either side of the highest det, with vdd at 1.14 V |
 | `hold` | deck | droop_mv: the held sample at the highest det with vdd at 1.14 V over a 400 ns dwell |

@@ -27,8 +27,8 @@ BASE = {
     "offset_v": 0.0,
     "threshold_rise_v": 3.5e-3,
     "threshold_fall_v": 17e-3,
-    "swap_rise_share": 0.11,
-    "swap_fall_share": 0.036,
+    "swap_rise_share": 0.123,
+    "swap_fall_share": 0.061,
 }
 
 

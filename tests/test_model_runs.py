@@ -23,8 +23,10 @@ REFERENCE = 7.25e9
 
 
 def flat_parameters(**changes):
-    """Every code at 14.5 GHz and 0.2 V, with no reference unless changed."""
-    parameters = dict(logic.BASE, reference_hz=0.0, codes=[(2 * REFERENCE, AMPLITUDE)] * model_runs.CODES)
+    """Every code at 14.5 GHz and 0.2 V, with no reference unless changed. The swap shares are fixed at 0.11 and
+    0.036 here, so the cases below keep their margins when the logic bench's shares follow the comparator."""
+    parameters = dict(logic.BASE, reference_hz=0.0, codes=[(2 * REFERENCE, AMPLITUDE)] * model_runs.CODES,
+                      swap_rise_share=0.11, swap_fall_share=0.036)
     parameters.update(changes)
     return parameters
 

@@ -260,19 +260,19 @@ C {lab_pin.sym} 400 1500 0 0 {name=l162 lab=late_b}
 C {lab_pin.sym} 440 1530 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 440 1500 0 1 {name=l164 lab=vss}
 T {series pull-down} 480 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1500 0 0 {name=MP10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1500 0 0 {name=MP10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1530 0 1 {name=l165 lab=tail}
 C {lab_pin.sym} 820 1500 0 0 {name=l166 lab=clock_b}
 C {lab_pin.sym} 860 1470 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 860 1500 0 1 {name=l168 lab=vdd}
-T {tail, on while strobe is high} 900 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1500 0 0 {name=MP11 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, on while strobe is high; narrow, so the pair's current and overdrive stay low at low det} 900 1550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1500 0 0 {name=MP11 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1530 0 1 {name=l169 lab=x1}
 C {lab_pin.sym} 1240 1500 0 0 {name=l170 lab=inp}
 C {lab_pin.sym} 1280 1470 0 1 {name=l171 lab=tail}
 C {lab_pin.sym} 1280 1500 0 1 {name=l172 lab=vdd}
-T {8 um2 each, above the 7.6 um2 floor} 1320 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1500 0 0 {name=MP12 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide, near weak inversion at the tail's current, so the latch's offset referred to the input stays small} 1320 1550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1500 0 0 {name=MP12 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1530 0 1 {name=l173 lab=x2}
 C {lab_pin.sym} 1660 1500 0 0 {name=l174 lab=inm}
 C {lab_pin.sym} 1700 1470 0 1 {name=l175 lab=tail}
@@ -560,18 +560,18 @@ C {lab_pin.sym} 2500 3300 0 0 {name=l437 lab=shift_b}
 C {lab_pin.sym} 2540 3330 0 1 {name=l438 lab=vss}
 C {lab_pin.sym} 2540 3300 0 1 {name=l439 lab=vss}
 T {half the width of MP48} 2580 3350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2940 3600 0 0 {name=C12 model=cap_cmim w=2e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2940 3600 0 0 {name=C12 model=cap_cmim w=2e-6 l=5.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2940 3570 0 1 {name=l440 lab=hold}
 C {lab_pin.sym} 2940 3630 0 1 {name=l441 lab=tsample}
-T {about 7 mV of threshold T at vdd 1.2 V on the 1 pF hold} 3000 3650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=C13 model=cap_cmim w=2e-6 l=6.5e-6 m=1 spiceprefix=X}
+T {about 17 mV of T_fall at vdd 1.2 V on the 1 pF hold and the pair's gates} 3000 3650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=C13 model=cap_cmim w=2e-6 l=6.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3870 0 1 {name=l442 lab=hold}
 C {lab_pin.sym} 0 3930 0 1 {name=l443 lab=tshift}
 T {a fifth more than C12, so shift moves hold by T_fall + T_rise} 60 3950 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 3900 0 0 {name=C14 model=cap_cmim w=2e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 3900 0 0 {name=C14 model=cap_cmim w=2e-6 l=12.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 3870 0 1 {name=l444 lab=live}
 C {lab_pin.sym} 420 3930 0 1 {name=l445 lab=vss}
-T {three units on live, to match the hold side's load} 480 3950 0 0 0.15 0.15 {}
+T {as much as C12 and C13 together, to match the hold side's load} 480 3950 0 0 0.15 0.15 {}
 T {C3 to C11 are wire estimates until the block is drawn.} 0 4400 0 0 0.2 0.2 {}
 T {decision is high when det is above the held sample, for both states of swap.} 0 4440 0 0 0.2 0.2 {}
 T {When sample falls, C12 lowers hold by T_fall; shift high then raises it by T_fall + T_rise. So held - T_fall is compared with shift low and held + T_rise with shift high. The free-running amplitude falls with the code, so a fall needs the larger threshold.} 0 4480 0 0 0.2 0.2 {}

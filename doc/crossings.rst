@@ -91,7 +91,7 @@ Results
 
 The table below comes from one ``make crossings CORES=5`` on the circuit of commit 565d1da, the circuit of the clean-clone sign-off named in the README: the compact core with its rails in the tank model, the matched output stage, the comparator with unequal thresholds and the doubler's 0.8 mA sinks. ``benches/crossings.py`` wrote it, with the run and the commit in its first line, and every bench ran as it does in sign-off. The ``split`` bench (``rail_tone``) runs at the crossings too.
 
-Every row holds at every crossing but the output power at ``cross_slow_hot``: -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz against -3 dBm, where the buffer's HBTs are slowest. The item ``crossing_slow_hot`` on the pending list keeps both misses, and the design notes (Buffer) give their cause and the attempts. ``cross_fast_mos_low`` holds with -2.87 and -2.76 dBm. The rail tone reads the measurement's floor of 58.4 dB at every crossing, the largest step is 121.8 MHz (``cross_fast_mos``), code 0 reaches 30.73 GHz at the least (``cross_slow_hot``) and code 63 reaches down to 27.64 GHz at the most (``cross_slow_mos``). The return loss is at least 18.9 dB. Every HBT keeps at least 72 mV beyond the saturation rule, the least being at ``cross_slow_mos``, 3 mV under the 75 mV that the design aims at. A value that misses its row, or whose row is not judged at a crossing, carries signoff's verdict beside it. The sign-off configuration holds ``power`` and ``lock_typ`` at tt alone, and they are shown for reference.
+Every row holds at every crossing but the output power at ``cross_slow_hot``: -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz against -3 dBm, where the buffer's HBTs are slowest. The item ``crossing_slow_hot`` on the pending list keeps both misses, and the design notes (Buffer) give their cause and the attempts. ``cross_fast_mos_low`` holds with -2.87 and -2.76 dBm with the benches' bias source, and fails, under -3 dBm, with an ideal 100 uA into each pin. The rail tone reads the measurement's floor of 58.4 dB at every crossing, the largest step is 121.8 MHz (``cross_fast_mos``), code 0 reaches 30.73 GHz at the least (``cross_slow_hot``) and code 63 reaches down to 27.64 GHz at the most (``cross_slow_mos``). The return loss is at least 18.9 dB. Every HBT keeps at least 72 mV beyond the saturation rule, the least being at ``cross_slow_mos``, 3 mV under the 75 mV that the design aims at. A value that misses its row, or whose row is not judged at a crossing, carries signoff's verdict beside it. The sign-off configuration holds ``power`` and ``lock_typ`` at tt alone, and they are shown for reference.
 
 .. include:: crossings_results.rst
 

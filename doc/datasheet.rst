@@ -50,7 +50,7 @@ Ports
      - Bank code chosen by calibration; code 0 is the highest frequency. The bank's inputs ``code0`` to ``code5`` of the analog part take it.
    * - ``ib_vco``, ``ib_dbl``, ``ib_buf``, ``ib_det``
      - input
-     - Bias currents, 100 uA each, sunk into the pins from ``vcc``.
+     - Bias currents, each a 100 uA source with 100 kohm from ``vcc`` in parallel, as in every bench of the RF path and every block run of the model. The figures hold for this source, which puts more than 100 uA into the pin. The comparator and hold benches feed ``ib_det`` from a 100 uA source with 100 kohm to ``vss`` in parallel.
    * - ``vcc``
      - supply
      - RF supply, 1.43 to 1.58 V: doubler, oscillator, buffer, detector, the tank coil's centre tap and the match coil.
@@ -87,13 +87,15 @@ Operating conditions
      - 0.3 V peak differential at the pins
      - from a 100 ohm differential source of 0.6 V peak EMF
    * - Bias currents
-     - 100 uA into each ``ib_*`` pin
-     - through 100 kohm in the benches
+     - 100 uA with 100 kohm from ``vcc`` in parallel, into each ``ib_*`` pin
+     - the same at every corner
    * - Load
      - 50 ohm
      -
 
-The crossings of these ranges (slow and cold; fast and hot at the lowest supplies; fast and hot with ``vcc`` high and ``vdd`` low; slow MOS with fast passives and HBTs, and the reverse at either end of ``vcc``; slow HBTs and passives in the heat at the lowest supplies) were run outside sign-off (``doc/crossings.rst``). Every row held there, except the output power with slow HBTs and passives at 100 C and 1.43 V, which is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz (see Limitations).
+An ideal 100 uA source gives less output power, and with fast MOS, slow passives and HBTs at 100 C and the lowest supplies (``cross_fast_mos_low``) the output then falls under -3 dBm.
+
+The crossings of these ranges (slow and cold; fast and hot at the lowest supplies; fast and hot with ``vcc`` high and ``vdd`` low; slow MOS with fast passives and HBTs, and the reverse at either end of ``vcc``; slow HBTs and passives in the heat at the lowest supplies) were run outside sign-off (``doc/crossings.rst``). Every row held there, except the output power with slow HBTs and passives at 100 C and 1.43 V, which is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz (see Limitations). With an ideal 100 uA into each ``ib_*`` pin the output power at ``cross_fast_mos_low`` fails as well.
 
 Performance
 -----------
@@ -374,7 +376,7 @@ The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 147 um
 Limitations and open items
 --------------------------
 
-With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz, under the -3 dBm of the specification (``make crossings`` on commit 565d1da). The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS the output is -2.87 dBm at 28 GHz and -2.76 dBm at 30 GHz.
+With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz, under the -3 dBm of the specification (``make crossings`` on commit 565d1da). The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS the output is -2.87 dBm at 28 GHz and -2.76 dBm at 30 GHz with the benches' bias source, and under -3 dBm with an ideal 100 uA into each pin.
 
 A calibration with an offset of minus the fall threshold (16.4 mV at fast_hot's process, 100 C and the lowest supplies, 5.5 times the specification's sigma) can end unlocked, as the drift bench's review case at 7.25 GHz does there. The offset then adds the fall threshold to the rise threshold as well, so a rise needs det to climb by about 20 mV over four codes, more than the bump gives, and the search sees no bump. Every such case at the three sign-off corners ends locked.
 

@@ -260,3 +260,7 @@ Mission mode was built as the fourth round asked: no tracking, and a drift bench
      - minor (found while building)
      - Each case is calibrated at the two states where the tank at its expected code runs highest and lowest, each with its own detector and comparator.
      - Rows ``drift_lock`` and ``drift_hold``.
+   * - The documents gave 100 uA into each bias pin. The benches add 100 kohm from ``vcc``, and with an ideal 100 uA the output at ``cross_fast_mos_low`` falls under -3 dBm.
+     - minor
+     - The documents name the benches' source.
+     - Datasheet, Operating conditions.

@@ -149,24 +149,25 @@ The unit MIMs are 2.13, 2.00, 1.95, 1.90, 1.85 and 1.84 um wide for groups 0 to 
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit e5ffd45, with an empty HOME and a copy of the shared folder beside it, took 14.3 minutes of wall time and 88.0 core-minutes of CPU (user 86.9, sys 1.1) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS. The earlier runs without the drift bench took 19.4 to 21.2 minutes and 86.1 to 96.5 core-minutes (commits 4ee8cb7, 7316669 and f7456f6) with the same benches otherwise. The benches that did not change also ran faster here (`whole` 17.2 against 23.4 minutes of ngspice time in the run of 4ee8cb7), which was not looked into. The drift bench alone took 466, 416 and 570 s of CPU at tt, slow_cold and fast_hot when run on its own through `signoff sim` (commit 3f9e7a7, the same bench). A last run, of commit 591089c (two refactors of the bench code and one row's description), gave the same verdicts and figures in 14.0 minutes and 86.4 core-minutes (user 85.3, sys 1.1), and so did a run of commit e04dda8 (the worker split and the lock half-range shared between benches) in 14.4 minutes and 88.6 core-minutes (user 87.6, sys 1.1). On a machine with 2 cores the run would need about 45 minutes. `signoff run signoff/core.toml` took about 1.5 minutes. The table gives, from the run folders of the run of e5ffd45, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit 7e1086f, with an empty HOME and nothing beside it, took 33.3 minutes of wall time and 236.8 core-minutes of CPU (user 235.0, sys 1.8) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS. This is over the aim of 30 minutes and 150 core-minutes, and stands on the pending list as `ci_time`. The bench `comparator_sequence`, new since the run of e5ffd45 (14.3 minutes, 88.0 core-minutes), runs 60 transients of 13 us, each 45 s of CPU alone at tt (`signoff sim ... --samples 0`, commit 7e1086f) and 77 s in the run, where every core was busy. With every core busy, the benches that did not change also took 1.8 to 2.8 times their ngspice time in the run of e5ffd45 (`whole` 37.6 against 17.2 minutes). On a machine with 2 cores the run would need up to about two hours, at CI's limit of 120 minutes. `signoff run signoff/core.toml` took 1.5 minutes alone. The table gives, from the run folders of the run of 7e1086f, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|
-| `drift` | 3 corners, each a Vbe check, the tank at 6 states (2 small-signal sweeps, 5 free-running transients, the injected current and the loads a state), the detector and comparator at 2 to 6 states, about 180 calibrations of the model with their drift in Icarus, and 2 locked and 2 free-running transients of the RF path | 20.6 of ngspice; 4.3, 3.9 and 5.2 wall |
-| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing, 3 locked transients of the whole circuit with ratings, and the small-signal return loss | 17.2 |
-| `model_agreement` | tt: the model's block runs, its lock edges by short runs of the model, 12 transistor probes of 30 ns | 16.2 |
-| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 8.9 |
-| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 8.3 |
-| `phase_noise` | 3 corners, each the model's block runs and a .noise run of the doubler | 5.4 |
-| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 5.4 |
-| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 5.2 |
-| `startup` | 3 corners | 3.3 |
-| `tuning` | 3 corners, each a 64-code sweep from code 0's operating point and 2 free-running transients | 2.6 |
-| `split` | 3 corners, each 2 free-running transients of 12 ns with the rails split | 2.0 |
-| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 1.9 |
+| `comparator_sequence` | tt at 2 det levels, 30 mismatch samples each, every run 14 trials of the logic's sequence | 77.1 |
+| `drift` | 3 corners, each a Vbe check, the tank at 6 states (2 small-signal sweeps, 5 free-running transients, the injected current and the loads a state), the detector and comparator at 2 to 6 states, about 180 calibrations of the model with their drift in Icarus, and 2 locked and 2 free-running transients of the RF path | 56.8 of ngspice; 12.7, 11.6 and 15.0 wall |
+| `model_agreement` | tt: the model's block runs, its lock edges by short runs of the model, 12 transistor probes of 30 ns | 42.4 |
+| `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing, 3 locked transients of the whole circuit with ratings, and the small-signal return loss | 37.6 |
+| `lock_window` | 3 corners, each a sweep, 1 or 2 free-running and 2 locked transients | 19.9 |
+| `spurs` | tt and 8 mismatch samples, each a sweep, 1 free-running and 1 locked transient | 16.8 |
+| `phase_noise` | 3 corners, each the model's block runs and a .noise run of the doubler | 10.8 |
+| `calibration` | 3 corners, each the block runs and 41 calibrations of the model in Icarus, and tt again with the planted detector fault | 10.3 |
+| `comparator` | 3 corners and 30 mismatch samples, and the 30 again with the planted fault | 9.5 |
+| `startup` | 3 corners | 6.9 |
+| `tuning` | 3 corners, each a 64-code sweep from code 0's operating point and 2 free-running transients | 6.2 |
+| `split` | 3 corners, each 2 free-running transients of 12 ns with the rails split | 4.3 |
+| `comparator_range`, `comparator_polarity`, `hold` | 3 corners each | 3.4 |
 | `buffer_stability` | 3 corners, one small-signal sweep each | under 0.1 |
-| `flow` | once: the stock OpenROAD flow and two timing runs | about 2 wall |
+| `flow` | once: the stock OpenROAD flow and two timing runs | about 3.5 wall |
 | `logic` | once: twelve calibrations and a reset test in Icarus, and again with the planted fault | under 0.5 wall |
 
 ## Layout of the repository

@@ -93,7 +93,7 @@ Operating conditions
      - 50 ohm
      -
 
-An ideal 100 uA source gives less output power, and with fast MOS, slow passives and HBTs at 100 C and the lowest supplies (``cross_fast_mos_low``) the output then falls under -3 dBm.
+An ideal 100 uA source gives less output power.
 
 The crossings of these ranges (slow and cold; fast and hot at the lowest supplies; fast and hot with ``vcc`` high and ``vdd`` low; slow MOS with fast passives and HBTs, and the reverse at either end of ``vcc``; slow HBTs and passives in the heat at the lowest supplies) were run outside sign-off (``doc/crossings.rst``). Every row held there, except the output power with slow HBTs and passives at 100 C and 1.43 V, which is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz (see Limitations). With an ideal 100 uA into each ``ib_*`` pin the output power at ``cross_fast_mos_low`` fails as well.
 
@@ -376,7 +376,7 @@ The oscillator core (pair, bank and doubler) is one Magic cell, ``core``, 147 um
 Limitations and open items
 --------------------------
 
-With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz, under the -3 dBm of the specification (``make crossings`` on commit 565d1da). The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS the output is -2.87 dBm at 28 GHz and -2.76 dBm at 30 GHz with the benches' bias source, and under -3 dBm with an ideal 100 uA into each pin.
+With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz, under the -3 dBm of the specification (``make crossings`` on commit 565d1da). The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS (``cross_fast_mos_low``) the output is -2.87 dBm at 28 GHz and -2.76 dBm at 30 GHz with the benches' bias source, and under -3 dBm with an ideal 100 uA into each pin: -3.79 dBm at 28 GHz and -3.43 dBm at 30 GHz in one run of ``whole`` at that crossing on the circuit of commit 510e7d9 with the 100 kohm taken out of the bias source of ``benches/runs.py`` (extracted core, the other blocks as schematics).
 
 A calibration with an offset of minus the fall threshold (16.4 mV at fast_hot's process, 100 C and the lowest supplies, 5.5 times the specification's sigma) can end unlocked, as the drift bench's review case at 7.25 GHz does there. The offset then adds the fall threshold to the rise threshold as well, so a rise needs det to climb by about 20 mV over four codes, more than the bump gives, and the search sees no bump. Every such case at the three sign-off corners ends locked.
 

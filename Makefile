@@ -73,6 +73,14 @@ drift: netlists layout
 	$(PYTHON) benches/drift_table.py build/drift doc/drift_results.rst --minutes $$(( ($$(date +%s) - start) / 60 )) \
 		&& exit $$status
 
+# Run comparator_sequence at every sign-off corner at its lowest and highest det over 90 mismatch samples, into
+# build/comparator_offset, and record the results in doc/comparator_offset_results.rst, failures too (about an hour
+# on 8 cores)
+.PHONY: comparator-offset
+comparator-offset: JOBS ?= 8
+comparator-offset: netlists
+	$(PYTHON) benches/comparator_offset.py --jobs $(JOBS)
+
 # Run the calibration logic around the model into build/logic, with a trace of the 7.25 GHz case for plots
 .PHONY: logic
 logic:

@@ -23,17 +23,18 @@ rbias ib_det 0 100k
 .csparam det_v={det_v}
 .csparam vdd_dig={vdd_dig}
 
-* Two successive-approximation searches of seven trials, each moving its own 1 F store after its trial's read:
-*   a, trials 0 to 6, reads the third strobe (shift low, swap low): held - T_fall + offset
-*   b, trials 7 to 13, reads the fourth strobe (shift low, swap high): held - T_fall - offset
+* Two successive-approximation searches of six trials, each moving its own 1 F store after its trial's read:
+*   a, trials 0 to 5, reads the third strobe (shift low, swap low): held - T_fall + offset
+*   b, trials 6 to 11, reads the fourth strobe (shift low, swap high): held - T_fall - offset
 * Each starts with the bases 20 mV under the held level and moves them down after a 1 and up after a 0, by 16, 8, 4,
-* 2, 1 and 0.5 mV. det follows the bases by 0.8 to 0.93 between the two levels, so the last two trials bracket the
-* trip point to under 0.5 mV anywhere from about 9 mV above the held level to 40 mV under it.
+* 2 and 1 mV. det follows the bases by 0.65 to 0.93 between the two levels, so the last two trials bracket the trip
+* point to under 1 mV anywhere from about 7 mV above the held level to 33 mV under it, and the offset, half the
+* difference of the two trip points, to within 0.5 mV.
 vstep step 0 pwl(0 16m {1*period} 16m {1*period+1n} 8m {2*period} 8m {2*period+1n} 4m {3*period} 4m {3*period+1n} 2m
-+ {4*period} 2m {4*period+1n} 1m {5*period} 1m {5*period+1n} 0.5m {6*period} 0.5m {6*period+1n} 0 {7*period} 0
-+ {7*period+1n} 16m {8*period} 16m {8*period+1n} 8m {9*period} 8m {9*period+1n} 4m {10*period} 4m {10*period+1n} 2m
-+ {11*period} 2m {11*period+1n} 1m {12*period} 1m {12*period+1n} 0.5m {13*period} 0.5m {13*period+1n} 0)
-vsearch_b search_b 0 pwl(0 0 {7*period} 0 {7*period+1n} 1)
++ {4*period} 2m {4*period+1n} 1m {5*period} 1m {5*period+1n} 0 {6*period} 0 {6*period+1n} 16m {7*period} 16m
++ {7*period+1n} 8m {8*period} 8m {8*period+1n} 4m {9*period} 4m {9*period+1n} 2m {10*period} 2m {10*period+1n} 1m
++ {11*period} 1m {11*period+1n} 0)
+vsearch_b search_b 0 pwl(0 0 {6*period} 0 {6*period+1n} 1)
 
 * Decision of the search's strobe, caught 0.5 ns before the end of that strobe's clock
 vcatch_a catch_a 0 pulse(0 1 {first_strobe+69n} 0.1n 0.1n 0.8n {period})
@@ -79,7 +80,9 @@ xcmp det sample strobe swap shift decision vdig 0 comparator
 xload_p load decision vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xload_n load decision 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
-.option method=gear reltol=2e-4
+* rshunt gives every node a path of 1 Tohm to ground, which keeps the detector's HBTs from stopping the transient on a
+* time step too small at some mismatch samples; it moves the held sample by under 0.3 uV over a trial
+.option method=gear reltol=2e-4 rshunt=1e12
 
 .control
 save det decision
@@ -97,7 +100,7 @@ while k < 4
   let k = k + 1
 end
 alter vlift dc = $&lift_now
-let stop = 14 * period
+let stop = 12 * period
 tran 10p $&stop 0 2n
 echo "comparator_sequence: transient done, measuring"
 
@@ -110,8 +113,8 @@ while search < 2
   let zero_last = -1
   let one_last = -1
   let j = 0
-  while j < 7
-    let start = (7 * search + j) * period
+  while j < 6
+    let start = (6 * search + j) * period
     let t_from = start + 30e-9
     let t_to = start + 40e-9
     let t_strobe = start + first_strobe + 60e-9 + 30e-9 * search
@@ -125,7 +128,7 @@ while search < 2
     if held_k < -0.5 or det_k < -0.5 or dec_k < -0.5
       let failed = 1
     end
-    let level = level + held_k / 14
+    let level = level + held_k / 12
     if dec_k > half
       let one_last = det_k - held_k
     else

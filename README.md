@@ -58,7 +58,7 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | logic bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic and model | `logic` |
 | calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.11 ns, 0.098 ns | | | logic | `flow` |
 
-Every row of the specification is met at every corner it names, but for the comparator offset at fast_hot, which the table's rows run at tt alone: with det at 0.28 V the offset's standard deviation is 4.18 mV over mismatch samples 1 to 90, against at most 3 mV (`signoff sim` of `comparator_sequence` at fast_hot, commit c286f38, schematic). It stands on the pending list. Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The transistor rows also hold at the seven corner crossings of `doc/crossings.rst` (`make crossings` on commit 565d1da), but for the output power at `cross_slow_hot`, slow HBTs in the heat at 1.43 V: -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz against -3 dBm, which stand on the pending list. With an ideal 100 uA into each `ib_*` pin in place of the benches' source, the output power at `cross_fast_mos_low` fails as well. Every review case of the calibration bench ends locked. Of the drift bench's review cases beyond 3 sigma of offset, one ends unlocked at calibration itself: 7.25 GHz with an offset of minus the fall threshold (16.4 mV) at fast_hot's process, 100 C and the lowest supplies. It is a listed miss. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (11 failures).
+Every row of the specification is met at every corner it names, but for the comparator offset at fast_hot: with det at 0.28 V the offset's standard deviation is 3.96 mV over mismatch samples 1 to 60, against at most 3 mV (row `comparator_offset_fast_hot`, `signoff sim` on the circuit of commit d85d961, schematic). It stands on the pending list. Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The transistor rows also hold at the seven corner crossings of `doc/crossings.rst` (`make crossings` on commit 565d1da), but for the output power at `cross_slow_hot`, slow HBTs in the heat at 1.43 V: -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz against -3 dBm, which stand on the pending list. With an ideal 100 uA into each `ib_*` pin in place of the benches' source, the output power at `cross_fast_mos_low` fails as well. Every review case of the calibration bench ends locked. Of the drift bench's review cases beyond 3 sigma of offset, one ends unlocked at calibration itself: 7.25 GHz with an offset of minus the fall threshold (16.4 mV) at fast_hot's process, 100 C and the lowest supplies. It is a listed miss. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (11 failures).
 
 ## Mission mode
 
@@ -119,7 +119,7 @@ The RF blocks run from `vcc` (1.43 to 1.58 V) and the comparator and bank driver
 | `buffer_stability` | command | mu_min, the smaller of Edwards and Sinsky's load and source mu of the output stage between 50 ohm ports at emit and out over 1 to 100 GHz, k_min (Rollett) and s12_max_db |
 | `spurs` | command | ref_dbc and second_dbc: the 7 and 14 GHz tones below the 28 GHz carrier at 7.0 GHz, and the source of the core netlist |
 | `comparator` | deck | offset_mv, threshold_fall_mv and threshold_rise_mv: det moved through the detector by a successive-approximation search of six strobes for each of three trip points (shift low under both values of swap, and shift high), each after its own sample |
-| `comparator_sequence` | deck | offset_mv in the calibration logic's own sequence at 100 MHz, with det held at `det_v` through the detector: each trial samples det for four clocks, steps it a clock later, dwells 64 clocks and strobes four times three clocks apart; two searches of seven trials find the trip points of the third and fourth strobes (shift low, swap low and high), and the offset is half their difference. The row `comparator_offset_levels` runs it at 0.235 V, the lowest det that calibration compares at any corner (slow_cold, code 63), and at 0.425 V, the top of det's range (fast_hot, code 0) |
+| `comparator_sequence` | deck | offset_mv in the calibration logic's own sequence at 100 MHz, with det held at `det_v` through the detector: each trial samples det for four clocks, steps it a clock later, dwells 64 clocks and strobes four times three clocks apart; two searches of six trials find the trip points of the third and fourth strobes (shift low, swap low and high) to within 1 mV, and the offset is half their difference. The row `comparator_offset_fast_hot` runs it at fast_hot over 60 mismatch samples with det at 0.28 V, the lowest det that calibration compares there; `make comparator-offset` runs it over 90 samples at every sign-off corner at that corner's lowest and highest det |
 | `comparator_polarity` | deck | polarity_errors: decisions at det 20 mV above and below the held sample, under both values of swap and shift |
 | `comparator_range` | deck | range_errors: decisions 20 mV either side of the highest det, with vdd at 1.14 V |
 | `hold` | deck | droop_mv: the held sample at the highest det with vdd at 1.14 V over a 400 ns dwell |

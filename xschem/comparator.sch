@@ -260,12 +260,12 @@ C {lab_pin.sym} 400 1500 0 0 {name=l162 lab=late_b}
 C {lab_pin.sym} 440 1530 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 440 1500 0 1 {name=l164 lab=vss}
 T {series pull-down} 480 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1500 0 0 {name=MP10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1500 0 0 {name=MP10 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1530 0 1 {name=l165 lab=tail}
 C {lab_pin.sym} 820 1500 0 0 {name=l166 lab=clock_b}
 C {lab_pin.sym} 860 1470 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 860 1500 0 1 {name=l168 lab=vdd}
-T {tail, on while strobe is high; narrow, so the pair's current and overdrive stay low at low det} 900 1550 0 0 0.15 0.15 {}
+T {tail, on while strobe is high; narrow and 0.3 um long, so the pair's current and overdrive stay low at low det at fast_hot, yet slow_cold decides within 5 ns} 900 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1500 0 0 {name=MP11 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1530 0 1 {name=l169 lab=x1}
 C {lab_pin.sym} 1240 1500 0 0 {name=l170 lab=inp}

@@ -264,3 +264,7 @@ Mission mode was built as the fourth round asked: no tracking, and a drift bench
      - minor
      - The documents name the benches' source.
      - Datasheet, Operating conditions.
+   * - The comparator offset row ran at tt on samples 1 to 30; at fast_hot with det at 0.28 V the sigma was 4.18 mV over 90 samples.
+     - serious
+     - A 0.3 um long tail.
+     - Row ``comparator_offset_fast_hot``; ``make comparator-offset``.

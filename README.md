@@ -84,6 +84,7 @@ You need ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 with its Py
 | `make core-png` | renders the drawn core into `doc/core.png`, which is committed as generated |
 | `make crossings` | runs the shortest benches at the corner crossings, outside CI (`doc/crossings.rst`) |
 | `make drift` | runs the drift bench at every corner with its six worst cases on the transistors, and writes `doc/drift_results.rst` |
+| `make comparator-offset` | runs `comparator_sequence` over mismatch samples 1 to 90 at every sign-off corner at its lowest and highest det that calibration compares, outside CI (about an hour on 8 cores), and writes `doc/comparator_offset_results.rst` |
 | `bash .ci/run` | what CI runs: installs, prints the pending list, runs `make test` |
 
 ## Blocks

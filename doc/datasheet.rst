@@ -281,6 +281,10 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit e
      -
      - logic
 
+The comparator's offset in the calibration logic's own sequence, over mismatch samples 1 to 90 at each sign-off corner at the lowest and highest det that calibration compares there (``make comparator-offset`` on the circuit of commit 3ab58c8, schematic detector and comparator). The sign-off row ``comparator_offset_fast_hot`` runs the worst of these, fast_hot with det at 0.28 V, over samples 1 to 60.
+
+.. include:: comparator_offset_results.rst
+
 Output stage
 ------------
 
@@ -378,7 +382,7 @@ Limitations and open items
 
 With slow HBTs and passives at 100 C and 1.43 V, a crossing outside the sign-off corners, the output is -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz, under the -3 dBm of the specification (``make crossings`` on commit 565d1da). The buffer's HBTs are slowest there, and their input capacitance grows and detunes the base coil. At the same conditions with fast MOS (``cross_fast_mos_low``) the output is -2.87 dBm at 28 GHz and -2.76 dBm at 30 GHz with the benches' bias source, and under -3 dBm with an ideal 100 uA into each pin: -3.79 dBm at 28 GHz and -3.43 dBm at 30 GHz in one run of ``whole`` at that crossing on the circuit of commit 510e7d9 with the 100 kohm taken out of the bias source of ``benches/runs.py`` (extracted core, the other blocks as schematics).
 
-The comparator offset misses the specification's 3 mV at fast_hot: with det at 0.28 V its standard deviation is 3.96 mV over mismatch samples 1 to 60 (row ``comparator_offset_fast_hot``, ``signoff sim`` on the circuit of commit d85d961, schematic).
+Three of the 540 runs of ``make comparator-offset`` stop on a time step too small, at fast_hot with det at 0.43 V (samples 33 and 85) and at tt with det at 0.40 V (sample 77), and give no offset; the sigma at those levels is over the other runs. With abstol at 10 pA and vntol at 10 uV all three finish (one trial run each, not part of the deck).
 
 A calibration with an offset of minus the fall threshold (16.4 mV at fast_hot's process, 100 C and the lowest supplies, 5.5 times the specification's sigma) can end unlocked, as the drift bench's review case at 7.25 GHz does there. The offset then adds the fall threshold to the rise threshold as well, so a rise needs det to climb by about 20 mV over four codes, more than the bump gives, and the search sees no bump. Every such case at the three sign-off corners ends locked.
 

@@ -58,7 +58,7 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | logic bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic and model | `logic` |
 | calibration logic routed: violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 6.11 ns, 0.098 ns | | | logic | `flow` |
 
-Every row of the specification is met at every corner it names, but for the comparator offset at fast_hot: with det at 0.28 V the offset's standard deviation is 3.96 mV over mismatch samples 1 to 60, against at most 3 mV (row `comparator_offset_fast_hot`, `signoff sim` on the circuit of commit d85d961, schematic). It stands on the pending list. Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The transistor rows also hold at the seven corner crossings of `doc/crossings.rst` (`make crossings` on commit 565d1da), but for the output power at `cross_slow_hot`, slow HBTs in the heat at 1.43 V: -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz against -3 dBm, which stand on the pending list. With an ideal 100 uA into each `ib_*` pin in place of the benches' source, the output power at `cross_fast_mos_low` fails as well. Every review case of the calibration bench ends locked. Of the drift bench's review cases beyond 3 sigma of offset, one ends unlocked at calibration itself: 7.25 GHz with an offset of minus the fall threshold (16.4 mV) at fast_hot's process, 100 C and the lowest supplies. It is a listed miss. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (11 failures).
+Every row of the specification is met at every corner it names. The comparator offset in the calibration logic's own sequence, over mismatch samples 1 to 90 at each sign-off corner's lowest and highest det, is 0.98 to 2.60 mV, the largest at fast_hot with det at 0.28 V (`make comparator-offset` on the circuit of commit 3ab58c8; datasheet, Performance); three of its 540 runs stop on a time step too small and stand on the pending list. Both stretch rows are met: the lock window, and the phase-noise estimate, which assumes a reference of -140 dBc/Hz at 1 MHz and would reach 13 dB for a reference cleaner than about -146 dBc/Hz. The transistor rows also hold at the seven corner crossings of `doc/crossings.rst` (`make crossings` on commit 565d1da), but for the output power at `cross_slow_hot`, slow HBTs in the heat at 1.43 V: -3.36 dBm at 28 GHz and -3.05 dBm at 30 GHz against -3 dBm, which stand on the pending list. With an ideal 100 uA into each `ib_*` pin in place of the benches' source, the output power at `cross_fast_mos_low` fails as well. Every review case of the calibration bench ends locked. Of the drift bench's review cases beyond 3 sigma of offset, one ends unlocked at calibration itself: 7.25 GHz with an offset of minus the fall threshold (16.4 mV) at fast_hot's process, 100 C and the lowest supplies. It is a listed miss. The four planted faults are caught: the open cross-coupling wire of the drawn core by LVS; the comparator pair at minimum size by `comparator_offset`, in whose 30 samples 24 searches find no trip point; the detector's sink at the inverted ratio by `detector_gain` (0.279 against at least 0.37); and the exchanged rise and fall of the logic by `logic_bench` (11 failures).
 
 ## Mission mode
 

@@ -100,7 +100,7 @@ The crossings of these ranges (slow and cold; fast and hot at the lowest supplie
 Performance
 -----------
 
-Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit e5ffd45 (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS). The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
+Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit e5ffd45 (``signoff run signoff/core.toml`` and ``signoff run signoff/quadrupler.toml``, both SIGNOFF PASS), but for the comparator's and the hold's rows, which come from the same run on commit d00ebd5 (both SIGNOFF PASS). The view says what was simulated. *Extracted core* is Magic's extraction of the drawn core, capacitance only, with the buffer, detector and comparator as schematics. *Model* is the real-number model with parameters from block runs of the extracted core at the same corner. *Logic* is the RTL or the routed standard cells.
 
 .. list-table::
    :header-rows: 1
@@ -228,21 +228,27 @@ Every figure comes from the run of ``bash .ci/run`` on a clean clone of commit e
      - model, .noise of the doubler
    * - Comparator offset sigma, 30 mismatch samples
      - at most 3 mV
-     - 2.45 mV
+     - 0.72 mV
      -
      -
+     - schematic
+   * - Comparator offset sigma in the calibration logic's own sequence, det 0.28 V, 60 mismatch samples
+     - at most 3 mV
+     -
+     -
+     - 2.37 mV
      - schematic
    * - Comparator fall threshold
      - 15 to 25 mV
-     - 17.45 mV
-     - 16.30 mV
-     - 18.08 mV
+     - 17.41 mV
+     - 16.27 mV
+     - 18.05 mV
      - schematic
    * - Comparator rise threshold
      - 2 to 6 mV
-     - 3.33 mV
-     - 3.43 mV
-     - 4.41 mV
+     - 3.36 mV
+     - 3.47 mV
+     - 4.43 mV
      - schematic
    * - Detector gain, per volt of differential tank amplitude
      - at least 0.37 at tt
@@ -302,7 +308,7 @@ Hold ``rst_n`` low while the supplies and the reference come up, then raise ``st
 #. Set code 0 and wait 64 clocks, about fifteen detector time constants.
 #. Raise ``sample`` for four clocks, so that the hold capacitor follows det, and let it fall to hold the sample.
 #. One clock later, move the code up by four and wait 64 clocks.
-#. Strobe four times, three clocks apart, and read each decision one clock after its strobe: ``shift`` high with ``swap`` high and low, then ``shift`` low with ``swap`` low and high. ``swap`` rises with ``start`` and stays high between comparisons, because each swap edge pulls the held sample towards det and a falling edge pulls less than a rising one. ``shift`` high compares det with the held sample raised by the rise threshold (3.3 to 4.4 mV), and ``shift`` low with the held sample lowered by the fall threshold (16.3 to 18.1 mV). ``swap`` exchanges the latch inputs, which reverses the sign of the comparator's offset.
+#. Strobe four times, three clocks apart, and read each decision one clock after its strobe: ``shift`` high with ``swap`` high and low, then ``shift`` low with ``swap`` low and high. ``swap`` rises with ``start`` and stays high between comparisons, because each swap edge pulls the held sample towards det and a falling edge pulls less than a rising one. ``shift`` high compares det with the held sample raised by the rise threshold (3.4 to 4.4 mV), and ``shift`` low with the held sample lowered by the fall threshold (16.3 to 18.1 mV). ``swap`` exchanges the latch inputs, which reverses the sign of the comparator's offset.
 #. Count a rise when both decisions at ``shift`` high are 1, and a fall when both at ``shift`` low are 0. Any other outcome is flat. A rise therefore needs det to move up by more than the rise threshold plus the offset's magnitude, and a fall needs it to move down by more than the fall threshold plus that magnitude, whatever the offset's sign. The fall threshold is the larger because the free-running amplitude falls with the code, most over the first four codes: by 16.6 to 17.5 mV at det at the three corners (the calibration bench's model parameters), as much as the fall threshold or more, which is why a fall before any rise does not end the search.
 #. Sample at the new code and go on with the next pair, through (56, 60) and then (59, 63).
 

@@ -16,7 +16,7 @@ The oscillator core (pair, bank and doubler) is drawn in Magic and simulated ext
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of commit e5ffd45 with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells. The split bench runs the schematic core with the drawn rails' segment inductances between its blocks, since the extraction has none; its figure of 58.4 dB is the measurement's floor.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of commit e5ffd45 with an empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/quadrupler.toml`, both SIGNOFF PASS), but for the comparator's and the hold's rows, which come from the same run on commit d00ebd5 (both SIGNOFF PASS), at the corners tt (1.50 V, 1.20 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.43 V, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.58 V, 1.26 V, 100 C). The view column says what was simulated: the extracted core means Magic's extraction of the drawn core (capacitance only) with the buffer, detector and comparator as schematics. The benches of the RF path leave out the idle comparator (see Benches). The model means the real-number model with its parameters from block runs of the extracted core at the same corner, and the logic means its RTL or its routed standard cells. The split bench runs the schematic core with the drawn rails' segment inductances between its blocks, since the extraction has none; its figure of 58.4 dB is the measurement's floor.
 
 | row | limit | tt | slow_cold | fast_hot | view | bench |
 |---|---|---|---|---|---|---|
@@ -39,12 +39,13 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of comm
 | strongest output tone that is no harmonic of the oscillation, free-running at codes 0 and 63, rails split between pair, bank and doubler | at least 30 dB (own row) | 58.4 dB | 58.4 dB | 58.4 dB | schematic core with the drawn rails | `split` |
 | start-up of the RF path to 90% of the final swing, code 63 | at most 20 ns | 8.25 ns | 12.25 ns | 6.25 ns | extracted core | `startup` |
 | start-up of the drawn core alone, code 63 | at most 20 ns | 8.50 ns | 12.75 ns | 6.25 ns | extracted core | `core_startup` |
-| comparator offset sigma, 30 mismatch samples | at most 3 mV | 2.45 mV | | | schematic | `comparator` |
-| comparator fall threshold | 15 to 25 mV (own row) | 17.45 mV | 16.30 mV | 18.08 mV | schematic | `comparator` |
-| comparator rise threshold | 2 to 6 mV (own row) | 3.33 mV | 3.43 mV | 4.41 mV | schematic | `comparator` |
+| comparator offset sigma, 30 mismatch samples | at most 3 mV | 0.72 mV | | | schematic | `comparator` |
+| comparator offset sigma in the calibration logic's own sequence, det 0.28 V, 60 mismatch samples | at most 3 mV | | | 2.37 mV | schematic | `comparator_sequence` |
+| comparator fall threshold | 15 to 25 mV (own row) | 17.41 mV | 16.27 mV | 18.05 mV | schematic | `comparator` |
+| comparator rise threshold | 2 to 6 mV (own row) | 3.36 mV | 3.47 mV | 4.43 mV | schematic | `comparator` |
 | comparator decisions wrong at plus and minus 20 mV, both swap and shift values | 0 (own row) | 0 | 0 | 0 | schematic | `comparator_polarity` |
 | comparator decisions wrong at the top of det's range, vdd 1.14 V | 0 (own row) | 0 | 0 | 0 | schematic | `comparator_range` |
-| hold droop at the highest det, vdd 1.14 V, 400 ns | at most 1 mV (own row) | -0.002 mV | -0.0006 mV | -0.199 mV | schematic | `hold` |
+| hold droop at the highest det, vdd 1.14 V, 400 ns | at most 1 mV (own row) | 0.0001 mV | -0.0002 mV | -0.175 mV | schematic | `hold` |
 | core DRC errors and LVS | 0 and a match | 0, match | | | layout | `signoff/core.toml` |
 | calibration ends locked at 7.0, 7.25 and 7.5 GHz with plus and minus 9 mV of offset | 6 | 6 | 6 | 6 | model | `calibration` |
 | calibration review cases ending locked | none set | 35 of 35 | 35 of 35 | 35 of 35 | model | `calibration` |
@@ -150,11 +151,11 @@ The unit MIMs are 2.13, 2.00, 1.95, 1.90, 1.85 and 1.84 um wide for groups 0 to 
 
 ## Bench times
 
-The run of `bash .ci/run` on a clean clone of commit 7e1086f, with an empty HOME and nothing beside it, took 33.3 minutes of wall time and 236.8 core-minutes of CPU (user 235.0, sys 1.8) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS. This is over the aim of 30 minutes and 150 core-minutes, and stands on the pending list as `ci_time`. The bench `comparator_sequence`, new since the run of e5ffd45 (14.3 minutes, 88.0 core-minutes), runs 60 transients of 13 us, each 45 s of CPU alone at tt (`signoff sim ... --samples 0`, commit 7e1086f) and 77 s in the run, where every core was busy. With every core busy, the benches that did not change also took 1.8 to 2.8 times their ngspice time in the run of e5ffd45 (`whole` 37.6 against 17.2 minutes). On a machine with 2 cores the run would need up to about two hours, at CI's limit of 120 minutes. `signoff run signoff/core.toml` took 1.5 minutes alone. The table gives, from the run folders of the run of 7e1086f, the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
+The run of `bash .ci/run` on a clean clone of commit d00ebd5, with an empty HOME and nothing beside it, took 31.0 minutes of wall time and 218.8 core-minutes of CPU (user 217.2, sys 1.6) on this machine's 8 cores with no other load (`time env HOME=$(mktemp -d) bash .ci/run`). Both configurations gave SIGNOFF PASS. This is over the aim of 30 minutes and 150 core-minutes, and stands on the pending list as `ci_time`. The bench `comparator_sequence` runs 60 transients of 12 trials at fast_hot, 67 s each in the run, where every core was busy (66.9 minutes in all, against 77.1 for the 60 transients of 14 trials at tt in the run of 7e1086f). The run of e5ffd45, before that bench, took 14.3 minutes and 88.0 core-minutes. On a machine with 2 cores the same CPU time would take about 110 minutes, near CI's limit of 120 minutes. `signoff run signoff/core.toml` took 1.5 minutes alone. The table gives, from the run folders of the run of 7e1086f (of d00ebd5 for `comparator_sequence`), the sum of the wall times of each bench's ngspice runs (each run from its deck's time to its last file's), and the wall time of the benches that run other tools. Runs shared the cores, so a run alone is shorter.
 
 | bench | runs a sign-off | minutes |
 |---|---|---|
-| `comparator_sequence` | tt at 2 det levels, 30 mismatch samples each, every run 14 trials of the logic's sequence | 77.1 |
+| `comparator_sequence` | fast_hot with det at 0.28 V, 60 mismatch samples, every run 12 trials of the logic's sequence | 66.9 |
 | `drift` | 3 corners, each a Vbe check, the tank at 6 states (2 small-signal sweeps, 5 free-running transients, the injected current and the loads a state), the detector and comparator at 2 to 6 states, about 180 calibrations of the model with their drift in Icarus, and 2 locked and 2 free-running transients of the RF path | 56.8 of ngspice; 12.7, 11.6 and 15.0 wall |
 | `model_agreement` | tt: the model's block runs, its lock edges by short runs of the model, 12 transistor probes of 30 ns | 42.4 |
 | `whole` | 3 corners, each a sweep and 1 free-running transient of the RF path, a listing, 3 locked transients of the whole circuit with ratings, and the small-signal return loss | 37.6 |

@@ -15,6 +15,8 @@ import sys
 import time
 from pathlib import Path
 
+import runs
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/quadrupler.toml"
 ROW_NAME = "comparator_offset_fast_hot"
@@ -101,12 +103,8 @@ def run(corner, det_v, jobs):
 
 def commit():
     """The commit that the run is of, marked when the work tree differs from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        return "unknown (not a git work tree)"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    head, dirty = runs.revision()
+    return head + (" with uncommitted changes" if dirty else "")
 
 
 def result(corner, det_v, output):

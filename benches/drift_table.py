@@ -2,10 +2,10 @@
 
 import argparse
 import re
-import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+import runs
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SMALLEST = re.compile(r"^# smallest margin (\S+) in (\w+) (\S+) at (\w+)$")
@@ -85,9 +85,7 @@ def main():
     parser.add_argument("--minutes", type=float, required=True, help="wall time of the run")
     arguments = parser.parse_args()
     results = {corner: read(corner_log(arguments.runs, corner)) for corner in CORNERS}
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True,
-                           check=True).stdout.strip()
+    commit, dirty = runs.revision()
     note = (f"Run of ``make drift`` on commit {commit}{' with local changes' if dirty else ''}, "
             f"{arguments.minutes:.0f} min wall time.")
     arguments.output.write_text(render(results, note))

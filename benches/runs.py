@@ -4,6 +4,7 @@ import concurrent.futures
 import math
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -72,6 +73,14 @@ def extracted_core(here):
     except (OSError, ValueError) as error:
         raise SystemExit(f"this row holds the extracted core, and {here.netlist} does not give it: {error}") from None
     progress(f"{line} ({here.netlist})")
+
+
+def revision():
+    """(short commit hash of HEAD, whether tracked files differ from it), for the records that a run writes; a
+    failing git raises."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    return git("rev-parse", "--short", "HEAD"), bool(git("status", "--porcelain", "--untracked-files=no"))
 
 
 def report(name, value):

@@ -157,6 +157,9 @@ Decisions out of order within a search
 Offset over 3 mV at fast_hot's lowest det
    The offset row ran at tt on samples 1 to 30. At fast_hot with det at 0.28 V the sigma was 4.18 mV over 89 of samples 1 to 90 (one found no trip point), and 2.91 mV over 1 to 30 against 4.40 and 4.39 mV over 31 to 60 and 61 to 90. The tail switch, in triode, passed about 125 uA in a strobe's first 3 ns there, so the pair ran at a large overdrive and the integration's gain was near 1: a 5 mV shift of one latch nMOS gate moved the offset by 5.5 mV. A 0.3 um long tail gives 3.1 mV for the same shift and 2.60 mV over 90 samples. A 0.5 um tail missed a decision in the 5 ns strobes at slow_cold, and a 1 um tail at every corner; larger latch devices either slowed slow_cold the same way or, with a wider tail, gave 3.66 mV, twice what gate shifts of the nominal circuit predicted. The row now runs at fast_hot over 60 samples, and ``make comparator-offset`` runs every corner at its lowest and highest det over 90.
 
+Sequence runs stopped on a time step too small
+   At fast_hot with det at 0.28 V, two of 90 runs of ``comparator_sequence`` stopped on a time step too small in the detector's HBT during a strobe. The deck now sets rshunt=1e12, which let both finish on a trial design, but three of the 540 runs of ``make comparator-offset`` still stop there or at the decision node. With abstol at 10 pA and vntol at 10 uV each of the three finished in a trial run; the deck does not use those tolerances yet, and the item stands on the pending list.
+
 Layout
 ------
 
